@@ -4,7 +4,7 @@
 xbias iref vbn ibin ibota ibdac vdd vss bias
 
 * signal path
-xin inp inn o1p o1n snkp snkn ibin vdd vss tia_input
+xin inp inn inp inn o1p o1n snkp snkn ibin vdd vss tia_input
 xpost o1p o1n o2p o2n vbn vdd vss tia_post
 xbuf o2p o2n outp outn vbn vdd vss tia_buffer
 

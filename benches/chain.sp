@@ -1,0 +1,56 @@
+whole receiver: PRBS7 at 20 uA in receive mode, then the co-simulated self-test
+.param amplitude=20u
+.include ../spice/rx_top.sp
+.include receiver.inc
+.include prbs7.inc
+.include sequencer.inc
+.csparam x_ua={amplitude*1e6}
+.csparam supply={vdd}
+
+* photocurrents, antiphase about their mean
+gpdp vdd inp patp 0 {amplitude}
+gpdn vdd inn patn 0 {amplitude}
+iacp vdd inp dc 0 ac 0.5
+iacn inn vdd dc 0 ac 0.5
+
+* 100 MHz test clock from 50 ohm
+vclk sclk 0 pulse({vdd} 0 5n 100p 100p 4.9n 10n)
+rclk sclk clk 50
+
+* reset released during the data, start once the data has passed
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
+vstart start 0 pwl(0 0 125n 0 125.1n {vdd} 145n {vdd} 145.1n 0)
+vforce force 0 0
+vfc3 fc3 0 0
+vfc2 fc2 0 0
+vfc1 fc1 0 0
+vfc0 fc0 0 0
+
+.control
+save outp outn test done pass code3 code2 code1 code0
+ac lin 1 10meg 10meg
+let z = mag(v(outp) - v(outn))
+echo "z_ohm = $&z"
+echo "x_ua = $&x_ua"
+
+* data edges need 5 ps steps, the test mode 20 ps; one run takes one limit
+tran 10p 2.3u 0 10p
+wrdata eye.dat v(outp)-v(outn)
+meas tran test_data max v(test) from=1n to=120n
+meas tran done_end find v(done) at=2.29u
+meas tran pass_end find v(pass) at=2.29u
+meas tran b3 find v(code3) at=2.29u
+meas tran b2 find v(code2) at=2.29u
+meas tran b1 find v(code1) at=2.29u
+meas tran b0 find v(code0) at=2.29u
+let half = supply / 2
+let st_done = done_end gt half
+let st_pass = pass_end gt half
+let st_code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
+let test_in_data = test_data gt half
+echo "st_done = $&st_done"
+echo "st_pass = $&st_pass"
+echo "st_code = $&st_code"
+echo "test_in_data = $&test_in_data"
+.endc
+.end
