@@ -10,4 +10,4 @@ The 1.41 µm resistor has about 230 Ω per µm of body plus about 280 Ω of head
 
 ## Fix
 
-The sink resistor is drawn at l = 9.2 µm, which gives 2.40 kΩ at tt. The replica in the offset loop is ten of these resistors in series, so the heads scale with the body and the 1:10 ratio holds at every resistor corner and temperature.
+The sink resistor is drawn at l = 9.2 µm, which gives 2.40 kΩ at tt. The replicas in the offset loop use the same resistor unit in series (twelve units on an nfet_01v8 of w = 4 and l = 2), so the heads scale with the body. The sink-to-replica ratio stays between 10.2 and 10.4 at every corner.
