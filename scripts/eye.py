@@ -2,8 +2,6 @@
 """Eye opening and bit errors of a differential output over the PRBS7 record of the transient benches."""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -11,59 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import prbs  # noqa: E402
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class MeasureError(Exception):
-    pass
-
-
-def load_waveform(path, minimum_points=100):
-    """Time and value columns as ngspice's wrdata writes them."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    times, values = [], []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            time, value = float(words[0]), float(words[1])
-        except (ValueError, IndexError):
-            raise MeasureError(f"{path}:{number}: not a time and a value: {line[:60]!r}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise MeasureError(f"{path}:{number}: value is not finite")
-        times.append(time)
-        values.append(value)
-    if len(times) < minimum_points:
-        raise MeasureError(f"{path}: {len(times)} points, fewer than {minimum_points}")
-    t, v = np.array(times), np.array(values)
-    if np.any(np.diff(t) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-
-    # drop repeated breakpoint times
-    keep = np.concatenate(([True], np.diff(t) > 0))
-    return t[keep], v[keep]
-
-
-def read_figures(path, names):
-    """The last 'name = number' of each name in a simulator log."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no log file {path}")
-    text = path.read_text(errors="replace")
-    found = {}
-    for name in names:
-        hits = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-        if not hits:
-            raise MeasureError(f"{path}: no line '{name} = number'")
-        if not re.fullmatch(NUMBER, hits[-1]):
-            raise MeasureError(f"{path}: {name} = {hits[-1]} is not a number")
-        found[name] = float(hits[-1])
-    return found
-
+from figures import MeasureError, load_waveform, read_figures, report  # noqa: E402
 
 def longest_run(flags):
     """Start and length of the longest run of true flags."""
@@ -130,14 +76,7 @@ def main(argv=None):
     parser.add_argument("--log", required=True, help="simulator log with z_ohm and x_ua (and st_done, st_pass)")
     parser.add_argument("--selftest", action="store_true", help="add one error for a self-test that fails or does not finish")
     args = parser.parse_args(argv)
-    try:
-        result = measure(args.wave, args.log, args.selftest)
-    except MeasureError as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: measure(args.wave, args.log, args.selftest))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from eye import MeasureError, load_waveform, read_figures  # noqa: E402
+from figures import MeasureError, load_waveform, read_figures, report  # noqa: E402
 
 CODES = 16
 LSB_UA = 2.0
@@ -72,14 +72,7 @@ def main(argv=None):
     parser.add_argument("--log", required=True, help="simulator log with step_ns and, for each run, stair_nsN, st_doneN, st_codeN")
     parser.add_argument("--runs", type=int, default=2, help="staircase and sequence pairs in the record")
     args = parser.parse_args(argv)
-    try:
-        result = measure(args.wave, args.log, args.runs)
-    except MeasureError as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: measure(args.wave, args.log, args.runs))
 
 
 if __name__ == "__main__":

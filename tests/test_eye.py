@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import eye  # noqa: E402
+import figures  # noqa: E402
 import prbs  # noqa: E402
 
 UI = prbs.UI_PS * 1e-12
@@ -120,39 +121,39 @@ def test_measure_reads_bench_output(tmp_path):
 def test_missing_waveform_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("z_ohm = 2200\nx_ua = 20\n")
-    with pytest.raises(eye.MeasureError, match="no waveform"):
+    with pytest.raises(figures.MeasureError, match="no waveform"):
         eye.measure(tmp_path / "absent.dat", log)
 
 
 def test_garbled_waveform_fails():
-    with pytest.raises(eye.MeasureError, match="not a time and a value"):
-        eye.load_waveform(CASES / "eye_garbled.dat")
+    with pytest.raises(figures.MeasureError, match="not a time and a value"):
+        figures.load_waveform(CASES / "eye_garbled.dat")
 
 
 def test_short_waveform_fails():
-    with pytest.raises(eye.MeasureError, match="fewer than"):
-        eye.load_waveform(CASES / "eye_short.dat")
+    with pytest.raises(figures.MeasureError, match="fewer than"):
+        figures.load_waveform(CASES / "eye_short.dat")
 
 
 def test_record_not_covered_fails():
     t, v = waveform()
     keep = t < FIRST + 60 * UI
-    with pytest.raises(eye.MeasureError, match="record needs"):
+    with pytest.raises(figures.MeasureError, match="record needs"):
         eye.eye(t[keep], v[keep], BITS, FIRST, UI, swing=0.1)
 
 
 def test_missing_figure_in_log_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("z_ohm = 2200\n")
-    with pytest.raises(eye.MeasureError, match="x_ua"):
-        eye.read_figures(log, ["z_ohm", "x_ua"])
+    with pytest.raises(figures.MeasureError, match="x_ua"):
+        figures.read_figures(log, ["z_ohm", "x_ua"])
 
 
 def test_garbled_figure_in_log_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("z_ohm = 2200\nx_ua = failed\n")
-    with pytest.raises(eye.MeasureError, match="not a number"):
-        eye.read_figures(log, ["z_ohm", "x_ua"])
+    with pytest.raises(figures.MeasureError, match="not a number"):
+        figures.read_figures(log, ["z_ohm", "x_ua"])
 
 
 def test_command_line_fails_without_waveform(tmp_path, capsys):

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import selftest  # noqa: E402
-from eye import MeasureError  # noqa: E402
+from figures import MeasureError  # noqa: E402
 
 STEP = 30e-9
 Z = 2200.0
