@@ -4,14 +4,11 @@ whole receiver: PRBS7 at 20 uA in receive mode, then the co-simulated self-test
 .include receiver.inc
 .include prbs7.inc
 .include sequencer.inc
-.csparam x_ua={amplitude*1e6}
 .csparam supply={vdd}
 
 * photocurrents, antiphase about their mean
 gpdp vdd inp patp 0 {amplitude}
 gpdn vdd inn patn 0 {amplitude}
-iacp vdd inp dc 0 ac 0.5
-iacn inn vdd dc 0 ac 0.5
 
 * 100 MHz test clock from 50 ohm
 vclk sclk 0 pulse({vdd} 0 5n 100p 100p 4.9n 10n)
@@ -28,13 +25,10 @@ vfc0 fc0 0 0
 
 .control
 save outp outn test done pass code3 code2 code1 code0
-ac lin 1 10meg 10meg
-let z = mag(v(outp) - v(outn))
-echo "z_ohm = $&z"
-echo "x_ua = $&x_ua"
 
-* data edges need 5 ps steps, the test mode 20 ps; one run takes one limit
-tran 10p 2.3u 0 10p
+* icarus runs once a process, so the transient is the only analysis
+* one run takes one step limit, so the data record shares the test mode 20 ps
+tran 20p 2.3u 0 20p
 wrdata eye.dat v(outp)-v(outn)
 meas tran test_data max v(test) from=1n to=120n
 meas tran done_end find v(done) at=2.29u

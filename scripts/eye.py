@@ -24,15 +24,15 @@ def longest_run(flags):
     return best_start, best_length
 
 
-def eye(t, v, bits, first, ui, swing, span_ui=3, steps_per_ui=80):
+def eye(t, v, bits, first, ui, swing=None, span_ui=3, steps_per_ui=80):
     """Sample bit k at first + k*ui + phase for phases over span_ui bits, which covers the chain's latency.
 
-    vertical_pct: the best opening (lowest one less highest zero) as a share of the ideal swing.
+    vertical_pct: the best opening (lowest one less highest zero) as a share of the ideal swing, where one is given.
     width_ui: the longest stretch of phases at which every one lies above 0 and every zero below.
     bit_errors: wrong decisions at 0, sampled in the middle of that stretch (at the best opening if none).
     """
     bits = np.asarray(bits, dtype=int)
-    if swing <= 0:
+    if swing is not None and swing <= 0:
         raise MeasureError(f"ideal swing {swing} is not positive")
     if bits.min() == bits.max():
         raise MeasureError("the pattern has only one level")
@@ -50,19 +50,22 @@ def eye(t, v, bits, first, ui, swing, span_ui=3, steps_per_ui=80):
     best = int(np.argmax(opening))
     centre = start + length // 2 if length else best
     decided = (samples[:, centre] > 0).astype(int)
-    return {
-        "vertical_pct": 100.0 * opening[best] / swing,
+    result = {
         "width_ui": min(length * step / ui, 1.0),
         "bit_errors": int(np.sum(decided != bits)),
         "phase_ps": phases[best] * 1e12,
     }
+    if swing is not None:
+        result["vertical_pct"] = 100.0 * opening[best] / swing
+    return result
 
 
 def measure(wave, log, selftest=False):
-    figures = read_figures(log, ["z_ohm", "x_ua"] + (["st_done", "st_pass"] if selftest else []))
+    """The eye against the ideal swing, or for the chain, whose co-simulation allows no .ac, errors alone."""
+    figures = read_figures(log, ["st_done", "st_pass"] if selftest else ["z_ohm", "x_ua"])
     t, v = load_waveform(wave)
     first = prbs.START_NS * 1e-9 + prbs.LEAD_BITS * prbs.UI_PS * 1e-12
-    swing = 2 * figures["x_ua"] * 1e-6 * abs(figures["z_ohm"])
+    swing = None if selftest else 2 * figures["x_ua"] * 1e-6 * abs(figures["z_ohm"])
     result = eye(t, v, prbs.prbs7(127), first, prbs.UI_PS * 1e-12, swing)
     if selftest:
         failed = figures["st_done"] < 0.5 or figures["st_pass"] < 0.5
@@ -73,8 +76,8 @@ def measure(wave, log, selftest=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wave", required=True, help="wrdata file of v(outp)-v(outn)")
-    parser.add_argument("--log", required=True, help="simulator log with z_ohm and x_ua (and st_done, st_pass)")
-    parser.add_argument("--selftest", action="store_true", help="add one error for a self-test that fails or does not finish")
+    parser.add_argument("--log", required=True, help="simulator log with z_ohm and x_ua, or with --selftest st_done and st_pass")
+    parser.add_argument("--selftest", action="store_true", help="chain mode: bit errors plus one for a self-test that fails or does not finish")
     args = parser.parse_args(argv)
     return report(lambda: measure(args.wave, args.log, args.selftest))
 

@@ -2,7 +2,8 @@
 
 module selftest_seq_tb;
 
-  localparam int SEQUENCE_CYCLES = 128 + 12 * 5;
+  localparam int WAIT = 128;
+  localparam int SEQUENCE_CYCLES = WAIT + 12 * 5;
   localparam int NOISE_DIES = 400;
   localparam real LSB = 2.0;
 
@@ -41,7 +42,7 @@ module selftest_seq_tb;
   real old_correction = 0.0;
   real correction_tau = 106.0;
   realtime test_rise = 0.0;
-  int seed = 20240611;
+  int seed = 7919;
   int stuck = 0;
   bit reversed = 1'b0;
 
@@ -225,7 +226,7 @@ module selftest_seq_tb;
     old_correction = 5.5;
     die("decaying correction", 0.8, 2.0, 1'b1);
     $display("correction left at the first vote: %.2e uA",
-             old_correction * $exp(-(128.0 + 3.0) * 10.0 / correction_tau));
+             old_correction * $exp(-(WAIT + 3) * 10.0 / correction_tau));
     old_correction = 0.0;
 
     // decision noise of 0.27 LSB rms on good dies

@@ -110,11 +110,15 @@ def test_measure_reads_bench_output(tmp_path):
     wave = tmp_path / "eye.dat"
     np.savetxt(wave, np.column_stack([t, v]))
     log = tmp_path / "run.log"
-    log.write_text("z_ohm = 2200\nx_ua = 20\nst_done = 1\nst_pass = 1\n")
+    log.write_text("z_ohm = 2200\nx_ua = 20\n")
+    assert eye.measure(wave, log)["vertical_pct"] == pytest.approx(100, abs=0.5)
+    log.write_text("st_done = 1\nst_pass = 1\n")
     result = eye.measure(wave, log, selftest=True)
-    assert result["vertical_pct"] == pytest.approx(100, abs=0.5)
     assert result["errors"] == 0
-    log.write_text("z_ohm = 2200\nx_ua = 20\nst_done = 1\nst_pass = 0\n")
+    assert "vertical_pct" not in result
+    log.write_text("st_done = 1\nst_pass = 0\n")
+    assert eye.measure(wave, log, selftest=True)["errors"] == 1
+    log.write_text("st_done = 0\nst_pass = 0\n")
     assert eye.measure(wave, log, selftest=True)["errors"] == 1
 
 
