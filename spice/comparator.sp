@@ -33,11 +33,11 @@ xs4n inn swap ga vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * short and wide for a high gm/id, which divides the latch mismatch
 xm1 di1 ga tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xm2 di2 gb tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-* weak tail stretches integration to about 400 ps, for gain ahead of the latch and low noise
+* weak tail stretches integration to about 460 ps at tt, for gain ahead of the latch and low noise
 xm0 tail ckd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch
-* wide nmos for mismatch, which reaches the input divided by about 6
+* wide nmos for mismatch, which reaches the input divided by about 7
 xm3 op on di1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm4 on op di2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm5 op on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

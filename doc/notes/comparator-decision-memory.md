@@ -12,4 +12,4 @@ The overshoot came from the channel charge of the long input devices. When the t
 
 ## Fix
 
-The StrongARM outputs now drive a pair of equal inverters, and the SR latch sits behind them, so op and on see the same load in every state. The latch devices are at L = 0.15 µm for fast regeneration. The input pair is W = 40 µm, L = 0.5 µm in eight fingers, which keeps the drain overshoot to about 0.25 V at tt and ff_cold. A third input on the SR latch, driven by the inverted test signal, holds q low in receive mode so the operating point never settles in a metastable latch.
+The StrongARM outputs now drive a pair of equal inverters, and the SR latch sits behind them, so op and on see the same load in every state. The latch devices are at L = 0.15 µm for fast regeneration. The input pair is now W = 80 µm at L = 0.25 µm in 16 fingers, and its drains rise only about 0.1 V above vdd at tt and ff_cold. A third input on the SR latch, driven by the inverted test signal, holds q low in receive mode so the operating point never settles in a metastable latch.
