@@ -28,15 +28,15 @@ save outp outn test done pass code3 code2 code1 code0
 
 * icarus runs once a process, so the transient is the only analysis
 * one run takes one step limit, so the data record shares the test mode 20 ps
-tran 20p 2.3u 0 20p
+tran 20p 1.2u 0 20p
 wrdata eye.dat v(outp)-v(outn)
 meas tran test_data max v(test) from=1n to=120n
-meas tran done_end find v(done) at=2.29u
-meas tran pass_end find v(pass) at=2.29u
-meas tran b3 find v(code3) at=2.29u
-meas tran b2 find v(code2) at=2.29u
-meas tran b1 find v(code1) at=2.29u
-meas tran b0 find v(code0) at=2.29u
+meas tran done_end find v(done) at=1.19u
+meas tran pass_end find v(pass) at=1.19u
+meas tran b3 find v(code3) at=1.19u
+meas tran b2 find v(code2) at=1.19u
+meas tran b1 find v(code1) at=1.19u
+meas tran b0 find v(code0) at=1.19u
 let half = supply / 2
 let st_done = done_end gt half
 let st_pass = pass_end gt half

@@ -2,8 +2,8 @@ comparator offset, delay, kickback and noise estimate
 .include ../spice/comparator.sp
 
 * lsb at the output is 2 uA times the chain transimpedance
-* taken as 1.25 kohm at the fast corners and 2.2 kohm at the others until the ac bench reports them
-.param zchain = {vdd > 1.9 ? 1250 : 2200}
+* the ac bench gives 1.60 kohm at ff_hot, the lowest, and 2.2 to 2.5 kohm at 1.8 V and below
+.param zchain = {vdd > 1.9 ? 1600 : 2200}
 .csparam lsb_mv = {2e-6 * zchain * 1e3}
 .csparam vsupply = {vdd}
 

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module selftest_seq #(
-    parameter int WAIT = 128,
+    parameter int WAIT = 32,
     parameter int SETTLE = 2,
     parameter int VOTES = 3
 ) (

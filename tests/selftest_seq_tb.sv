@@ -2,7 +2,7 @@
 
 module selftest_seq_tb;
 
-  localparam int WAIT = 128;
+  localparam int WAIT = 32;
   localparam int SEQUENCE_CYCLES = WAIT + 12 * 5;
   localparam int NOISE_DIES = 400;
   localparam real LSB = 2.0;
@@ -40,7 +40,7 @@ module selftest_seq_tb;
   real comparator_offset = 0.0;
   real noise_sigma = 0.0;
   real old_correction = 0.0;
-  real correction_tau = 106.0;
+  real correction_tau = 40.0;
   realtime test_rise = 0.0;
   int seed = 7919;
   int stuck = 0;
@@ -279,7 +279,7 @@ module selftest_seq_tb;
     // forced code during a sequence abandons it
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
-    repeat (150) @(posedge clk);
+    repeat (WAIT + 22) @(posedge clk);
     #1 check("force in sequence", busy && test, "sequence not running");
     @(negedge clk) begin
       force_en = 1'b1;
@@ -302,7 +302,7 @@ module selftest_seq_tb;
     // reset in the middle of a sequence
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
-    repeat (170) @(posedge clk);
+    repeat (WAIT + 42) @(posedge clk);
     #3 rst_n = 1'b0;
     #1 check("reset in sequence", count_unknown_outputs() == 0, "unknown output");
     check("reset in sequence", {test, swap, dac, dac_en, busy, done, pass, code} == 14'd0, "outputs not low");

@@ -8,13 +8,13 @@ Every trial takes SETTLE + VOTES cycles. The trial code is applied at a rising e
 
 | parameter | default | meaning |
 |---|---|---|
-| WAIT | 128 | cycles from test rising to the first trial, for the offset loop's sink-gate filter to settle |
+| WAIT | 32 | cycles from test rising to the first trial, for the offset loop's sink-gate filter to settle; eight of its slow-corner time constants (35.6 ns at ss_cold) take 285 ns |
 | SETTLE | 2 | cycles between a code change and the first vote |
 | VOTES | 3 | comparator decisions in each majority |
 
 Parameters can be overridden at compile time, for example `iverilog -g2012 -Pselftest_seq.WAIT=200`.
 
-With the defaults the sequence takes 188 cycles (1.88 µs at 100 MHz): 128 cycles of waiting and twelve trials of five cycles (four in each search order and four flip checks).
+With the defaults the sequence takes 92 cycles (0.92 µs at 100 MHz): 32 cycles of waiting and twelve trials of five cycles (four in each search order and four flip checks).
 
 ## Ports
 
@@ -63,12 +63,12 @@ tests/selftest_seq_tb.sv places the sequencer in a behavioural chain and compara
 | chain offsets of +20 and −20 µA | fail, clamped at code 0 and 15 |
 | null code 2.3 | fail, code 2 is outside the window |
 | comparator stuck high or low, DAC polarity reversed | fail |
-| old loop correction of +5.5 µA decaying with 106 ns, comparator +1 LSB | pass, c1 and c2 equal to the reference |
+| old loop correction of +5.5 µA decaying with 40 ns, comparator +1 LSB | pass, c1 and c2 equal to the reference |
 | 400 good dies with 0.27 LSB rms decision noise | pass rate at least 99% |
 | forced codes 4 and 11, from idle and during a sequence | codes applied, sequence abandoned, old result kept |
 | reset before any clock edge and during a sequence | every output known and low |
 
-The decaying-correction case puts the first trial 0.2 µA from flipping. It passes with WAIT of 40 and of 128 cycles and fails with the 10 cycles first planned. Outputs that are unknown after reset are counted as reset_unknowns.
+The decaying-correction case puts the first trial 0.2 µA from flipping. The time constant of 40 ns bounds the filter's measured step response at the slow corners. With a filter of 106 ns the case passes with WAIT of 40 and of 128 cycles and fails with the 10 cycles first planned. Outputs that are unknown after reset are counted as reset_unknowns.
 
 The bench is run with
 

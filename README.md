@@ -1,0 +1,75 @@
+# pyrtia
+
+pyrtia is a fully differential transimpedance front end on SKY130 for the balanced photodiode pair of a 1.25 Gb/s DPSK optical receiver. Both photodiodes behind the delay interferometer drive one shunt-feedback differential stage, which is followed by a post-amplifier and a CML buffer into a 100 Ω differential line. An offset loop senses the buffer outputs and steers two current sinks at the inputs, so the DC imbalance of the photodiodes and the offset of the chain are removed. In test mode the loop is opened, a 4-bit DAC injects a known current at the inputs, and a clocked comparator reads the output. A self-test sequencer finds the output offset as a DAC code, and a tester can hold any DAC code to read the gain.
+
+The two sink currents are formed from one control current and twice a reference current, N·I_ctl and N·(2·I_ref − I_ctl). The total sink current is therefore constant and the correction is bipolar. Both currents come from PMOS copies of the OTA's own mirror device, so the control gate lives in the OTA's output window near vdd while the sinks are referred to ground. I_ref is taken from a separate diode-connected copy that carries a fixed half of the OTA tail current, so no signal current reaches it.
+
+```
+ vdd                                                                  100 Ω
+ PD_P ─► inp ─┬──────────┐   ┌──────────┐   ┌──────────┐   outp ──┬──┐ diff
+ PD_N ─► inn ─┤tia_input ├──►│ tia_post ├──►│tia_buffer├─► outn ──┼──┘
+              │ RF, sinks│   └──────────┘   └──────────┘          │
+              └──▲───▲───┘                                        │
+     snkp/snkn   │   │ idac ◄── dac[3:0], dac_en                  │
+          offset_loop ◄─────────────── senses outp, outn ◄────────┤
+   (OTA, MIM, PMOS copies, mirrors; test: control at vref)        │
+                               comparator (swap, StrongARM) ◄─────┘
+                                   │ q
+   clk, rst_n, start, force ──► selftest_seq ──► test, swap, dac, dac_en, busy, done, pass, code
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit under spice/, with the reason for each size beside the device. rx_top (spice/rx_top.sp) connects them and is included by the testbenches.
+
+| block | contents | current at tt |
+|---|---|---|
+| tia_input | nfet_01v8 pair of 100 µm a side at 0.7 mA, 430 Ω loads, 1.45 kΩ RF drawn 5.73 µm wide, two degenerated offset sinks | 1.4 + 0.2 mA |
+| tia_post | resistively loaded nfet_01v8 pair, tail from the constant-gm reference | 2.0 mA |
+| tia_buffer | CML pair with 50 Ω back-termination per side, tail from the constant-gm reference | 8.0 mA |
+| offset_loop | five-transistor OTA, 14 pF MIM integrator, PMOS control and reference copies, sink mirrors, RC filter on the sink gates, test-mode switches | 0.05 mA |
+| idac | four binary NMOS steering cells from a 1 µA unit | 15 µA in test mode |
+| comparator | input cross-switch, StrongARM, SR latch, clock gated by test | dynamic |
+| bias | iref mirrors, constant-gm reference on res_high_po with start-up | 0.3 mA |
+| selftest_seq | rtl/selftest_seq.sv, co-simulated in ngspice through d_cosim and Icarus | |
+
+## Ports of rx_top
+
+| port | direction | function |
+|---|---|---|
+| inp, inn | in | photodiode currents |
+| outp, outn | out | CML output into 100 Ω differential |
+| iref | in | 50 µA reference current |
+| test | in | 1 opens the offset loop and enables the DAC and the comparator clock |
+| dac3 to dac0, dac_en | in | DAC code (offset binary) and enable; code c adds (2c − 15) µA to i_d |
+| swap | in | exchanges the comparator inputs |
+| clk | in | 100 MHz test clock |
+| q | out | comparator decision, 1 when v_od > 0 with swap low |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The sequencer adds clk, rst_n, start, force and force_code[3:0] as inputs and test, swap, dac, dac_en, busy, done, pass and code[3:0] as outputs. Its signals cross into rx_top through sky130_fd_sc_hd__buf_2 cells.
+
+## Self-test
+
+On a rising start the sequencer raises test, waits for the sink gates to settle, and runs a 4-bit successive approximation with swap low (c1) and swap high (c2). Each trial decision is the majority of three comparator clocks. The reported code is the mean of c1 and c2, rounded up. Pass requires a code within 3 to 12, neither c1 nor c2 at 0 or 15, and a flip of the decision in each order between min(c1, c2) − 1 and max(c1, c2) + 2. While force is high the sequencer holds test, dac_en and the DAC at force_code, so a tester can read the gain from the DC output at codes 4 and 11.
+
+## Use
+
+The project needs ngspice, Icarus Verilog, Python 3 with NumPy and pytest, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+| command | what it runs |
+|---|---|
+| `make` | the chain bench at tt: bit errors, eye width, self-test code and pass flag |
+| `make test` | the measurement and sequencer tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+A missing PDK_ROOT, kit, ngspice, iverilog or signoff stops either command with a message that names it.
+
+What is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list.
+
+## Benches
+
+CPU_TABLE
