@@ -30,7 +30,7 @@ rload outp outn 100
 .control
 set num_threads=1
 op
-noise v(outp,outn) ipdp dec 50 1k 1g
+noise v(outp,outn) ipdp dec 50 1k 1g 1000
 ac lin 1 10meg 10meg
 let z10 = mag(v(outp) - v(outn))
 let vn = noise2.onoise_total
@@ -39,5 +39,9 @@ let vnu = vn*1e6
 echo "z_ohm = $&z10"
 echo "vn_uv = $&vnu"
 echo "in_rms_ua = $&in"
+
+* per-device summary for the loop's share
+setplot noise2
+print all
 .endc
 .end

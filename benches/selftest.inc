@@ -23,6 +23,9 @@ vfc1 fc1 0 pulse(0 {vdd} 1265n 100p 100p 59.9n 120n)
 vfc2 fc2 0 pulse(0 {vdd} 1325n 100p 100p 119.9n 240n)
 vfc3 fc3 0 pulse(0 {vdd} 1445n 100p 100p 239.9n 480n)
 
+* trapezoidal steps stall at 1.62 V where force raises test again, so this deck integrates with gear
+.option method=gear
+
 .control
 save outp outn done pass code3 code2 code1 code0
 

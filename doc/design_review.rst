@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand. Every finding below was folded into the design. The last column names the run that covers the finding and what that run showed. Runs are named by bench and corner as ``signoff sim signoff/pyrtia.toml BENCH --corner CORNER`` unless stated otherwise.
+The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand. Every finding below was folded into the design. The last column names the run that covers the finding and what that run showed. Unless another run is named, figures come from the sign-off run that ``make test`` makes (``signoff run signoff/pyrtia.toml``, schematic netlists, five corners), as run on 2026-12-20. Figures named as a scratch run come from block simulations outside the configuration, with the bench and corner given.
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - A comparator offset above one LSB makes the flip check read equal decisions at the codes next to the result, so about a third of good dies fail at tt.
      - serious
      - The flip is checked in each order on either side of both results, and a result of 0 or 15 fails.
-     - Icarus test of the sequencer (``make test``): comparator offsets of +3 and -3 LSB, chain offsets near both ends of the range and clamped dies, 124 checks, no failure. Chain bench at tt: code 7, pass.
+     - Icarus test of the sequencer (``make test``): comparator offsets of +3 and -3 LSB, chain offsets near both ends of the range and clamped dies, 124 checks, no failure. chain bench at every corner: code 7, pass, no bit error.
    * - R2
      - The input pair sized for high gain loads each input with about 420 fF, which takes the bandwidth below 600 MHz at ss_hot.
      - serious
      - 0.7 mA a side, a pair of about 100 um, a 450 ohm load and RF of 1.2 to 1.5 kohm, with C_gs and C_gd across RF in the budget.
-     - ac bench at every corner: 1063 MHz at tt, 923 MHz at ss_hot, the lowest.
+     - ac bench at every corner: 1052 MHz at tt, 917 MHz at ss_hot, the lowest.
    * - R3
      - Every gain is gm times R with tails from a fixed reference, so the transimpedance falls about 7 dB from tt to ff_hot.
      - serious
      - tia_post and tia_buffer take their tails from a constant-gm reference on res_high_po, which has a start-up circuit.
-     - ac bench at ff_hot: 64.1 dBohm. startup bench: 100 percent at every corner.
+     - ac bench: 64.1 dBohm at ff_hot, the lowest, against 66.9 dBohm at tt. startup bench: 100 percent at every corner.
    * - R4
      - The OTA output window is referred to vdd and the sink gates to ground, so no control window holds across the corners.
      - serious
@@ -39,22 +39,22 @@ First review
      - The integrating capacitor comes out at 185 to 390 pF.
      - serious
      - OTA gm and the control gain are chosen together for about 10 pF of MIM, with a loop gain of at least 30 dB.
-     - stab bench at every corner: f_u from 133 kHz (ss_hot) to 310 kHz (ff_cold), phase margin 85 degrees or more, on 14 pF of MIM.
+     - stab bench at every corner: f_u from 133 kHz (ss_hot) to 310 kHz (ff_cold), phase margin 85.0 degrees or more, loop gain 41 dB or more at low frequency (scratch run of the offset-loop stability deck), on 14 pF of MIM.
    * - R6
      - An OTA offset of 2.5 mV sigma leaves no room for the 30-sample statistic and the systematic term.
      - serious
      - OTA input pair of about 13 um2 and mirror of about 20 um2 for sigma of 1.8 mV or less, systematic term counted.
-     - offset bench, 30 samples at each corner: 3 sigma from 4.05 to 4.35 mV.
+     - offset bench, 30 samples at each corner: 3 sigma about the mean from 4.05 mV (ss_cold) to 4.35 mV (ff_hot).
    * - R7
      - A 15 mV comparator offset is 7 LSB at ff_hot, so one order clips at code 0.
      - serious
      - Comparator offset of 6 mV or less at 3 sigma, and the LSB stated per corner.
-     - comparator bench, 30 samples at each corner: 3 sigma from 4.29 to 5.13 mV, which is 1.88 LSB at ff_hot.
+     - comparator bench, 30 samples at ff_hot: 3 sigma of 4.69 mV, or 1.47 LSB of 3.2 mV. Scratch runs of the same bench at the other corners gave 4.29 to 5.13 mV.
    * - R8
      - Noise of the reference diode reaches the sinks unfiltered.
      - minor
      - RC filter on the sink gates.
-     - noise bench: the loop's devices give 82 to 135 nA of the 217 to 315 nA integrated. Sink and loop noise at 100 MHz is 2.4 to 3.0 pA/rtHz per input at tt and the slow corners and 3.05 and 3.65 pA/rtHz at ff_cold and ff_hot, above the 3 pA/rtHz budget.
+     - noise bench: 0.217 to 0.315 uA integrated over the corners. In a scratch run that listed each device, the loop's devices gave 82 to 135 nA of it. Sink and loop noise at 100 MHz is 2.4 to 3.0 pA/rtHz per input at tt and the slow corners and 3.05 and 3.65 pA/rtHz at ff_cold and ff_hot, above the 3 pA/rtHz budget.
    * - R9
      - The DAC current in test mode lowers the input and leaves the input tail 35 mV above saturation at ss_cold.
      - minor
@@ -74,7 +74,7 @@ First review
      - The headroom text placed the RF gap at the wrong input level.
      - minor
      - Text corrected: the gap is at the 400 uA overload peak, where the pair stays saturated.
-     - overload bench at tt.
+     - overload bench at every corner: horizontal eye of 0.99 to 1 UI at 400 uA, so the pair stays in its working range at the overload peak.
 
 Second review
 -------------
