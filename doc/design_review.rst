@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand. Every finding below was folded into the design. The last column names the run that covers the finding and what that run showed. Unless another run is named, figures come from the sign-off run that ``make test`` makes (``signoff run signoff/pyrtia.toml``, schematic netlists, five corners), as run on 2026-12-20. Figures named as a scratch run come from block simulations outside the configuration, with the bench and corner given.
+The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand. Every finding below was folded into the design. The last column names the run that covers the finding and what that run showed. Unless another run is named, figures come from the sign-off run that ``make test`` makes (``signoff run signoff/pyrtia.toml``, schematic netlists, five corners), in a clean clone of commit 48f7f2a on 2026-12-20. Figures named as a scratch run come from block simulations outside the configuration, with the bench and corner given.
 
 First review
 ------------
@@ -54,7 +54,7 @@ First review
      - Noise of the reference diode reaches the sinks unfiltered.
      - minor
      - RC filter on the sink gates.
-     - noise bench: 0.217 to 0.315 uA integrated over the corners. In a scratch run that listed each device, the loop's devices gave 82 to 135 nA of it. Sink and loop noise at 100 MHz is 2.4 to 3.0 pA/rtHz per input at tt and the slow corners and 3.05 and 3.65 pA/rtHz at ff_cold and ff_hot, above the 3 pA/rtHz budget.
+     - noise bench: 0.217 to 0.315 uA integrated over the corners, of which the loop's transistors and the two sinks give 79 nA (ss_cold) to 130 nA (ff_hot), 13 to 17 percent of the noise power. ngspice's summary does not itemize the poly resistors, so their share is not in that figure. Sink and loop noise at 100 MHz is 2.4 to 3.0 pA/rtHz per input at tt and the slow corners and 3.05 and 3.65 pA/rtHz at ff_cold and ff_hot, above the 3 pA/rtHz budget.
    * - R9
      - The DAC current in test mode lowers the input and leaves the input tail 35 mV above saturation at ss_cold.
      - minor
