@@ -77,6 +77,9 @@ module selftest_seq #(
   logic [1:0] check_next;
   assign check_next = check_index + 2'd1;
 
+  logic trial_end;
+  assign trial_end = tick == TICK_BITS'(STEP);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
@@ -148,9 +151,7 @@ module selftest_seq #(
 
           // successive approximation, swap low then swap high
           SEARCH: begin
-            if (tick == TICK_BITS'(STEP)) begin
-              tick <= TICK_BITS'(1);
-              ones <= '0;
+            if (trial_end) begin
               if (bit_sel == 4'b0001) begin
                 if (!swap) begin
                   c1 <= sar_next;
@@ -171,17 +172,12 @@ module selftest_seq #(
                 bit_sel <= bit_sel >> 1;
                 dac <= sar_next | (bit_sel >> 1);
               end
-            end else begin
-              tick <= tick + 1'b1;
-              if (tick > TICK_BITS'(SETTLE)) ones <= ones + q;
             end
           end
 
           // flip check one code beyond each side, low then high, in each order
           CHECK: begin
-            if (tick == TICK_BITS'(STEP)) begin
-              tick <= TICK_BITS'(1);
-              ones <= '0;
+            if (trial_end) begin
               flip_ok <= flip_now;
               if (check_index == 2'd3) begin
                 state <= IDLE;
@@ -199,14 +195,22 @@ module selftest_seq #(
                 swap <= check_next[1];
                 dac <= check_next[0] ? high_code(c1, c2) : low_code(c1, c2);
               end
-            end else begin
-              tick <= tick + 1'b1;
-              if (tick > TICK_BITS'(SETTLE)) ones <= ones + q;
             end
           end
 
           default: state <= IDLE;
         endcase
+
+        // trial timing and votes, shared by the search and the check
+        if (state == SEARCH || state == CHECK) begin
+          if (trial_end) begin
+            tick <= TICK_BITS'(1);
+            ones <= '0;
+          end else begin
+            tick <= tick + 1'b1;
+            if (tick > TICK_BITS'(SETTLE)) ones <= ones + q;
+          end
+        end
       end
     end
   end

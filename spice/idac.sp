@@ -19,7 +19,7 @@ xs3f t3 ibdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.
 xs3g t3 ibdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3h t3 ibdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* steering switches, a set bit pulls from inn, a clear bit from inp
+* current switches, a set bit pulls from inn, a clear bit from inp
 * minimum size, so the dac adds under 2 fF to each input
 xw0n inn on0 t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw0p inp op0 t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

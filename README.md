@@ -62,7 +62,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 | tia_post | resistively loaded nfet_01v8 pair, tail from the constant-gm reference | 2.0 mA |
 | tia_buffer | CML pair with 50 Ω back-termination per side, tail from the constant-gm reference | 8.0 mA |
 | offset_loop | five-transistor OTA, 14 pF MIM integrator, PMOS control and reference copies, sink mirrors, RC filter on the sink gates, test-mode switches | 0.05 mA |
-| idac | four binary NMOS steering cells from a 1 µA unit | 15 µA in test mode |
+| idac | four binary NMOS current cells from a 1 µA unit, each switched to inp or inn | 15 µA in test mode |
 | comparator | input cross-switch, StrongARM, SR latch, clock gated by test | dynamic |
 | bias | iref mirrors, constant-gm reference on res_high_po with start-up | 0.3 mA |
 | selftest_seq | rtl/selftest_seq.sv, co-simulated in ngspice through d_cosim and Icarus | |
