@@ -15,7 +15,7 @@ The two sink currents are formed from one control current and twice a reference 
    (OTA, MIM, PMOS copies, mirrors; test: control at vref)        │
                                comparator (swap, StrongARM) ◄─────┘
                                    │ q
-   clk, rst_n, start, force ──► selftest_seq ──► test, swap, dac, dac_en, busy, done, pass, code
+   clk, rst_n, start, force_en ──► selftest_seq ──► test, swap, dac, dac_en, busy, done, pass, code
 ```
 
 ## Results
@@ -54,9 +54,9 @@ The rows open_loop_offset, offset_loop_fu, selftest_accuracy_low, comparator_off
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit under spice/, with the reason for each size beside the device. rx_top (spice/rx_top.sp) connects them and is included by the testbenches.
+Each block is one hand-written SPICE subcircuit under spice/, with the reason for each size beside the device. rx_top (spice/rx_top.sp) connects them and is included by the testbenches. The currents in the table are the sizing targets. The measured total is the power row above.
 
-| block | contents | current at tt |
+| block | contents | design current at tt |
 |---|---|---|
 | tia_input | nfet_01v8 pair of 100 µm a side at 0.7 mA, 430 Ω loads, 1.45 kΩ RF drawn 5.73 µm wide, two degenerated offset sinks | 1.4 + 0.2 mA |
 | tia_post | resistively loaded nfet_01v8 pair, tail from the constant-gm reference | 2.0 mA |
@@ -81,11 +81,11 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 | q | out | comparator decision, 1 when v_od > 0 with swap low |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The sequencer adds clk, rst_n, start, force and force_code[3:0] as inputs and test, swap, dac, dac_en, busy, done, pass and code[3:0] as outputs. Its signals cross into rx_top through sky130_fd_sc_hd__buf_2 cells.
+The sequencer adds clk, rst_n, start, force_en and force_code[3:0] as inputs and test, swap, dac, dac_en, busy, done, pass and code[3:0] as outputs. Its signals cross into rx_top through sky130_fd_sc_hd__buf_2 cells.
 
 ## Self-test
 
-On a rising start the sequencer raises test, waits for the sink gates to settle, and runs a 4-bit successive approximation with swap low (c1) and swap high (c2). Each trial decision is the majority of three comparator clocks. The reported code is the mean of c1 and c2, rounded up. Pass requires a code within 3 to 12, neither c1 nor c2 at 0 or 15, and a flip of the decision in each order between min(c1, c2) − 1 and max(c1, c2) + 2. While force is high the sequencer holds test, dac_en and the DAC at force_code, so a tester can read the gain from the DC output at codes 4 and 11.
+On a rising start the sequencer raises test, waits for the sink gates to settle, and runs a 4-bit successive approximation with swap low (c1) and swap high (c2). Each trial decision is the majority of three comparator clocks. The reported code is the mean of c1 and c2, rounded up. Pass requires a code within 3 to 12, neither c1 nor c2 at 0 or 15, and a flip of the decision in each order between min(c1, c2) − 1 and max(c1, c2) + 2. While force_en is high the sequencer holds test, dac_en and the DAC at force_code, so a tester can read the gain from the DC output at codes 4 and 11.
 
 ## Use
 

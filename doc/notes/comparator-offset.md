@@ -27,7 +27,7 @@ The weak tail slows the decision. From the falling clock edge to q it takes 1.1 
 
 ## Result
 
-The comparator bench was run on 30 schematic mismatch samples with signoff's fixed seeds at every corner. The LSB column uses 1.25 kΩ of chain transimpedance at the fast corners and 2.2 kΩ at the others.
+The comparator bench was run on 30 schematic mismatch samples with signoff's fixed seeds at every corner. The LSB column of these runs used a planned 1.25 kΩ of chain transimpedance at the fast corners and 2.2 kΩ at the others. The bench now uses 1.60 kΩ at 1.98 V, the ac bench's figure at ff_hot, and the sign-off run gives 4.69 mV at ff_hot, or 1.47 LSB.
 
 | corner | σ | 3σ about the mean | 3σ in LSB |
 |---|---|---|---|
