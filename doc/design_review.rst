@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand. Every finding below was folded into the design. The last column names the run that covers the finding and what that run showed. Unless another run is named, figures come from the sign-off run that ``make test`` makes (``signoff run signoff/pyrtia.toml``, schematic netlists, five corners), in a clean clone of commit 48f7f2a on 2026-12-20. Figures named as a scratch run come from block simulations outside the configuration, with the bench and corner given.
+The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand. Every finding below was folded into the design. The last column names the run that covers the finding and what that run showed. Unless another run is named, figures come from the sign-off run that ``make test`` makes (``signoff run signoff/pyrtia.toml``, schematic netlists, five corners), in a clean clone of commit c10a55f on 2026-12-20. Figures named as a scratch run come from block simulations outside the configuration, with the bench and corner given.
 
 First review
 ------------

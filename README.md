@@ -20,7 +20,7 @@ The two sink currents are formed from one control current and twice a reference 
 
 ## Results
 
-Every figure below comes from one sign-off run, `make test` in a clean clone of commit 48f7f2a on 2026-12-20 (`signoff run signoff/pyrtia.toml`, five corners, 30 fixed-seed mismatch samples where a row asks for them). All figures are from schematic netlists with estimated wire loads. The core has no layout yet, so the rows that the specification judges on the extracted core are met here on the schematic only, and the drawn core is listed in signoff/pending. The real-number model is not built, so no figure comes from it yet.
+Every figure below comes from one sign-off run, `make test` in a clean clone of commit c10a55f on 2026-12-20 (`signoff run signoff/pyrtia.toml`, five corners, 30 fixed-seed mismatch samples where a row asks for them). All figures are from schematic netlists with estimated wire loads. The core has no layout yet, so the rows that the specification judges on the extracted core are met here on the schematic only, and the drawn core is listed in signoff/pending. The real-number model is not built, so no figure comes from it yet.
 
 | row | limit | tt | worst (corner) | from | status |
 |---|---|---|---|---|---|
@@ -49,8 +49,9 @@ Every figure below comes from one sign-off run, `make test` in a clean clone of 
 | selftest_accuracy_low | ≤ 1 LSB | 0.186 | 0.49 (ff_cold) | schematic | met, stretch |
 | comparator_offset | ±6 mV (3σ) | – | 4.69 (ff_hot) | schematic | met |
 | tester_gain | ≥ 1 kohm | 2.22 | 1.68 (ff_hot) | schematic | met |
+| comparator_measures | ≤ 0 (30 samples) | – | 0 (ff_hot) | schematic | met |
 
-The rows open_loop_offset, offset_loop_fu, selftest_accuracy_low, comparator_offset and tester_gain are the project's own, and the rows marked stretch gate nothing. The offset entries at tt are the two ends of the mean ± 3σ. open_loop_offset is the test-mode budget that keeps the self-test result inside its window, and it is missed. comparator_offset is run at ff_hot alone, where the LSB is smallest (3.2 mV at 1.60 kΩ). The vertical eye is the smallest opening between ones and zeros at the best sampling phase, as a share of 2·X·|Z(10 MHz)| from the same bench. The horizontal eye is the widest range of phases at which every bit lies on its own side of zero.
+The rows open_loop_offset, offset_loop_fu, selftest_accuracy_low, comparator_offset, tester_gain and comparator_measures are the project's own, and the rows marked stretch gate nothing. The offset entries at tt are the two ends of the mean ± 3σ. open_loop_offset is the test-mode budget that keeps the self-test result inside its window, and it is missed. comparator_offset is run at ff_hot alone, where the LSB is smallest (3.2 mV at 1.60 kΩ). The vertical eye is the smallest opening between ones and zeros at the best sampling phase, as a share of 2·X·|Z(10 MHz)| from the same bench. The horizontal eye is the widest range of phases at which every bit lies on its own side of zero.
 
 ## Blocks
 
@@ -102,23 +103,23 @@ What is not met or not built yet is listed in signoff/pending with its reason, a
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/. The table gives the CPU time of each bench in the same sign-off run, taken as the span of each single-threaded ngspice run. The whole run took 14 minutes on 8 cores.
+Each bench is a plain ngspice deck under benches/. The table gives the CPU time of each bench in the same sign-off run, taken as the span of each single-threaded ngspice run. The whole run took 15 minutes on 8 cores.
 
 | bench | analysis | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|---|
-| ac | .ac | 5 | 0.1 | 0.0 |
+| ac | .ac | 5 | 0.2 | 0.0 |
 | noise | .noise and .ac | 5 | 0.2 | 0.1 |
 | dcshift | .op, four cases | 5 | 0.2 | 0.0 |
-| offset | .op, mismatch | 150 | 3.9 | 0.0 |
-| power | .tran 200 ns | 1 | 0.4 | 0.4 |
-| startup | .tran from vdd = 0 | 5 | 0.3 | 0.1 |
-| stab | .ac, two injections a loop | 5 | 0.3 | 0.1 |
-| eye | .ac, .tran of 127 bits at 20 uA | 5 | 4.8 | 1.0 |
-| overload | .ac, .tran of 127 bits at 400 uA | 5 | 5.0 | 1.0 |
-| chain | .tran 1.2 us with d_cosim | 5 | 23.9 | 4.9 |
-| selftest | .tran 1.69 us with d_cosim | 5 | 30.2 | 6.5 |
-| selftest_low | .tran 1.69 us with d_cosim | 5 | 28.8 | 6.0 |
-| comparator | .tran search, mismatch | 30 | 10.5 | 0.4 |
-| all | | 231 | 109 | |
+| offset | .op, mismatch | 150 | 3.6 | 0.0 |
+| power | .tran 200 ns | 1 | 0.3 | 0.3 |
+| startup | .tran from vdd = 0 | 5 | 0.2 | 0.0 |
+| stab | .ac, two injections a loop | 5 | 0.2 | 0.1 |
+| eye | .ac, .tran of 127 bits at 20 uA | 5 | 4.1 | 1.0 |
+| overload | .ac, .tran of 127 bits at 400 uA | 5 | 5.9 | 1.3 |
+| chain | .tran 1.2 us with d_cosim | 5 | 20.3 | 4.3 |
+| selftest | .tran 1.69 us with d_cosim | 5 | 34.4 | 8.2 |
+| selftest_low | .tran 1.69 us with d_cosim | 5 | 38.9 | 8.0 |
+| comparator | .tran search, mismatch | 30 | 11.6 | 0.5 |
+| all | | 231 | 120 | |
 
 The transient benches start from the operating point at each input's mean level. The eye and overload benches step at 5 ps at most. The co-simulated benches step at 20 ps at most, because Icarus runs once in an ngspice process and a deck can therefore hold only the one transient, data and test mode together. The selftest decks integrate with Gear, since trapezoidal steps stall at 1.62 V where force raises test again.
