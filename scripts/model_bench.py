@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""The real-number model against the transistor chain at the corner in the environment.
+
+Names that start with chain_ are transistor figures; the others come from a run of the model.
+"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
+from figures import MeasureError  # noqa: E402
+from model_params import deck_head, environment, load_columns, run_decks  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "model" / "rx_model.sv", ROOT / "model" / "model_bench.sv"]
+Q_TARGET = 6.0
+PRBS_BITS = 2 ** 15 - 1 + 64
+LIMIT_CURRENT = 400e-6
+SWEEP_HZ = [10e6] + list(np.logspace(8, math.log10(5e9), 71))
+
+RECEIVER_AC = """iiref vdd iref 50u
+x1 inp inn outp outn iref test dac3 dac2 dac1 dac0 dac_en swap clk q vdd 0 rx_top
+vtest test 0 0
+vswap swap 0 0
+vclk clk 0 0
+vdacen dac_en 0 0
+vdac3 dac3 0 0
+vdac2 dac2 0 0
+vdac1 dac1 0 0
+vdac0 dac0 0 0
+ipdp vdd inp dc 0 ac 0.5
+ipdn inn vdd dc 0 ac 0.5
+cpdp inp 0 150f
+cpadp inp 0 50f
+cpdn inn 0 150f
+cpadn inn 0 50f
+rload outp outn 100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn
+op
+ac dec 100 1meg 20g
+let zmag = mag(v(outp) - v(outn))
+wrdata chain.dat zmag
+.endc
+.end
+"""
+
+
+def run(command, log, cwd):
+    with open(log, "w") as output:
+        done = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasureError(f"{' '.join(map(str, command[:3]))} failed, see {log}")
+    return Path(log).read_text(errors="replace")
+
+
+def parameters(env, test_params):
+    """Receive-mode parameters from the blocks, test-mode ones from the test script, in one file."""
+    folder = env["dir"]
+    receive = folder / "receive_params.txt"
+    run(["python3", "scripts/model_params.py", "--out", str(receive)], folder / "model_params.log", ROOT)
+    if test_params is None:
+        script = ROOT / "scripts" / "test_params.py"
+        if not script.is_file():
+            raise MeasureError("scripts/test_params.py not found, so the test-mode parameters have no source")
+        test_params = folder / "test_params.txt"
+        run(["python3", str(script), "--out", str(test_params)], folder / "test_params.log", ROOT)
+    test_params = Path(test_params)
+    if not test_params.is_file():
+        raise MeasureError(f"no test-mode parameter file {test_params}")
+    merged = folder / "model_params.txt"
+    merged.write_text(receive.read_text() + test_params.read_text())
+    return merged, read_parameters(merged)
+
+
+def read_parameters(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if len(words) != 2:
+                raise ValueError
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a name and a number: {line[:60]!r}") from None
+    return values
+
+
+def parse_sweep(text):
+    names = ("n", "s", "c", "ss", "sc", "cc", "v", "vs", "vc")
+    freq, gain = [], []
+    for line in text.splitlines():
+        if not line.startswith("sine "):
+            continue
+        words = line.split()
+        if len(words) != 11:
+            raise MeasureError(f"sweep line has {len(words)} fields: {line[:60]!r}")
+        try:
+            numbers = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"sweep line is not numeric: {line[:60]!r}") from None
+        freq.append(numbers[0])
+        gain.append(model_fit.sine_amplitude(dict(zip(names, numbers[1:]))))
+    if "model_bench_done" not in text:
+        raise MeasureError("the model sweep did not finish")
+    if len(freq) != len(SWEEP_HZ):
+        raise MeasureError(f"the model sweep gave {len(freq)} of {len(SWEEP_HZ)} frequencies")
+    order = np.argsort(freq)
+    return np.array(freq)[order], np.array(gain)[order]
+
+
+def parse_record(text):
+    names = ("n1", "sum1", "square1", "n0", "sum0", "square0", "errors")
+    phases = {}
+    for line in text.splitlines():
+        if not line.startswith("phase "):
+            continue
+        words = line.split()
+        if len(words) != 9:
+            raise MeasureError(f"record line has {len(words)} fields: {line[:60]!r}")
+        try:
+            numbers = [float(word) for word in words[2:]]
+        except ValueError:
+            raise MeasureError(f"record line is not numeric: {line[:60]!r}") from None
+        phases[int(words[1])] = dict(zip(names, numbers))
+    if "model_bench_done" not in text:
+        raise MeasureError("the model record did not finish")
+    if len(phases) != 80:
+        raise MeasureError(f"the model record gave {len(phases)} of 80 phases")
+    return model_fit.eye_at_best_phase(phases)
+
+
+def measure(env, test_params, seed):
+    folder = env["dir"]
+    params_file, params = parameters(env, test_params)
+    sigma = params["noise_a_rms"]
+    sensitivity = Q_TARGET * sigma
+
+    # model image and its runs, two at a time
+    image = folder / "model_bench.vvp"
+    run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], folder / "iverilog.log", folder)
+    sweep_file = folder / "sweep_hz.txt"
+    sweep_file.write_text("".join(f"{f:.9e}\n" for f in SWEEP_HZ))
+    common = ["vvp", "-n", str(image), f"+model_params={params_file}", f"+seed={seed}"]
+    jobs = {
+        "sweep": common + [f"+sweep={sweep_file}"],
+        "record": common + ["+prbs=15", f"+bits={PRBS_BITS}", f"+amplitude={sensitivity:.9g}", "+noise=1"],
+        "limit": common + ["+prbs=7", "+bits=1334", f"+amplitude={LIMIT_CURRENT:.9g}", "+noise=0"],
+    }
+    outputs = {}
+    for group in (("sweep", "record"), ("limit",)):
+        running = {name: start(jobs[name], folder / f"model_{name}.log", folder) for name in group}
+        for name, job in running.items():
+            outputs[name] = finish(job, name, folder)
+
+    # transistor chain
+    run_decks(env, {"chain": deck_head("transimpedance of the whole receiver on transistors, photodiode model and "
+                                       "100 ohm line", env) + RECEIVER_AC})
+    chain = load_columns(folder / "chain.dat", 1)
+    chain_bw = model_fit.bandwidth(chain[:, 0], chain[:, 1])
+    chain_z = model_fit.value_at(chain[:, 0], chain[:, 1], model_fit.REFERENCE_HZ)
+
+    # model figures
+    freq, gain = parse_sweep(outputs["sweep"])
+    model_bw = model_fit.bandwidth(freq, gain)
+    model_z = model_fit.value_at(freq, gain, model_fit.REFERENCE_HZ)
+    eye = parse_record(outputs["record"])
+    limit = parse_record(outputs["limit"])
+
+    return {
+        "bw_error_pct": model_fit.bw_error_pct(model_bw, chain_bw),
+        "bw_mhz": model_bw / 1e6,
+        "z_dbohm": 20 * math.log10(model_z),
+        "chain_bw_mhz": chain_bw / 1e6,
+        "chain_z_dbohm": 20 * math.log10(chain_z),
+        "sigma_ua": sigma * 1e6,
+        "sensitivity_ua": sensitivity * 1e6,
+        "sensitivity_dbm": model_fit.optical_dbm(sensitivity),
+        "prbs_bits": eye["bits"],
+        "prbs_q": eye["q"],
+        "prbs_errors": eye["errors"],
+        "prbs_phase_ps": (eye["phase"] + 0.5) * 20.0,
+        "prbs_sigma_ua": (eye["sigma1"] + eye["sigma0"]) / 2 / params["z_ohm"] * 1e6,
+        "limit_high_mv": limit["high"] * 1e3,
+        "limit_low_mv": limit["low"] * 1e3,
+    }
+
+
+def start(command, log_path, folder):
+    log = open(log_path, "w")
+    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log, log_path
+
+
+def finish(job, name, folder):
+    process, log, log_path = job
+    code = process.wait()
+    log.close()
+    text = Path(log_path).read_text(errors="replace")
+    if code != 0 or "FATAL" in text or "ERROR" in text:
+        raise MeasureError(f"the model's {name} run failed, see {log_path}")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--test-params", type=Path, help="test-mode parameter file in place of scripts/test_params.py")
+    args = parser.parse_args()
+    try:
+        env = environment()
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        result = measure(env, args.test_params, seed)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,214 @@
+"""Fits and measurements of the real-number model: poles, bandwidth, noise shape, limiter, eye."""
+
+import math
+
+import numpy as np
+
+from figures import MeasureError
+
+RESPONSIVITY_A_PER_W = 0.37
+REFERENCE_HZ = 10e6
+
+
+def two_pole(freq, f1, f2):
+    """Complex response of two real poles, unity at DC."""
+    s = 1j * np.asarray(freq, dtype=float)
+    return 1.0 / ((1 + s / f1) * (1 + s / f2))
+
+
+def high_pass(freq, fu):
+    s = 1j * np.asarray(freq, dtype=float)
+    return s / (s + fu)
+
+
+def check_curve(freq, values, name):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.ndim != 1 or freq.shape != values.shape or len(freq) < 10:
+        raise MeasureError(f"{name}: frequency and value columns do not match or are too short")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{name}: value is not finite")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{name}: frequencies do not rise")
+    return freq, values
+
+
+def value_at(freq, magnitude, at):
+    """Magnitude at one frequency, interpolated in dB over log frequency."""
+    freq, magnitude = check_curve(freq, np.abs(magnitude), "response")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"response does not cover {at:g} Hz")
+    level = np.interp(math.log10(at), np.log10(freq), 20 * np.log10(magnitude))
+    return 10 ** (level / 20)
+
+
+def falls_to(freq, magnitude, drop_db, reference=REFERENCE_HZ):
+    """First frequency above the reference where the magnitude has fallen drop_db below its value there."""
+    freq, magnitude = check_curve(freq, np.abs(magnitude), "response")
+    if np.any(magnitude <= 0):
+        raise MeasureError("response has a zero magnitude")
+    level = 20 * np.log10(magnitude)
+    edge = 20 * math.log10(value_at(freq, magnitude, reference)) - drop_db
+    above = np.nonzero((freq > reference) & (level < edge))[0]
+    if len(above) == 0:
+        raise MeasureError(f"response never falls {drop_db:g} dB below its {reference:g} Hz value")
+    k = above[0]
+    if freq[k - 1] < reference:
+        raise MeasureError(f"response is {drop_db:g} dB down at its reference frequency")
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    y0, y1 = level[k - 1], level[k]
+    return 10 ** (x0 + (edge - y0) * (x1 - x0) / (y1 - y0))
+
+
+def bandwidth(freq, magnitude, reference=REFERENCE_HZ):
+    return falls_to(freq, magnitude, 3.0, reference)
+
+
+def two_pole_edge(ratio, drop_db):
+    """Frequency, in units of the lower pole, where poles at 1 and ratio have fallen drop_db."""
+    loss = 10 ** (drop_db / 10)
+    a = 1 / ratio ** 2
+    b = 1 + a
+    u = (-b + math.sqrt(b * b - 4 * a * (1 - loss))) / (2 * a)
+    return math.sqrt(u)
+
+
+def fit_two_poles(freq, response, reference=REFERENCE_HZ, steep_db=10.0):
+    """Two real poles with the response's -3 dB frequency and its ratio of the -steep_db to the -3 dB frequency.
+
+    A response that falls faster than two equal poles can gets two equal poles at its -3 dB frequency.
+    """
+    f3 = falls_to(freq, response, 3.0, reference)
+    target = falls_to(freq, response, steep_db, reference) / f3
+
+    def spread(ratio):
+        return two_pole_edge(ratio, steep_db) / two_pole_edge(ratio, 3.0)
+
+    ratio = 1.0
+    if target > spread(1.0):
+        low, high = 1.0, 1e6
+        if target >= spread(high):
+            raise MeasureError(f"the response falls too slowly for two poles (ratio {target:g})")
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if spread(middle) < target:
+                low = middle
+            else:
+                high = middle
+        ratio = math.sqrt(low * high)
+    f1 = f3 / two_pole_edge(ratio, 3.0)
+    return f1, f1 * ratio
+
+
+# the model makes its 1/f part from one first-order filtered source a decade, weighted to sum to fk/f
+FLICKER_CORNERS_HZ = (1e5, 1e6, 1e7, 1e8)
+FLICKER_WEIGHT = 2 * math.log(10) / math.pi
+
+
+def fit_noise_shape(freq, density, low=1e6, high=1e9):
+    """Input noise density S0 (1 + fk/f + (f/fc)^2), fitted in relative terms from low to high.
+
+    density is the input-referred current noise in A/rtHz. Returns sqrt(S0), fk and fc; fk is 0 when the
+    density shows no excess at low frequency.
+    """
+    freq, density = check_curve(freq, density, "noise density")
+    if np.any(density <= 0):
+        raise MeasureError("noise density is not positive")
+    used = (freq >= low) & (freq <= high)
+    if np.count_nonzero(used) < 5:
+        raise MeasureError(f"too few noise points between {low:g} and {high:g} Hz")
+    f, s = freq[used] / high, density[used] ** 2
+    scale = np.median(s)
+    rows = np.column_stack([np.ones_like(f), 1 / f, f ** 2]) / (s / scale)[:, None]
+    (white, flicker, rising), *_ = np.linalg.lstsq(rows, np.ones_like(f), rcond=None)
+    if flicker < 0:
+        (white, rising), *_ = np.linalg.lstsq(rows[:, [0, 2]], np.ones_like(f), rcond=None)
+        flicker = 0.0
+    if white <= 0 or rising <= 0:
+        raise MeasureError(f"noise density does not fit white plus f-squared (S0 {white:g}, S2 {rising:g})")
+    return math.sqrt(white * scale), high * flicker / white, high * math.sqrt(white / rising)
+
+
+def model_noise_shape(freq, flicker, corner):
+    """Input noise density of the model over S0, with its 1/f part as the model builds it."""
+    f = np.asarray(freq, dtype=float)
+    excess = sum(1 / (fi * (1 + (f / fi) ** 2)) for fi in FLICKER_CORNERS_HZ)
+    return 1 + flicker * FLICKER_WEIGHT * excess + (f / corner) ** 2
+
+
+def noise_white_level(sigma, f1, f2, fu, flicker, corner, low=1e3, high=1e9, points=4000):
+    """sqrt(S0) that gives sigma when the model's noise passes its poles and high-pass from low to high."""
+    if min(sigma, f1, f2, fu, corner) <= 0 or flicker < 0:
+        raise MeasureError("noise, poles and corners must be positive")
+    f = np.logspace(math.log10(low), math.log10(high), points)
+    shape = np.abs(two_pole(f, f1, f2) * high_pass(f, fu)) ** 2 * model_noise_shape(f, flicker, corner)
+    integral = float(np.sum((shape[1:] + shape[:-1]) / 2 * np.diff(f)))
+    return sigma / math.sqrt(integral)
+
+
+def limit_level(saturated, slope, current):
+    """vlim of v = vlim tanh(slope i / vlim) that passes through (current, saturated)."""
+    linear = slope * current
+    if saturated <= 0 or linear <= 0:
+        raise MeasureError("the large-signal output and the small-signal slope must be positive")
+    if saturated >= linear:
+        raise MeasureError(f"no limiting: {saturated:g} V at {current:g} A against {linear:g} V from the slope")
+    low, high = saturated, saturated * 1e3
+    for _ in range(200):
+        middle = (low + high) / 2
+        if middle * math.tanh(linear / middle) < saturated:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sine_amplitude(sums):
+    """Amplitude of a sine plus a constant, least squares from the sums that the model bench prints.
+
+    sums holds n, s, c, ss, sc, cc, v, vs, vc (s and c the sine and cosine of the drive, v the output).
+    """
+    n, s, c, ss, sc, cc, v, vs, vc = (float(sums[name]) for name in ("n", "s", "c", "ss", "sc", "cc", "v", "vs", "vc"))
+    normal = np.array([[ss, sc, s], [sc, cc, c], [s, c, n]])
+    if n < 10 or abs(np.linalg.det(normal)) < 1e-12 * max(n, 1) ** 3:
+        raise MeasureError("sine sums are too few or singular")
+    a, b, _ = np.linalg.solve(normal, np.array([vs, vc, v]))
+    return math.hypot(a, b)
+
+
+def bw_error_pct(model_hz, chain_hz):
+    """Distance of the model's bandwidth from the transistor chain's, in percent of the chain's."""
+    if model_hz <= 0 or chain_hz <= 0:
+        raise MeasureError("bandwidths must be positive")
+    return 100 * abs(model_hz - chain_hz) / chain_hz
+
+
+def optical_dbm(current_a):
+    """Optical power of a photocurrent swing, constant-envelope DPSK at 0.37 A/W."""
+    if current_a <= 0:
+        raise MeasureError("photocurrent must be positive")
+    return 10 * math.log10(current_a / RESPONSIVITY_A_PER_W / 1e-3)
+
+
+def eye_at_best_phase(phases):
+    """Eye at the sampling phase of the largest Q.
+
+    phases maps a phase index to n1, sum1, square1, n0, sum0, square0 and errors (sums of v_od at that phase
+    for ones and for zeros). Q is (mean1 - mean0) / (sigma1 + sigma0).
+    """
+    best = None
+    for phase, row in phases.items():
+        n1, n0 = row["n1"], row["n0"]
+        if n1 < 2 or n0 < 2:
+            raise MeasureError(f"phase {phase}: too few ones or zeros")
+        mean1, mean0 = row["sum1"] / n1, row["sum0"] / n0
+        sigma1 = math.sqrt(max(row["square1"] / n1 - mean1 ** 2, 0.0))
+        sigma0 = math.sqrt(max(row["square0"] / n0 - mean0 ** 2, 0.0))
+        spread = sigma1 + sigma0
+        q = (mean1 - mean0) / spread if spread > 0 else (math.inf if mean1 > mean0 else -math.inf)
+        if best is None or q > best["q"]:
+            best = {"phase": phase, "q": q, "high": mean1, "low": mean0, "sigma1": sigma1, "sigma0": sigma0,
+                    "errors": row["errors"], "bits": n1 + n0}
+    if best is None:
+        raise MeasureError("no eye phases")
+    return best

@@ -1,0 +1,368 @@
+#!/usr/bin/env python3
+"""Receive-mode parameters of the real-number model, from block simulations at the corner in the environment."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
+from figures import MeasureError, read_figures  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMIT_CURRENT = 400e-6
+
+RECEIVE = """vtest test 0 0
+vswap swap 0 0
+vclk clk 0 0
+vdacen dac_en 0 0
+vdac3 dac3 0 0
+vdac2 dac2 0 0
+vdac1 dac1 0 0
+vdac0 dac0 0 0
+"""
+
+PHOTODIODES = """ipdp vdd inp dc {dc_p} ac 0.5
+ipdn inn vdd dc {dc_n} ac 0.5
+cpdp inp 0 150f
+cpadp inp 0 50f
+cpdn inn 0 150f
+cpadn inn 0 50f
+"""
+
+
+def environment():
+    names = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "corner": "SIGNOFF_CORNER"}
+    found = {}
+    for key, name in names.items():
+        value = os.environ.get(name, "")
+        if not value:
+            raise MeasureError(f"{name} is not set; run inside a signoff command bench")
+        found[key] = value
+    for key in ("header", "netlist"):
+        if not Path(found[key]).is_file():
+            raise MeasureError(f"no file {found[key]}")
+    found["dir"] = Path(found["dir"])
+    return found
+
+
+def deck_head(title, env, top=True):
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
+    if top:
+        lines.append(f".include {ROOT / 'spice' / 'rx_top.sp'}")
+    return "\n".join(lines) + "\n\nvdd vdd 0 {vdd}\n"
+
+
+def run_decks(env, decks):
+    """Run the decks two at a time and return each log; any ngspice failure stops the run."""
+    folder = env["dir"]
+    names = list(decks)
+    logs = {}
+    for start in range(0, len(names), 2):
+        running = []
+        for name in names[start:start + 2]:
+            deck = folder / f"{name}.sp"
+            log = folder / f"{name}.log"
+            deck.write_text(decks[name])
+            running.append((name, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                                        stdout=log.open("w"), stderr=subprocess.STDOUT)))
+        for name, log, process in running:
+            if process.wait() != 0:
+                raise MeasureError(f"ngspice failed on {name}.sp, see {log}")
+            text = log.read_text(errors="replace")
+            for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+                if marker in text:
+                    raise MeasureError(f"{log}: {marker}")
+            logs[name] = log
+    return logs
+
+
+def blocks_deck(env):
+    """Each signal-path block with its real neighbours; the next block's input copies the previous output."""
+    return deck_head("signal-path blocks of the receiver with their neighbours, for the model's gain and poles", env, top=False) + f"""
+* input stage, photodiode model at its inputs, post-amplifier as its load
+iiref1 vdd iref1 50u
+xbias1 iref1 vbn1 ibin1 ibota1 ibdac1 vdd 0 bias
+xin inp inn inp inn o1p o1n snkp snkn ibin1 vdd 0 tia_input
+xpost1 o1p o1n l1p l1n vbn1 vdd 0 tia_post
+xdac inp inn 0 0 0 0 0 ibdac1 vdd 0 idac
+* sinks at zero correction, the same bias as in test mode
+xloop sense sense snkp snkn vdd ibota1 vdd 0 offset_loop
+vsense sense 0 {{vdd-0.2}}
+cwip inp 0 10f
+cwin inn 0 10f
+cw1p o1p 0 8f
+cw1n o1n 0 8f
+{PHOTODIODES.format(dc_p=0, dc_n=0)}
+* post-amplifier driven by a copy of the stage output, buffer and line as its load
+iiref2 vdd iref2 50u
+xbias2 iref2 vbn2 ibin2 ibota2 ibdac2 vdd 0 bias
+e2p b1p 0 o1p 0 1
+e2n b1n 0 o1n 0 1
+xpost2 b1p b1n o2p o2n vbn2 vdd 0 tia_post
+xbuf2 o2p o2n l2p l2n vbn2 vdd 0 tia_buffer
+cw2p o2p 0 10f
+cw2n o2n 0 10f
+cl2p l2p 0 20f
+cl2n l2n 0 20f
+rl2 l2p l2n 100
+
+* buffer driven by a copy of the post-amplifier output, into the 100 ohm line and the comparator
+iiref3 vdd iref3 50u
+xbias3 iref3 vbn3 ibin3 ibota3 ibdac3 vdd 0 bias
+e3p b2p 0 o2p 0 1
+e3n b2n 0 o2n 0 1
+xbuf3 b2p b2n outp outn vbn3 vdd 0 tia_buffer
+xcmp outp outn 0 0 0 q3 vdd 0 comparator
+cwop outp 0 20f
+cwon outn 0 20f
+rload outp outn 100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save o1p o1n o2p o2n outp outn
+op
+ac dec 50 1meg 20g
+let z1 = v(o1p) - v(o1n)
+let a2 = (v(o2p) - v(o2n))/(v(o1p) - v(o1n))
+let a3 = (v(outp) - v(outn))/(v(o2p) - v(o2n))
+let z1_re = real(z1)
+let z1_im = imag(z1)
+let a2_re = real(a2)
+let a2_im = imag(a2)
+let a3_re = real(a3)
+let a3_im = imag(a3)
+wrdata blocks.dat z1_re z1_im a2_re a2_im a3_re a3_im
+echo "blocks_done = 1"
+.endc
+.end
+"""
+
+
+def noise_deck(env):
+    return deck_head("input-referred noise density of the receiver, photodiode model and 100 ohm line", env) + f"""iiref vdd iref 50u
+x1 inp inn outp outn iref test dac3 dac2 dac1 dac0 dac_en swap clk q vdd 0 rx_top
+{RECEIVE}
+{PHOTODIODES.format(dc_p=0, dc_n=0)}
+rload outp outn 100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+noise v(outp,outn) ipdp dec 20 1k 1g
+setplot noise1
+let density = onoise_spectrum
+wrdata noise_density.dat density
+setplot noise2
+let total = onoise_total
+echo "onoise_total = $&total"
+ac dec 20 1k 1g
+let zmag = mag(v(outp) - v(outn))
+wrdata noise_z.dat zmag
+.endc
+.end
+"""
+
+
+def loop_deck(env):
+    return deck_head("loop gain of the offset loop, broken at the ota inputs", env, top=False) + f"""iiref vdd iref 50u
+xbias iref vbn ibin ibota ibdac vdd 0 bias
+xin inp inn inp inn o1p o1n snkp snkn ibin vdd 0 tia_input
+xpost o1p o1n o2p o2n vbn vdd 0 tia_post
+xbuf o2p o2n outp outn vbn vdd 0 tia_buffer
+xloop sensep sensen snkp snkn test ibota vdd 0 offset_loop
+xdac inp inn dac3 dac2 dac1 dac0 dac_en ibdac vdd 0 idac
+xcmp outp outn clk swap test q vdd 0 comparator
+cwip inp 0 10f
+cwin inn 0 10f
+cw1p o1p 0 8f
+cw1n o1n 0 8f
+cw2p o2p 0 10f
+cw2n o2n 0 10f
+cwop outp 0 20f
+cwon outn 0 20f
+cwsp snkp 0 5f
+cwsn snkn 0 5f
+
+vsnp sensep outp dc 0 ac 0
+vsnn sensen outn dc 0 ac 0
+isnp 0 sensep dc 0 ac 0
+isnn 0 sensen dc 0 ac 0
+
+ipdp vdd inp 0
+ipdn vdd inn 0
+cpdp inp 0 150f
+cpadp inp 0 50f
+cpdn inn 0 150f
+cpadn inn 0 50f
+rload outp outn 100
+{RECEIVE}
+.control
+set num_threads=1
+save outp outn sensep sensen vsnp#branch vsnn#branch
+op
+set loop_xp = sensep
+set loop_xn = sensen
+set loop_yp = outp
+set loop_yn = outn
+set loop_vp = vsnp
+set loop_vn = vsnn
+set loop_ip = isnp
+set loop_in = isnn
+set loop_points = 40
+set loop_start = 1
+set loop_stop = 100meg
+.include {ROOT / 'benches' / 'loop_gain.inc'}
+let fu = loop_fc
+echo "fu_hz = $&fu"
+.endc
+.end
+"""
+
+
+def limit_deck(env):
+    """DC transfer in test mode, loop open and sinks at their fixed bias, about a mean of 200 uA on each input."""
+    half = LIMIT_CURRENT / 2
+    cases = [("zero", half, half), ("up", half + 1e-6, half - 1e-6), ("down", half - 1e-6, half + 1e-6),
+             ("high", LIMIT_CURRENT, 0.0), ("low", 0.0, LIMIT_CURRENT)]
+    steps = []
+    for name, current_p, current_n in cases:
+        steps.append(f"alter ipdp dc = {current_p:.9g}\nalter ipdn dc = {current_n:.9g}\nop\n"
+                     f"let vod_{name} = v(outp) - v(outn)\necho \"vod_{name} = $&vod_{name}\"")
+    return deck_head("large-signal DC transfer of the receiver in test mode", env) + f"""iiref vdd iref 50u
+x1 inp inn outp outn iref test dac3 dac2 dac1 dac0 dac_en swap clk q vdd 0 rx_top
+vtest test 0 {{vdd}}
+vswap swap 0 0
+vclk clk 0 0
+vdacen dac_en 0 0
+vdac3 dac3 0 0
+vdac2 dac2 0 0
+vdac1 dac1 0 0
+vdac0 dac0 0 0
+ipdp vdd inp {half:.9g}
+ipdn vdd inn {half:.9g}
+cpdp inp 0 150f
+cpadp inp 0 50f
+cpdn inn 0 150f
+cpadn inn 0 50f
+rload outp outn 100
+
+.control
+set num_threads=1
+save outp outn
+""" + "\n".join(steps) + "\n.endc\n.end\n"
+
+
+def load_columns(path, columns, minimum=10):
+    """Columns of a wrdata file written with one scale and a header line of names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split()
+    if len(header) != columns + 1:
+        raise MeasureError(f"{path}: header has {len(header)} names, not {columns + 1}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line[:60]!r}") from None
+        if len(values) != columns + 1:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, not {columns + 1}")
+        rows.append(values)
+    if len(rows) < minimum:
+        raise MeasureError(f"{path}: {len(rows)} rows, fewer than {minimum}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value is not finite")
+    return data
+
+
+def compose(blocks):
+    """Frequencies and the composed transimpedance of the three blocks."""
+    freq = blocks[:, 0]
+    z1 = blocks[:, 1] + 1j * blocks[:, 2]
+    a2 = blocks[:, 3] + 1j * blocks[:, 4]
+    a3 = blocks[:, 5] + 1j * blocks[:, 6]
+    return freq, z1 * a2 * a3
+
+
+def limiter(values):
+    """vlim of the tanh limiter from the DC transfer at i_d of 0, +-2 uA and +-400 uA."""
+    zero = values["vod_zero"]
+    slope = (values["vod_up"] - values["vod_down"]) / 4e-6
+    if slope <= 0:
+        raise MeasureError(f"DC transfer slope {slope:g} ohm is not positive")
+    high, low = values["vod_high"] - zero, zero - values["vod_low"]
+    if high <= 0 or low <= 0:
+        raise MeasureError("the DC transfer does not rise from -400 to +400 uA")
+    return model_fit.limit_level((high + low) / 2, slope, LIMIT_CURRENT), slope
+
+
+def measure(env):
+    logs = run_decks(env, {"blocks": blocks_deck(env), "loop": loop_deck(env),
+                           "noise": noise_deck(env), "limit": limit_deck(env)})
+    folder = env["dir"]
+
+    # gain and poles, composed from the blocks
+    freq, chain = compose(load_columns(folder / "blocks.dat", 6))
+    z_ohm = model_fit.value_at(freq, np.abs(chain), model_fit.REFERENCE_HZ)
+    f1, f2 = model_fit.fit_two_poles(freq, chain)
+
+    # high-pass corner
+    fu = read_figures(logs["loop"], ["fu_hz"])["fu_hz"]
+    if not 1e3 < fu < 10e6:
+        raise MeasureError(f"offset loop unity-gain frequency {fu:g} Hz is outside 1 kHz to 10 MHz")
+
+    # noise level and shape
+    density = load_columns(folder / "noise_density.dat", 1)
+    transfer = load_columns(folder / "noise_z.dat", 1)
+    if density.shape != transfer.shape or not np.allclose(density[:, 0], transfer[:, 0], rtol=1e-9):
+        raise MeasureError("noise and transimpedance frequencies differ")
+    total = read_figures(logs["noise"], ["onoise_total"])["onoise_total"]
+    z10 = model_fit.value_at(transfer[:, 0], transfer[:, 1], model_fit.REFERENCE_HZ)
+    sigma = total / z10
+    _, flicker, corner = model_fit.fit_noise_shape(density[:, 0], density[:, 1] / transfer[:, 1])
+    white = model_fit.noise_white_level(sigma, f1, f2, fu, flicker, corner)
+
+    # limiting
+    vlim, slope = limiter(read_figures(logs["limit"], ["vod_zero", "vod_up", "vod_down", "vod_high", "vod_low"]))
+
+    return {
+        "z_ohm": z_ohm, "f1_hz": f1, "f2_hz": f2, "fu_hz": fu, "vlim_v": vlim,
+        "noise_a_rms": sigma, "noise_white_a_rthz": white, "noise_flicker_hz": flicker, "noise_corner_hz": corner,
+    }, {"limit_slope_ohm": slope, "noise_z_ohm": z10}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True, type=Path, help="parameter file to write")
+    args = parser.parse_args()
+    try:
+        env = environment()
+        values, checks = measure(env)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    lines = [f"# receive mode at {env['corner']}, written by scripts/model_params.py from block simulations"]
+    lines += [f"{name} {value:.9g}" for name, value in values.items()]
+    args.out.write_text("\n".join(lines) + "\n")
+    for name, value in {**values, **checks}.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
