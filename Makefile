@@ -28,11 +28,15 @@ tools:
 		command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH"; exit 1; }; \
 	done
 
-rtl: build/selftest_seq.vvp
+rtl: build/selftest_seq.vvp build/rx_model_bench.vvp
 
 build/selftest_seq.vvp: rtl/selftest_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+build/rx_model_bench.vvp: model/rx_model.sv model/model_bench.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 layout: build/layout/tia_input.gds
 

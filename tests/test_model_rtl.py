@@ -1,0 +1,147 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+import model_fit  # noqa: E402
+from figures import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+MODEL = ROOT / "model" / "rx_model.sv"
+
+
+def build(folder, *sources):
+    image = folder / "image.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return image
+
+
+def simulate(image, *plusargs, folder):
+    return subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, capture_output=True, text=True,
+                          timeout=300)
+
+
+@pytest.fixture(scope="module")
+def selftest_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("selftest")
+    return build(folder, ROOT / "rtl" / "selftest_seq.sv", MODEL, ROOT / "tests" / "model_selftest_tb.sv")
+
+
+@pytest.fixture(scope="module")
+def bench_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench")
+    return build(folder, MODEL, ROOT / "model" / "model_bench.sv")
+
+
+def self_test(image, offset_ua, comparator_mv=0.0):
+    done = simulate(image, f"+model_params={CASES / 'params.txt'}", f"+offset_ua={offset_ua}",
+                    f"+comparator_mv={comparator_mv}", folder=image.parent)
+    assert done.returncode == 0 and "FATAL" not in done.stdout, done.stdout + done.stderr
+    return {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", done.stdout, re.M)}
+
+
+@pytest.mark.parametrize("offset_ua, expected", [(4.0, 5), (-6.0, 10), (0.8, 7)])
+def test_sequencer_finds_the_offset(selftest_image, offset_ua, expected):
+    # code c adds (2c - 15) uA, so the search stops at the floor of (15 - offset) / 2
+    result = self_test(selftest_image, offset_ua)
+    assert (result["c1"], result["c2"], result["code"], result["pass"]) == (expected, expected, expected, 1)
+
+
+def test_comparator_offset_averages_out(selftest_image):
+    # 3 mV at 2.5 kohm is 1.2 uA, which moves the two orders to 4 and 6 and their mean back to 5
+    result = self_test(selftest_image, 4.0, comparator_mv=3.0)
+    assert (result["c1"], result["c2"], result["code"], result["pass"]) == (4, 6, 5, 1)
+
+
+def test_offset_outside_the_window_fails(selftest_image):
+    result = self_test(selftest_image, 12.0)
+    assert (result["code"], result["pass"]) == (1, 0)
+
+
+@pytest.mark.parametrize("case, message", [("missing.txt", "lacks parameters"),
+                                           ("garbled.txt", "not a name and a number"),
+                                           ("absent.txt", "cannot open")])
+def test_bad_parameter_file_is_fatal(bench_image, case, message):
+    done = simulate(bench_image, f"+model_params={CASES / case}", "+prbs=7", "+bits=200", "+amplitude=1e-6",
+                    folder=bench_image.parent)
+    assert "FATAL" in done.stdout + done.stderr and message in done.stdout + done.stderr
+    assert "model_bench_done" not in done.stdout
+
+
+def test_no_parameter_file_is_fatal(bench_image):
+    done = simulate(bench_image, "+prbs=7", "+bits=200", "+amplitude=1e-6", folder=bench_image.parent)
+    assert "FATAL" in done.stdout + done.stderr and "model_params" in done.stdout + done.stderr
+
+
+def test_sweep_gives_gain_and_two_pole_bandwidth(bench_image, tmp_path):
+    # two poles at 1 GHz from 2500 ohm: 68 dBohm and 643 MHz
+    frequencies = [10e6] + list(np.logspace(8.5, 9.3, 25))
+    sweep = tmp_path / "sweep.txt"
+    sweep.write_text("".join(f"{f:.9e}\n" for f in frequencies))
+    done = simulate(bench_image, f"+model_params={CASES / 'params.txt'}", f"+sweep={sweep}",
+                    folder=bench_image.parent)
+    assert done.returncode == 0, done.stdout
+    freq, gain = [], []
+    for line in done.stdout.splitlines():
+        if line.startswith("sine "):
+            numbers = [float(word) for word in line.split()[1:]]
+            freq.append(numbers[0])
+            gain.append(model_fit.sine_amplitude(dict(zip(("n", "s", "c", "ss", "sc", "cc", "v", "vs", "vc"),
+                                                          numbers[1:]))))
+    assert model_fit.value_at(freq, gain, 10e6) == pytest.approx(2500, rel=1e-3)
+    expected = 1e9 * math.sqrt(math.sqrt(10 ** 0.3 * (1 + 1e-4) ** 2) - 1)
+    assert model_fit.bandwidth(freq, gain) == pytest.approx(expected, rel=5e-3)
+
+
+def record(image, case, amplitude, bits=600, noise=0):
+    done = simulate(image, f"+model_params={CASES / case}", "+prbs=7", f"+bits={bits}", f"+amplitude={amplitude}",
+                    f"+noise={noise}", "+seed=3", folder=image.parent)
+    assert done.returncode == 0, done.stdout
+    return model_bench.parse_record(done.stdout)
+
+
+def test_limiter_levels(bench_image):
+    # 400 uA at 2500 ohm would give 1 V; the limiter holds it at 0.2 tanh(5) V
+    eye = record(bench_image, "params.txt", 400e-6)
+    assert eye["high"] == pytest.approx(0.2 * math.tanh(5), rel=1e-3)
+    assert eye["low"] == pytest.approx(-0.2 * math.tanh(5), rel=1e-3)
+    assert eye["errors"] == 0
+
+
+def test_small_signal_levels_follow_the_gain(bench_image):
+    # poles at 20 GHz settle within the bit, so each level is the full Z times the current
+    eye = record(bench_image, "fast.txt", 2e-6)
+    assert eye["high"] - eye["low"] == pytest.approx(2 * 2500 * 2e-6, rel=1e-3)
+
+
+def test_noise_level_matches_its_density(bench_image):
+    # white 7 pA/rtHz with the f-squared corner at 1 GHz, through two poles at 1 GHz, integrated to 25 GHz
+    eye = record(bench_image, "noisy.txt", 1e-12, bits=1500, noise=1)
+    freq = np.logspace(3, math.log10(25e9), 20000)
+    shape = np.abs(model_fit.two_pole(freq, 1e9, 1e9) * model_fit.high_pass(freq, 2e5)) ** 2
+    variance = np.trapezoid(shape * 49e-24 * (1 + (freq / 1e9) ** 2), freq)
+    expected = 2500 * math.sqrt(variance)
+    assert (eye["sigma1"] + eye["sigma0"]) / 2 == pytest.approx(expected, rel=0.08)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasureError, match="did not finish"):
+        model_bench.parse_record("phase 0 1 2 3 4 5 6 7\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        model_bench.parse_record("phase 0 1 x 3 4 5 6 7\nmodel_bench_done\n")
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(MeasureError, match="fields"):
+        model_bench.parse_sweep("sine 1 2 3\nmodel_bench_done\n")
+    with pytest.raises(MeasureError, match="frequencies"):
+        model_bench.parse_sweep("model_bench_done\n")
