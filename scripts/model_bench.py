@@ -149,7 +149,7 @@ def measure(env, test_params, seed):
     sigma = params["noise_a_rms"]
     sensitivity = Q_TARGET * sigma
 
-    # model image and its runs, two at a time
+    # model image and its runs
     image = folder / "model_bench.vvp"
     run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], folder / "iverilog.log", folder)
     sweep_file = folder / "sweep_hz.txt"
@@ -160,11 +160,8 @@ def measure(env, test_params, seed):
         "record": common + ["+prbs=15", f"+bits={PRBS_BITS}", f"+amplitude={sensitivity:.9g}", "+noise=1"],
         "limit": common + ["+prbs=7", "+bits=1334", f"+amplitude={LIMIT_CURRENT:.9g}", "+noise=0"],
     }
-    outputs = {}
-    for group in (("sweep", "record"), ("limit",)):
-        running = {name: start(jobs[name], folder / f"model_{name}.log", folder) for name in group}
-        for name, job in running.items():
-            outputs[name] = finish(job, name, folder)
+    outputs = {name: finish(start(command, folder / f"model_{name}.log", folder), name, folder)
+               for name, command in jobs.items()}
 
     # transistor chain
     run_decks(env, {"chain": deck_head("transimpedance of the whole receiver on transistors, photodiode model and "

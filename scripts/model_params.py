@@ -59,26 +59,23 @@ def deck_head(title, env, top=True):
 
 
 def run_decks(env, decks):
-    """Run the decks two at a time and return each log; any ngspice failure stops the run."""
+    """Run the decks one after another and return each log; any ngspice failure stops the run."""
     folder = env["dir"]
-    names = list(decks)
     logs = {}
-    for start in range(0, len(names), 2):
-        running = []
-        for name in names[start:start + 2]:
-            deck = folder / f"{name}.sp"
-            log = folder / f"{name}.log"
-            deck.write_text(decks[name])
-            running.append((name, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
-                                                        stdout=log.open("w"), stderr=subprocess.STDOUT)))
-        for name, log, process in running:
-            if process.wait() != 0:
-                raise MeasureError(f"ngspice failed on {name}.sp, see {log}")
-            text = log.read_text(errors="replace")
-            for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
-                if marker in text:
-                    raise MeasureError(f"{log}: {marker}")
-            logs[name] = log
+    for name, text in decks.items():
+        deck = folder / f"{name}.sp"
+        log = folder / f"{name}.log"
+        deck.write_text(text)
+        with log.open("w") as output:
+            code = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                  stderr=subprocess.STDOUT).returncode
+        if code != 0:
+            raise MeasureError(f"ngspice failed on {name}.sp, see {log}")
+        text = log.read_text(errors="replace")
+        for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+            if marker in text:
+                raise MeasureError(f"{log}: {marker}")
+        logs[name] = log
     return logs
 
 
