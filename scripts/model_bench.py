@@ -21,7 +21,7 @@ from model_params import deck_head, environment, load_columns, run_decks  # noqa
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "rx_model.sv", ROOT / "model" / "model_bench.sv"]
 Q_TARGET = 6.0
-PRBS_BITS = 2 ** 15 - 1 + 64
+PRBS_BITS = 2 ** 15 + 65
 LIMIT_CURRENT = 400e-6
 SWEEP_HZ = [10e6] + list(np.logspace(8, math.log10(5e9), 71))
 
@@ -68,12 +68,12 @@ def run(command, log, cwd):
 def parameters(env, test_params):
     """Receive-mode parameters from the blocks, test-mode ones from the test script, in one file."""
     folder = env["dir"]
+    script = ROOT / "scripts" / "test_params.py"
+    if test_params is None and not script.is_file():
+        raise MeasureError("scripts/test_params.py not found, so the test-mode parameters have no source")
     receive = folder / "receive_params.txt"
     run(["python3", "scripts/model_params.py", "--out", str(receive)], folder / "model_params.log", ROOT)
     if test_params is None:
-        script = ROOT / "scripts" / "test_params.py"
-        if not script.is_file():
-            raise MeasureError("scripts/test_params.py not found, so the test-mode parameters have no source")
         test_params = folder / "test_params.txt"
         run(["python3", str(script), "--out", str(test_params)], folder / "test_params.log", ROOT)
     test_params = Path(test_params)

@@ -10,4 +10,4 @@ Icarus supports neither a case on string values nor inout function arguments. Th
 
 ## Fix
 
-The parameter names are matched in an if chain, the Gaussian samples come from $dist_normal in millionths of a sigma with one seed for the input noise and one for the comparator, the step task is static, and the noise sources are skipped while noise_scale is 0. The model now runs about 22000 steps a second with noise, and the PRBS15 record of 32831 bits takes about a minute.
+The parameter names are matched in an if chain, the Gaussian samples come from $dist_normal in millionths of a sigma with one seed for the input noise and one for the comparator, the step task is static, and the noise sources are skipped while noise_scale is 0. The model now runs about 22000 steps a second with noise, and the PRBS15 record of 32833 bits takes about a minute.

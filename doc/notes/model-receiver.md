@@ -88,13 +88,13 @@ The bench was run with `signoff sim` at tt, ss_hot and ff_hot, with the extracte
 | sensitivity_ua | .noise | 1.50 | 1.50 | 1.80 |
 | sensitivity_dbm | .noise | −23.9 | −23.9 | −23.1 |
 | prbs_q | model | 3.09 | 3.16 | 3.21 |
-| prbs_errors in 32767 bits | model | 31 | 27 | 18 |
+| prbs_errors | model | 31 | 27 | 18 |
 | prbs_sigma_ua | model | 0.48 | 0.47 | 0.56 |
 | limit_high_mv, limit_low_mv | model | ±207 | ±198 | ±286 |
 | CPU time of the bench, s | | 113 | 109 | 88 |
 
-About two thirds of the CPU time is the PRBS15 record in Icarus, and the rest is the five ngspice decks.
+The ss_hot and ff_hot records counted 32767 bits. The record was then lengthened to 2^15 + 65 bits so that at least 2^15 are counted after the first 64, and the tt run was repeated with 32769 counted bits and the same Q and errors. About two thirds of the CPU time is the PRBS15 record in Icarus, and the rest is the five ngspice decks.
 
 ## Sensitivity and the record
 
-The sensitivity follows the specification's definition, Q·σ with σ from .noise to 1 GHz. The model's noise is not cut at 1 GHz, because nothing in the chain cuts it there. At tt the record at the sensitivity amplitude gives a Q of 3.1 and 31 errors in 32767 bits, and the level spread referred to the input is 0.48 µA against the 0.25 µA of sigma_ua. Integrating the model's own density gives 0.33 µA to 2 GHz and 0.47 µA to the 25 GHz of its step rate, so most of the difference is noise above 1 GHz. Two real poles fall more slowly there than the transistor chain does (at 4 GHz the model's response is 2.6 times the composed one), so the model overstates this part. The record's Q is therefore a pessimistic model figure, and the sensitivity row of the datasheet stays with the specification's definition.
+The sensitivity follows the specification's definition, Q·σ with σ from .noise to 1 GHz. The model's noise is not cut at 1 GHz, because nothing in the chain cuts it there. At tt the record at the sensitivity amplitude gives a Q of 3.1 and 31 errors in 32769 bits, and the level spread referred to the input is 0.48 µA against the 0.25 µA of sigma_ua. Integrating the model's own density gives 0.33 µA to 2 GHz and 0.47 µA to the 25 GHz of its step rate, so most of the difference is noise above 1 GHz. Two real poles fall more slowly there than the transistor chain does (at 4 GHz the model's response is 2.6 times the composed one), so the model overstates this part. The record's Q is therefore a pessimistic model figure, and the sensitivity row of the datasheet stays with the specification's definition.
