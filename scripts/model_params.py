@@ -2,7 +2,6 @@
 """Receive-mode parameters of the real-number model, from block simulations at the corner in the environment."""
 
 import argparse
-import math
 import os
 import subprocess
 import sys
