@@ -33,7 +33,7 @@ def simulate(image, *plusargs, folder):
 @pytest.fixture(scope="module")
 def selftest_image(tmp_path_factory):
     folder = tmp_path_factory.mktemp("selftest")
-    return build(folder, ROOT / "rtl" / "selftest_seq.sv", MODEL, ROOT / "tests" / "model_selftest_tb.sv")
+    return build(folder, ROOT / "rtl" / "selftest_seq.sv", MODEL, CASES / "selftest_tb.sv")
 
 
 @pytest.fixture(scope="module")
