@@ -7,10 +7,15 @@ work=${FLOW_WORK:-$root/build/flow}
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
+rm -rf "$work"
 mkdir -p "$work"
-flow_make=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
+
+# the platform deck asks for four threads, so a copy runs on one
+sed 's/^threads([0-9]*)/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$work/sky130hd.lydrc"
 
 # the flow's lvs target fails as installed, so only finish and the klayout drc are made
+flow_make=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2
+           KLAYOUT_DRC_FILE="$work/sky130hd.lydrc")
 "${flow_make[@]}" finish > "$work/flow.log" 2>&1
 "${flow_make[@]}" drc >> "$work/flow.log" 2>&1
 
