@@ -12,6 +12,9 @@ module sequencer_tb;
   // decisions within this many sigma of the threshold may go either way
   localparam real NOISE_SIGMAS = 3.5;
 
+  // 800 forced-code means are checked in every run, so their band is wider
+  localparam real AVERAGE_SIGMAS = 6.0;
+
   logic clk = 1'b0;
   logic rst_n;
   logic start = 1'b0;
@@ -208,7 +211,7 @@ module sequencer_tb;
         if (cycle >= FORCE_CYCLES - AVERAGED) sum += v_od;
       end
       expected = die_output(force_code, chain_offset);
-      tolerance = NOISE_SIGMAS * sigma_v / $sqrt(AVERAGED) + 0.01 * (expected < 0 ? -expected : expected);
+      tolerance = AVERAGE_SIGMAS * sigma_v / $sqrt(AVERAGED) + 0.01 * (expected < 0 ? -expected : expected);
       if (expected > 0.5 * vlim_v || expected < -0.5 * vlim_v)
         check(name, 1'b0, $sformatf("forced code %0d expects %.4f V, beyond the linear range", force_code, expected));
       else
