@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test tools rtl prbs layout clean offset-split crossings extracted-runs
+.PHONY: all test tools rtl prbs layout clean offset-split crossings extracted-runs flow
 
 all: tools rtl
 	signoff sim signoff/pyrtia.toml chain --corner $(CORNER) --out build/main
@@ -88,6 +88,10 @@ crossings: tools layout
 
 prbs:
 	python3 scripts/prbs.py --out benches/prbs7.inc
+
+# selftest_seq through the stock flow, two threads, into build/flow
+flow:
+	python3 scripts/flow_report.py --run
 
 clean:
 	rm -rf build

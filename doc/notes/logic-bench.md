@@ -52,7 +52,7 @@ reset_tb.sv drives every input of the sequencer to a known level, pulls rst_n lo
 
 ## Fault
 
-tests/faults/flip_clamp_wrap.patch clamps the high flip-check code only when the larger search result is 15. A result of 14 then wraps to code 0, and a good die whose result in one order is 14 fails. Against the stand-in model the bench counts 10 failed checks with the fault and none without it.
+tests/faults/flip_clamp_wrap.patch clamps the high flip-check code only when the larger search result is 15. A result of 14 then wraps to code 0, and a good die whose result in one order is 14 fails. On a copy of the project with the patch applied, `signoff sim` of the logic bench with the stand-in model counted 10 failed checks (185 passing dies) against none (201 passing dies) without it. The fault run of signoff (`signoff run --only faults`) was started once and stopped, because its clean reference run simulated every row of the configuration, which does not fit on two cores.
 
 ## Status
 
