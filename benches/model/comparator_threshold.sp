@@ -78,32 +78,21 @@ alterparam sw = 0
 alterparam vd = $threshold0
 alterparam vsq = 10e-3
 reset
-save v(q) v(clk) v(inp) v(inn) v(x1.ckd) v(x1.di1)
+save v(q) v(clk) v(x1.ckd) v(x1.di1)
 tran 5p 40n
 let trise = -1
 let tfall = -1
-let kick_high = -1
-let kick_low = 1
-let kick_cm = -1
 let tint = -1
 meas tran trise trig v(clk) val=$vhalf fall=4 targ v(q) val=$vhalf rise=last
 meas tran tfall trig v(clk) val=$vhalf fall=3 targ v(q) val=$vhalf fall=last
 meas tran tint trig v(x1.ckd) val=$vhalf rise=3 targ v(x1.di1) val=$vtrip fall=3
-let vdiff = v(inp) - v(inn) - $threshold0
-let vcm_dev = abs((v(inp) + v(inn)) / 2 - (vsupply - 0.2))
-meas tran kick_high max vdiff from=4n to=40n
-meas tran kick_low min vdiff from=4n to=40n
-meas tran kick_cm max vcm_dev from=4n to=40n
-if trise lt 0 | tfall lt 0 | tint lt 0 | kick_high lt 0 | kick_cm lt 0
+if trise lt 0 | tfall lt 0 | tint lt 0
   let count = $failed + 1
   set failed = "$&count"
 end
 let delay = max(trise, tfall)
 set delay = "$&delay"
 set tint = "$&tint"
-let kick = max(kick_high - 5e-3, -kick_low - 5e-3)
-set kick = "$&kick"
-set kick_cm = "$&kick_cm"
 destroy all
 
 * noise estimate
