@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test tools rtl prbs layout clean offset-split crossings extracted-runs
+.PHONY: all test tools rtl prbs layout clean offset-split crossings extracted-runs overload-sweep datasheet
 
 all: tools rtl
 	signoff sim signoff/pyrtia.toml chain --corner $(CORNER) --out build/main
@@ -84,6 +84,30 @@ crossings: tools layout
 		done; \
 	done; \
 	grep -v "^Not a sign-off" build/crossings/summary.txt; \
+	exit $$status
+
+# outside CI: amplitudes upward at each corner, stopping a corner after its first closed eye
+OVERLOAD_CORNERS ?= ss_cold ff_hot
+OVERLOAD_AMPLITUDES ?= 400 800 1200 1600 2000 2400
+
+overload-sweep: tools layout
+	@mkdir -p build/overload
+	@rm -rf build/overload/*
+	@status=0; \
+	for amplitude in $(OVERLOAD_AMPLITUDES); do \
+		for corner in $(OVERLOAD_CORNERS); do \
+			name=$${corner}_$${amplitude}ua; \
+			if test -e build/overload/$$corner.closed; then echo "$$name: not run, the eye closed at $$(cat build/overload/$$corner.closed) uA"; continue; fi; \
+			echo "$$name: running"; \
+			signoff sim sweeps/overload.toml overload --corner $$name -j 2 --out build/overload/$$name > build/overload/$$name.out 2>&1 || status=1; \
+			post=build/overload/$$name/spec/overload/$$name/post.log; \
+			if ! awk '$$1 == "width_ui" { found = 1; if ($$3 >= 0.6) open = 1 } END { exit !(found && open) }' $$post 2>/dev/null; then \
+				echo $$amplitude > build/overload/$$corner.closed; \
+			fi; \
+		done; \
+	done; \
+	python3 scripts/datasheet.py overload --sweep build/overload --corners "$(OVERLOAD_CORNERS)" --amplitudes "$(OVERLOAD_AMPLITUDES)" \
+		--commit $$(git rev-parse --short HEAD) --date $$(date -u +%F) --out doc/overload.md || status=1; \
 	exit $$status
 
 prbs:
