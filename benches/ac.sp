@@ -39,5 +39,9 @@ meas ac f3db when vdb(zod)=edge fall=1
 let bw = f3db/1e6
 echo "z_dbohm = $&z10"
 echo "bw_mhz = $&bw"
+
+* curve for the datasheet
+let zmag = mag(zod)
+wrdata transimpedance.dat zmag
 .endc
 .end

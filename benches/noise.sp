@@ -49,5 +49,10 @@ let z100 = mag(v(outp) - v(outn))
 echo "z100_ohm = $&z100"
 setplot noise3
 print all
+
+* output density for the datasheet, from a run without the per-device summary, which keeps a single point
+noise v(outp,outn) ipdp dec 50 1k 1g
+setplot previous
+wrdata noise_density.dat onoise_spectrum
 .endc
 .end
