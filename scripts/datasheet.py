@@ -1,0 +1,651 @@
+#!/usr/bin/env python3
+"""Datasheet of the receiver from a sign-off run (doc/datasheet.md), and the record of the overload sweep (doc/overload.md)."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import eye as eye_measure  # noqa: E402
+import prbs  # noqa: E402
+from figures import NUMBER, MeasureError, load_waveform, read_figures  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RESPONSIVITY_A_W = 0.37
+HORIZONTAL_EYE_MIN_UI = 0.6
+LSB_UA = 2.0
+FULL_SCALE_CODE = 15
+PASS_CODES = (3, 12)
+TESTER_CODES = (4, 11)
+MODEL_FIGURES = ["sensitivity_ua", "sensitivity_dbm", "bw_mhz", "bw_error_pct"]
+
+# command benches have no netlist in their run folders
+COMMAND_SOURCES = {"model": "model", "logic": "model", "flow": "routed sequencer"}
+
+
+# conversions
+
+def optical_dbm(x_ua):
+    """Optical power of a peak-to-peak photocurrent X, constant-envelope DPSK, so P = X / responsivity."""
+    if not (isinstance(x_ua, (int, float)) and math.isfinite(x_ua) and x_ua > 0):
+        raise MeasureError(f"photocurrent {x_ua!r} uA has no optical power in dBm")
+    return 10 * math.log10(x_ua * 1e-6 / RESPONSIVITY_A_W / 1e-3)
+
+
+def normal_cdf(z):
+    return 0.5 * (1 + math.erf(z / math.sqrt(2)))
+
+
+def pass_window_ua(codes=PASS_CODES):
+    """Input-referred offsets whose reported code lies in the pass window.
+
+    Code c adds (2c - 15) uA to i_d, so an offset o is cancelled at x = (15 - o) / 2, and the search
+    reports code c for x in [c, c + 1). Codes 3 to 12 therefore take o from -11 to +9 uA.
+    """
+    low_code, high_code = codes
+    return (FULL_SCALE_CODE - 2 * (high_code + 1)) * LSB_UA / 2, (FULL_SCALE_CODE - 2 * low_code) * LSB_UA / 2
+
+
+def sort_yield(sigma_ua, window=None):
+    """Share of dies whose open-loop offset, normal with zero mean, lies in the pass window."""
+    if not (isinstance(sigma_ua, (int, float)) and math.isfinite(sigma_ua) and sigma_ua > 0):
+        raise MeasureError(f"offset sigma {sigma_ua!r} uA is not a positive number")
+    low, high = pass_window_ua() if window is None else window
+    if not low < high:
+        raise MeasureError(f"pass window {low} to {high} uA is empty")
+    return normal_cdf(high / sigma_ua) - normal_cdf(low / sigma_ua)
+
+
+def largest_passing(widths, minimum=HORIZONTAL_EYE_MIN_UI):
+    """Overload from a sweep: the largest amplitude that passes with every smaller one passing too.
+
+    widths maps amplitude to horizontal eye in UI, or None for a run that failed or was not run.
+    Returns (amplitude or None, every amplitude passed).
+    """
+    if not widths:
+        raise MeasureError("the sweep holds no amplitude")
+    best = None
+    for amplitude in sorted(widths):
+        width = widths[amplitude]
+        if width is None or width < minimum:
+            return best, False
+        best = amplitude
+    return best, True
+
+
+def fmt(value):
+    if value is None:
+        raise MeasureError("a figure is missing")
+    if not math.isfinite(value):
+        raise MeasureError(f"figure {value} is not finite")
+    size = abs(value)
+    if size >= 100:
+        return f"{value:.0f}"
+    if size >= 10:
+        return f"{value:.1f}"
+    if size >= 1:
+        return f"{value:.2f}"
+    if value == 0:
+        return "0"
+    return f"{value:.3g}"
+
+
+# sign-off output
+
+def load_config(path):
+    """Corners, benches and spec rows of a configuration and the files it includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no configuration {path}")
+    corners, benches, rows, seen = [], {}, [], set()
+
+    def read(file):
+        if file in seen:
+            return
+        seen.add(file)
+        if not file.is_file():
+            raise MeasureError(f"no configuration {file}")
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise MeasureError(f"{file}: {error}") from None
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            read(ROOT / name if not Path(name).is_absolute() else Path(name))
+        corners.extend(corner["name"] for corner in data.get("corner", []))
+        for bench in data.get("bench", []):
+            benches[bench["name"]] = bench
+        rows.extend(data.get("spec", []))
+
+    read(path.resolve())
+    if not corners or not rows:
+        raise MeasureError(f"{path}: no corners or no spec rows")
+    return corners, benches, rows
+
+
+def load_values(path):
+    """values.csv as {row: [(where, value, unit)]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no values file {path}")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or header[:4] != ["row", "where", "value", "unit"]:
+            raise MeasureError(f"{path}: the header is not row,where,value,unit")
+        for number, fields in enumerate(reader, 2):
+            if not fields:
+                continue
+            if len(fields) < 4 or not re.fullmatch(NUMBER, fields[2].strip()):
+                raise MeasureError(f"{path}:{number}: not a row, a place and a number: {','.join(fields)[:80]!r}")
+            values.setdefault(fields[0], []).append((fields[1], float(fields[2]), fields[3]))
+    if not values:
+        raise MeasureError(f"{path}: no rows")
+    return values
+
+
+def load_pending(path):
+    """Rows of signoff/pending as {key: reason}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no pending list {path}")
+    pending = {}
+    for line in path.read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.strip().partition(" ")
+            pending[key] = reason.strip()
+    return pending
+
+
+def load_statuses(path, rows):
+    """signoff's own status of each row, from table.md, matched by the row's words."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no table {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 8 and cells[0] not in ("Row", "---"):
+            found[cells[0]] = cells[-1].replace(" on the schematic", "")
+    statuses = {}
+    for row in rows:
+        label = row.get("about", row["name"])
+        if label not in found:
+            raise MeasureError(f"{path}: no status for row {row['name']}")
+        statuses[row["name"]] = found[label]
+    return statuses
+
+
+def corner_of(where):
+    return re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
+
+
+def row_corners(row, corners):
+    return row.get("corners", corners)
+
+
+def row_cells(row, values, corners):
+    """One text cell a corner: the figure, both ends of a 3-sigma span, or the worst sample."""
+    found = values.get(row["name"], [])
+    cells = {}
+    for corner in row_corners(row, corners):
+        here = [value for where, value, _ in found if corner_of(where) == corner]
+        if not here:
+            raise MeasureError(f"row {row['name']} has no figure at {corner}")
+        if row.get("statistic") == "3sigma":
+            if len(here) != 2:
+                raise MeasureError(f"row {row['name']} at {corner}: {len(here)} figures where a 3-sigma span has 2")
+            cells[corner] = f"{fmt(min(here))} / {fmt(max(here))}"
+        elif row.get("samples") and not row.get("statistic"):
+            worst = max(here) if "max" in row else min(here)
+            cells[corner] = f"{fmt(worst)} ({len(here)} samples)"
+        else:
+            if len(here) != 1:
+                raise MeasureError(f"row {row['name']} at {corner}: {len(here)} figures where one is expected")
+            cells[corner] = fmt(here[0])
+    return cells
+
+
+def corner_figure(values, name, corner):
+    here = [value for where, value, _ in values.get(name, []) if corner_of(where) == corner]
+    if len(here) != 1:
+        raise MeasureError(f"row {name} has {len(here)} figures at {corner} where one is expected")
+    return here[0]
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        text = f"±{high:g}" if low == -high else f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f"≥ {low:g}"
+    else:
+        text = f"≤ {high:g}"
+    statistic = {"3sigma": " (3σ)", "sigma": " (σ)"}.get(row.get("statistic"), "")
+    return f"{text} {unit}{statistic}".replace("  ", " ").strip()
+
+
+def run_folder(spec, bench, corner):
+    """A corner's run folder, or its first mismatch sample."""
+    for name in (corner, f"{corner}_sample_1"):
+        folder = Path(spec) / bench / name
+        if folder.is_dir():
+            return folder
+    return None
+
+
+def netlist_source(spec, bench, corner, benches, sampled):
+    """What the core was in the run: read from the run's own netlist, since signoff labels every row schematic."""
+    folder = run_folder(spec, bench, corner)
+    if folder is None:
+        raise MeasureError(f"no run folder for bench {bench} at {corner} in {spec}")
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        if "command" in benches.get(bench, {}) and bench in COMMAND_SOURCES:
+            return COMMAND_SOURCES[bench]
+        raise MeasureError(f"{folder}: no cells.spice, so the source of its figures is unknown")
+    text = cells.read_text(errors="replace")
+    if not re.search(r"(?m)^\.subckt tia_input ", text):
+        return "schematic, no core"
+    core = "schematic core" if re.search(r"(?m)^xm1a ", text) else "extracted core"
+    return f"{core}, schematic mismatch" if sampled else core
+
+
+# overload record
+
+def overload_levels(wave, log):
+    """Mean differential level of the ones and the zeros at the best sampling phase, and the ideal level X*Z."""
+    figures = read_figures(log, ["z_ohm", "x_ua"])
+    t, v = load_waveform(wave)
+    bits = np.array(prbs.prbs7(127))
+    ui = prbs.UI_PS * 1e-12
+    first = prbs.START_NS * 1e-9 + prbs.LEAD_BITS * ui
+    result = eye_measure.eye(t, v, bits, first, ui)
+    instants = first + np.arange(len(bits)) * ui + result["phase_ps"] * 1e-12
+    samples = np.interp(instants, t, v)
+    return {
+        "top_mv": 1e3 * float(np.mean(samples[bits == 1])),
+        "bottom_mv": 1e3 * float(np.mean(samples[bits == 0])),
+        "lowest_one_mv": 1e3 * float(np.min(samples[bits == 1])),
+        "highest_zero_mv": 1e3 * float(np.max(samples[bits == 0])),
+        "linear_mv": 1e3 * figures["x_ua"] * 1e-6 * figures["z_ohm"],
+    }
+
+
+def sweep_run(sweep, corner, amplitude):
+    """One run of the sweep: its figures, or the reason it has none."""
+    name = f"{corner}_{amplitude}ua"
+    folder = Path(sweep) / name / "spec" / "overload" / name
+    closed = Path(sweep) / f"{corner}.closed"
+    if not folder.is_dir():
+        if closed.is_file() and int(closed.read_text().split()[0]) < amplitude:
+            return {"status": f"not run, the corner stopped at {closed.read_text().split()[0]} uA"}
+        raise MeasureError(f"no run {folder}, and no lower amplitude closed the eye at {corner}")
+    try:
+        figures = read_figures(folder / "post.log", ["width_ui", "vertical_pct", "bit_errors"])
+        figures.update(read_figures(folder / "run.log", ["z_ohm", "x_ua"]))
+    except MeasureError as error:
+        return {"status": f"failed: {error}"}
+    if abs(figures["x_ua"] - amplitude) > 1e-6 * amplitude:
+        raise MeasureError(f"{folder}: the deck ran at {figures['x_ua']} uA, not {amplitude} uA")
+    figures["status"] = "open" if figures["width_ui"] >= HORIZONTAL_EYE_MIN_UI else "closed"
+    figures["vertical_mv"] = figures["vertical_pct"] / 100 * 2 * amplitude * 1e-6 * figures["z_ohm"] * 1e3
+    figures["folder"] = folder
+    return figures
+
+
+def overload_record(sweep, corners, amplitudes, commit, date):
+    runs = {(corner, amplitude): sweep_run(sweep, corner, amplitude) for corner in corners for amplitude in amplitudes}
+    lines = [
+        "# Overload sweep",
+        "",
+        f"Generated by scripts/datasheet.py from `make overload-sweep` (sweeps/overload.toml) on commit {commit}, run on {date}. "
+        "Do not edit by hand.",
+        "",
+        "The overload bench sends the 127-bit PRBS7 record at 1.25 Gb/s in receive mode, with each photodiode current "
+        "swinging between 0 and X in antiphase, through the whole receiver on transistors with tia_input from its "
+        "extraction. The sweep raises X at ss_cold and at ff_hot, one run at a time, and stops a corner after the first "
+        f"amplitude whose horizontal eye is below {HORIZONTAL_EYE_MIN_UI} UI or whose run failed. The overload is the largest X "
+        "whose horizontal eye and every smaller amplitude's are at least 0.6 UI. Optical power is X / 0.37 A/W. "
+        "The vertical eye is the best opening as a share of the ideal swing 2·X·|Z(10 MHz)| of the same run, so it falls "
+        "as the chain limits.",
+        "",
+        "## Runs",
+        "",
+        "| corner | X (uA) | optical (dBm) | horizontal eye (UI) | vertical eye (%) | vertical eye (mV) | bit errors | result |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        for amplitude in amplitudes:
+            run = runs[(corner, amplitude)]
+            if "width_ui" in run:
+                lines.append(f"| {corner} | {amplitude} | {optical_dbm(amplitude):+.1f} | {run['width_ui']:.3f} | "
+                             f"{fmt(run['vertical_pct'])} | {fmt(run['vertical_mv'])} | {run['bit_errors']:.0f} | {run['status']} |")
+            else:
+                lines.append(f"| {corner} | {amplitude} | {optical_dbm(amplitude):+.1f} | | | | | {run['status']} |")
+    lines += ["", "## Overload", "", "| corner | overload (uA) | overload (dBm) |", "|---|---|---|"]
+    for corner in corners:
+        widths = {amplitude: runs[(corner, amplitude)].get("width_ui") for amplitude in amplitudes}
+        best, every = largest_passing(widths)
+        if best is None:
+            lines.append(f"| {corner} | below {min(amplitudes)} | below {optical_dbm(min(amplitudes)):+.1f} |")
+        elif every:
+            lines.append(f"| {corner} | ≥ {best} | ≥ {optical_dbm(best):+.1f} |")
+        else:
+            lines.append(f"| {corner} | {best} | {optical_dbm(best):+.1f} |")
+    lines += [
+        "",
+        "A figure written with ≥ is the largest amplitude run, where the eye was still open, so the overload lies above it.",
+        "",
+        "## Output levels at the lowest amplitude",
+        "",
+        f"The differential output at the sampling phase of the best vertical opening, over the 127 bits at {min(amplitudes)} uA, "
+        "gives the levels against which the model's limiter is checked. The linear level is X·|Z(10 MHz)| of the same run.",
+        "",
+        "| corner | ones, mean (mV) | zeros, mean (mV) | lowest one (mV) | highest zero (mV) | linear level (mV) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        run = runs[(corner, min(amplitudes))]
+        if "folder" not in run:
+            raise MeasureError(f"the {min(amplitudes)} uA run at {corner} has no eye: {run['status']}")
+        levels = overload_levels(run["folder"] / "eye.dat", run["folder"] / "run.log")
+        lines.append(f"| {corner} | {levels['top_mv']:.0f} | {levels['bottom_mv']:.0f} | {levels['lowest_one_mv']:.0f} | "
+                     f"{levels['highest_zero_mv']:.0f} | {levels['linear_mv']:.0f} |")
+    return "\n".join(lines) + "\n"
+
+
+def read_overload(path):
+    """{corner: (uA, qualifier)} from the overload table of doc/overload.md."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no overload record {path}; run make overload-sweep")
+    found, inside = {}, False
+    for line in path.read_text().splitlines():
+        if line.startswith("| corner | overload (uA)"):
+            inside = True
+            continue
+        if inside:
+            if not line.startswith("|"):
+                break
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if cells[0].startswith("---"):
+                continue
+            match = re.fullmatch(r"(≥ |below )?(\d+(?:\.\d+)?)", cells[1])
+            if not match:
+                raise MeasureError(f"{path}: overload {cells[1]!r} at {cells[0]} is not a figure")
+            found[cells[0]] = (float(match.group(2)), (match.group(1) or "").strip())
+    if not found:
+        raise MeasureError(f"{path}: no overload table")
+    return found
+
+
+# datasheet
+
+PORTS = [
+    ("inp, inn", "in", "photodiode currents, 150 fF photodiode and 50 fF pad each"),
+    ("outp, outn", "out", "CML output into a 100 Ω differential line"),
+    ("iref", "in", "50 µA reference current"),
+    ("test", "in", "1 opens the offset loop and enables the DAC and the comparator clock"),
+    ("dac3 to dac0, dac_en", "in", "DAC code (offset binary) and enable; code c adds (2c − 15) µA to i_d"),
+    ("swap", "in", "exchanges the comparator inputs"),
+    ("clk", "in", "100 MHz test clock"),
+    ("q", "out", "comparator decision, 1 when v_od > 0 with swap low"),
+    ("vdd, vss", "supply", "1.62 to 1.98 V"),
+]
+
+SEQUENCER_PORTS = [
+    ("clk, rst_n", "in", "clock and active-low reset"),
+    ("start", "in", "a rising edge starts the self-test"),
+    ("force_en, force_code[3:0]", "in", "hold test mode at a fixed DAC code, for the tester's gain reading"),
+    ("busy, done", "out", "sequence running, sequence finished"),
+    ("pass", "out", "self-test result"),
+    ("code[3:0]", "out", "output offset as a DAC code"),
+]
+
+PLOTS = [
+    ("transimpedance.png", "Transimpedance against frequency"),
+    ("eye.png", "Eye at 20 µA"),
+    ("noise.png", "Input-referred noise density"),
+    ("staircase.png", "DAC staircase"),
+]
+
+
+def model_figures(spec, corners, pending_model):
+    """Sensitivity and bandwidth of the model at every corner, from the model bench's logs."""
+    figures = {}
+    for corner in corners:
+        folder = Path(spec) / "model" / corner
+        if not folder.is_dir():
+            if pending_model:
+                return None
+            raise MeasureError(f"no run folder {folder} of the model bench")
+        figures[corner] = read_figures(folder / "run.log", MODEL_FIGURES)
+        printed, computed = figures[corner]["sensitivity_dbm"], optical_dbm(figures[corner]["sensitivity_ua"])
+        if abs(printed - computed) > 0.05:
+            raise MeasureError(f"{folder}: sensitivity_dbm = {printed} but {figures[corner]['sensitivity_ua']} uA is {computed:.2f} dBm")
+    return figures
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, date, run_name=None):
+    spec = Path(spec)
+    corners, benches, rows = load_config(config)
+    values = load_values(spec / "values.csv")
+    statuses = load_statuses(spec / "table.md", rows)
+    pending = load_pending(pending_path)
+    overload = read_overload(overload_path)
+    for name, _ in PLOTS:
+        if not (Path(plots) / name).is_file():
+            raise MeasureError(f"no plot {Path(plots) / name}; run scripts/plots.py")
+    if not Path(layout).is_file():
+        raise MeasureError(f"no layout picture {layout}")
+    pending_rows = {row["name"] for row in rows if f"pyrtia:spec:{row['name']}" in pending}
+    pending_model = any(row["figure"].startswith("model.") and row["name"] in pending_rows for row in rows)
+    model = model_figures(spec, corners, pending_model)
+    run = run_name or f"the sign-off run of commit {commit} on {date}"
+
+    lines = [
+        "# pyrtia datasheet",
+        "",
+        f"Generated by scripts/datasheet.py from {run} ({spec}). Do not edit by hand.",
+        "",
+        "pyrtia is a fully differential transimpedance front end on SKY130 for the balanced photodiode pair of a "
+        "1.25 Gb/s DPSK optical receiver. Both photodiodes behind the delay interferometer drive one shunt-feedback "
+        "differential stage, followed by a post-amplifier and a CML buffer into a 100 Ω differential line. An offset "
+        "loop senses the outputs and steers two current sinks at the inputs, so the DC imbalance of the photodiodes and "
+        "the offset of the chain are removed. In test mode the loop is opened, a 4-bit DAC injects a known current at "
+        "the inputs and a clocked comparator reads the output, so wafer sort checks offset and gain with no light. "
+        "A self-test sequencer finds the output offset as a DAC code.",
+        "",
+        "## Ports",
+        "",
+    ]
+    lines += table(["port", "direction", "function"], PORTS)
+    lines += ["", "The self-test sequencer adds these ports.", ""]
+    lines += table(["port", "direction", "function"], SEQUENCER_PORTS)
+
+    # every row at every corner
+    lines += [
+        "",
+        "## Specification rows",
+        "",
+        f"Every figure in this table comes from {run}. The source column says what was simulated. tia_input is "
+        "simulated from its extraction (capacitance only) in every receiver bench, and the other blocks are schematic "
+        "netlists with estimated wire loads. The offset rows draw schematic mismatch on the extracted core. Rows marked "
+        "stretch gate nothing. Where a row runs at fewer corners, the others are marked with a dash.",
+        "",
+    ]
+    body = []
+    notes = []
+    for row in rows:
+        name = row["name"]
+        if name in pending_rows and name not in values:
+            cells = {corner: "pending" for corner in row_corners(row, corners)}
+            source = "not built"
+            notes.append(f"{name}: {pending[f'pyrtia:spec:{name}']}")
+        else:
+            cells = row_cells(row, values, corners)
+            bench = row["figure"].split(".")[0]
+            sources = {netlist_source(spec, bench, corner, benches, bool(row.get("samples"))) for corner in row_corners(row, corners)}
+            if len(sources) != 1:
+                raise MeasureError(f"row {name} has mixed sources {sorted(sources)}")
+            source = sources.pop()
+        status = statuses[name] + (", stretch" if row.get("stretch") and "stretch" not in statuses[name] else "")
+        body.append([name, limit_text(row)] + [cells.get(corner, "–") for corner in corners] + [source, status])
+    lines += table(["row", "limit"] + corners + ["source", "status"], body)
+    if notes:
+        lines += ["", "Rows not yet built, as signoff/pending gives them:", ""]
+        lines += [f"- {note}" for note in notes]
+
+    # sensitivity, overload and dynamic range
+    lines += [
+        "",
+        "## Sensitivity and overload",
+        "",
+        "Optical power is X / 0.37 A/W for X µA peak-to-peak of photocurrent, since DPSK has a constant envelope. "
+        "Sensitivity is the model's Q = 6 estimate, X = Q·σ with σ the input-referred noise from .noise, made by the "
+        "model bench at each corner. Overload is the largest X at which the horizontal eye of the transistor overload "
+        "bench is still 0.6 UI, from the amplitude sweep in the overload record (a separate run, outside CI). "
+        "The dynamic range is the difference of the two in dB of optical power.",
+        "",
+    ]
+    body = []
+    for corner in corners:
+        if model is None:
+            sensitivity = ["pending", "pending", "pending", "pending"]
+        else:
+            figure = model[corner]
+            sensitivity = [fmt(figure["sensitivity_ua"]), f"{optical_dbm(figure['sensitivity_ua']):+.1f}",
+                           fmt(figure["bw_mhz"]), fmt(figure["bw_error_pct"])]
+        if corner in overload:
+            amount, qualifier = overload[corner]
+            prefix = {"≥": "≥ ", "below": "below ", "": ""}[qualifier]
+            over = [f"{prefix}{fmt(amount)}", f"{prefix}{optical_dbm(amount):+.1f}"]
+            if model is None:
+                span = "pending"
+            elif qualifier == "below":
+                span = "below " + f"{optical_dbm(amount) - optical_dbm(model[corner]['sensitivity_ua']):.1f}"
+            else:
+                span = prefix + f"{optical_dbm(amount) - optical_dbm(model[corner]['sensitivity_ua']):.1f}"
+        else:
+            over, span = ["–", "–"], "–"
+        body.append([corner] + sensitivity + over + [span])
+    lines += table(["corner", "sensitivity (µA)", "sensitivity (dBm)", "model bandwidth (MHz)", "bandwidth error (%)",
+                    "overload (µA)", "overload (dBm)", "dynamic range (dB)"], body)
+    if model is None:
+        lines += ["", "The model bench is not built yet, so sensitivity and the model's bandwidth are pending "
+                  "(signoff/pending lists it)."]
+
+    # power and acquisition
+    lines += ["", "## Power and acquisition", "",
+              "Power is taken from a transient in receive mode after the operating point. The acquisition times are "
+              "the times for the output to settle within 1 mV of its final value with 100 and 20 µA on the inputs, in "
+              "the worse order, from power-up with a discharged integrator and after test mode is left.", ""]
+    body = [[corner, fmt(corner_figure(values, "power_corners", corner)),
+             fmt(corner_figure(values, "acquisition_powerup", corner)),
+             fmt(corner_figure(values, "acquisition_test_exit", corner))] for corner in corners]
+    lines += table(["corner", "power (mW)", "acquisition from power-up (µs)", "acquisition after test mode (µs)"], body)
+
+    # wafer sort
+    low, high = pass_window_ua()
+    lines += [
+        "",
+        "## Self-test and wafer sort",
+        "",
+        f"The self-test passes a die whose reported code lies within {PASS_CODES[0]} to {PASS_CODES[1]}. Code c adds "
+        f"(2c − 15) µA to i_d, so an open-loop offset o is cancelled at x = (15 − o)/2 and the search reports code c for "
+        f"x from c to c + 1. The window therefore accepts o from {low:+.0f} to {high:+.0f} µA. With o normal, of zero mean "
+        "and of the standard deviation σ of the row open_loop_offset,",
+        "",
+        f"    yield = Φ({high:.0f} µA / σ) − Φ({low:.0f} µA / σ),",
+        "",
+        "where Φ is the standard normal distribution. The comparator's offset is left out, because the sequencer "
+        "averages the two input orders.",
+        "",
+    ]
+    body = []
+    for corner in corners:
+        sigma = corner_figure(values, "open_loop_offset", corner)
+        share = sort_yield(sigma)
+        body.append([corner, fmt(sigma), f"{100 * share:.4f}", f"{1e6 * (1 - share):.0f}"])
+    lines += table(["corner", "open-loop offset σ (µA)", "sort yield (%)", "dies rejected (ppm)"], body)
+    lines += [
+        "",
+        f"A tester reads the transimpedance from the DC output at forced codes {TESTER_CODES[0]} and {TESTER_CODES[1]}, "
+        f"which differ by {2 * (TESTER_CODES[1] - TESTER_CODES[0])} µA of i_d.",
+        "",
+    ]
+    body = []
+    for corner in corners:
+        gain = corner_figure(values, "tester_gain", corner)
+        body.append([corner, fmt(gain), f"{20 * math.log10(gain * 1e3):.1f}",
+                     fmt(corner_figure(values, "transimpedance", corner))])
+    lines += table(["corner", "tester gain (kΩ)", "tester gain (dBΩ)", "transimpedance at 10 MHz (dBΩ)"], body)
+
+    # plots
+    lines += ["", "## Plots", "",
+              "The plots are drawn by scripts/plots.py from the curves of the sign-off run, the extracted core's "
+              "transistor simulation, and each names its run.", ""]
+    for name, title in PLOTS:
+        lines += [f"![{title}](plots/{name})", ""]
+    lines += ["![Layout of tia_input](layout.png)", "",
+              "The layout of tia_input is drawn from its Magic script by scripts/layout_png.py."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sheet = commands.add_parser("sheet", help="write the datasheet")
+    sheet.add_argument("--spec", default="build/signoff/pyrtia/spec", help="sign-off output folder with values.csv and the run folders")
+    sheet.add_argument("--config", default="signoff/pyrtia.toml")
+    sheet.add_argument("--pending", default="signoff/pending")
+    sheet.add_argument("--overload", default="doc/overload.md")
+    sheet.add_argument("--plots", default="doc/plots")
+    sheet.add_argument("--layout", default="doc/layout.png")
+    sheet.add_argument("--commit", required=True)
+    sheet.add_argument("--date", required=True)
+    sheet.add_argument("--run", help="words that name the run, in place of the commit and date")
+    sheet.add_argument("--out", default="doc/datasheet.md")
+
+    overload = commands.add_parser("overload", help="write the record of the overload sweep")
+    overload.add_argument("--sweep", default="build/overload")
+    overload.add_argument("--corners", required=True, help="corner names, separated by spaces")
+    overload.add_argument("--amplitudes", required=True, help="amplitudes in uA, separated by spaces")
+    overload.add_argument("--commit", required=True)
+    overload.add_argument("--date", required=True)
+    overload.add_argument("--out", default="doc/overload.md")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "sheet":
+            text = datasheet(args.spec, args.config, args.pending, args.overload, args.plots, args.layout, args.commit, args.date, args.run)
+        else:
+            amplitudes = [int(word) for word in args.amplitudes.split()]
+            text = overload_record(args.sweep, args.corners.split(), amplitudes, args.commit, args.date)
+    except (MeasureError, ValueError) as error:
+        print(f"error: {error}")
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

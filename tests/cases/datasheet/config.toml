@@ -1,0 +1,81 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.98
+temp = 85
+res = "low"
+cap = "low"
+
+[[bench]]
+name = "model"
+command = "true"
+cell = "tia_input"
+
+[[spec]]
+name = "transimpedance"
+figure = "ac.z_dbohm"
+min = 60
+unit = "dBohm"
+
+[[spec]]
+name = "offset"
+figure = "offset.vod_mv"
+min = -10
+max = 10
+unit = "mV"
+samples = 30
+statistic = "3sigma"
+
+[[spec]]
+name = "open_loop_offset"
+figure = "offset.open_ua"
+max = 2.5
+unit = "uA"
+samples = 30
+statistic = "sigma"
+about = "input-referred offset in test mode with the loop open"
+
+[[spec]]
+name = "comparator_measures"
+figure = "comparator.failed_measures"
+max = 0
+samples = 2
+corners = ["ff_hot"]
+
+[[spec]]
+name = "model_bw"
+figure = "model.bw_error_pct"
+min = 0
+max = 10
+unit = "%"
+
+[[spec]]
+name = "tester_gain"
+figure = "selftest.gain_kohm1"
+min = 1.0
+unit = "kohm"
+
+[[spec]]
+name = "acquisition_powerup"
+figure = "acquisition.powerup_us"
+max = 50
+unit = "us"
+
+[[spec]]
+name = "acquisition_test_exit"
+figure = "acquisition.test_exit_us"
+max = 20
+unit = "us"
+
+[[spec]]
+name = "power_corners"
+figure = "power.p_mw"
+max = 27
+unit = "mW"
+stretch = true

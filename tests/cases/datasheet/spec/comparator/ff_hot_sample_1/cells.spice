@@ -1,0 +1,2 @@
+.subckt comparator inp inn clk swap test q vdd vss
+.ends

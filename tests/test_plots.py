@@ -1,0 +1,119 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import plots  # noqa: E402
+import prbs  # noqa: E402
+from figures import MeasureError  # noqa: E402
+
+UI = prbs.UI_PS * 1e-12
+
+
+def write_columns(path, x, y):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, np.column_stack([x, y]))
+
+
+def test_transimpedance_in_dbohm(tmp_path):
+    frequency = np.logspace(6, 10, 50)
+    write_columns(tmp_path / "transimpedance.dat", frequency, np.full(50, 1000.0))
+    _, z_db = plots.transimpedance_curve(tmp_path)
+    assert z_db == pytest.approx(np.full(50, 60.0))
+
+
+def test_transimpedance_of_zero_fails(tmp_path):
+    frequency = np.logspace(6, 10, 50)
+    write_columns(tmp_path / "transimpedance.dat", frequency, np.zeros(50))
+    with pytest.raises(MeasureError):
+        plots.transimpedance_curve(tmp_path)
+
+
+def test_noise_is_divided_by_the_10_mhz_transimpedance(tmp_path):
+    frequency = np.logspace(3, 9, 40)
+    density = np.where(frequency < 1e6, 5e-8, 2.5e-8)
+    write_columns(tmp_path / "noise_density.dat", frequency, density)
+    (tmp_path / "run.log").write_text("z_ohm = 2500\nin_rms_ua = 0.25\n")
+    _, input_density = plots.input_noise_curve(tmp_path)
+    assert input_density[0] == pytest.approx(20.0)
+    assert input_density[-1] == pytest.approx(10.0)
+
+
+def test_noise_without_transimpedance_fails(tmp_path):
+    frequency = np.logspace(3, 9, 40)
+    write_columns(tmp_path / "noise_density.dat", frequency, np.full(40, 1e-8))
+    (tmp_path / "run.log").write_text("in_rms_ua = 0.25\n")
+    with pytest.raises(MeasureError, match="z_ohm"):
+        plots.input_noise_curve(tmp_path)
+
+
+def test_missing_curve_fails(tmp_path):
+    (tmp_path / "run.log").write_text("z_ohm = 2500\n")
+    with pytest.raises(MeasureError, match="no waveform"):
+        plots.input_noise_curve(tmp_path)
+
+
+def test_garbled_curve_fails(tmp_path):
+    (tmp_path / "transimpedance.dat").write_text("1e6 2600\n" * 20 + "1e7 nan-ish\n")
+    with pytest.raises(MeasureError):
+        plots.transimpedance_curve(tmp_path)
+
+
+def test_staircase_levels(tmp_path):
+    step, start, z_ohm, offset_ua = 30e-9, 200e-9, 2200.0, 3.0
+    t = np.arange(0, start + 17 * step, 1e-10)
+    code = np.clip(((t - start) // step).astype(int), 0, 15)
+    v = np.where(t >= start, z_ohm * (offset_ua + 2 * code - 15) * 1e-6, 0.0)
+    write_columns(tmp_path / "stair.dat", t, v)
+    (tmp_path / "run.log").write_text("step_ns = 30\nstair_ns1 = 200\n")
+    levels = plots.staircase_levels(tmp_path)
+    assert levels[0] == pytest.approx(-26.4, abs=0.1)
+    assert levels[15] == pytest.approx(39.6, abs=0.1)
+
+
+def test_eye_traces_fold_the_record(tmp_path):
+    bits = prbs.stimulus_bits()
+    t = np.arange(0, prbs.START_NS * 1e-9 + (len(bits) + 4) * UI, 5e-12)
+    index = np.clip(((t - prbs.START_NS * 1e-9 - 200e-12) // UI).astype(int), 0, len(bits) - 1)
+    v = np.where(np.array(bits)[index] == 1, 0.05, -0.05)
+    write_columns(tmp_path / "eye.dat", t, v)
+    (tmp_path / "run.log").write_text("z_ohm = 2500\nx_ua = 20\n")
+    traces, ideal_mv = plots.eye_traces(tmp_path)
+    assert ideal_mv == pytest.approx(50.0)
+    assert len(traces) == 125
+    time, value = traces[10]
+    assert time[0] == pytest.approx(-prbs.UI_PS, abs=5) and time[-1] == pytest.approx(prbs.UI_PS, abs=5)
+    assert set(np.round(value)) <= {50.0, -50.0}
+
+
+def test_render_writes_a_png(tmp_path):
+    panel = plots.Axes((70, 56, 440, 250), (1e6, 1e9), (0, 80), x_log=True)
+    panel.line([1e6, 1e9], [68, 60], "#000000")
+    out = tmp_path / "plot.png"
+    plots.render(out, (640, 350), "title", "source", [(panel, "frequency (Hz)", "|Z| (dBΩ)", None)], [("tt", "#000000")])
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_curve_out_of_range_fails():
+    panel = plots.Axes((70, 56, 440, 250), (1e6, 1e9), (0, 80), x_log=True)
+    with pytest.raises(MeasureError):
+        panel.line([-1, 0], [60, 60], "#000000")
+
+
+def test_schematic_core_is_refused(tmp_path):
+    for corner in ("tt", "ff_hot"):
+        folder = tmp_path / "ac" / corner
+        folder.mkdir(parents=True)
+        body = "xm1a o1p inp tail vss sky130_fd_pr__nfet_01v8\n" if corner == "ff_hot" else "X0 o1p inp tail vss sky130_fd_pr__nfet_01v8\n"
+        (folder / "cells.spice").write_text(".subckt tia_input inp inn\n" + body + ".ends\n")
+    plots.check_extracted(tmp_path, "ac", ["tt"])
+    with pytest.raises(MeasureError, match="ff_hot"):
+        plots.check_extracted(tmp_path, "ac", ["tt", "ff_hot"])
+
+
+def test_ticks():
+    assert plots.ticks(1e3, 1e9, True) == [1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9]
+    assert plots.ticks(-60, 60, False) == [-60, -40, -20, 0, 20, 40, 60]
