@@ -25,7 +25,7 @@ PASS_CODES = (3, 12)
 TESTER_CODES = (4, 11)
 MODEL_FIGURES = ["sensitivity_ua", "sensitivity_dbm", "bw_mhz", "bw_error_pct"]
 
-# command benches have no netlist in their run folders
+# a command bench gets the netlist too, so its source is told by its kind
 COMMAND_SOURCES = {"model": "model", "logic": "model", "flow": "routed sequencer"}
 
 
@@ -247,10 +247,12 @@ def netlist_source(spec, bench, corner, benches, sampled):
     folder = run_folder(spec, bench, corner)
     if folder is None:
         raise MeasureError(f"no run folder for bench {bench} at {corner} in {spec}")
+    if "command" in benches.get(bench, {}):
+        if bench not in COMMAND_SOURCES:
+            raise MeasureError(f"command bench {bench} has no known source")
+        return COMMAND_SOURCES[bench]
     cells = folder / "cells.spice"
     if not cells.is_file():
-        if "command" in benches.get(bench, {}) and bench in COMMAND_SOURCES:
-            return COMMAND_SOURCES[bench]
         raise MeasureError(f"{folder}: no cells.spice, so the source of its figures is unknown")
     text = cells.read_text(errors="replace")
     if not re.search(r"(?m)^\.subckt tia_input ", text):
@@ -420,7 +422,7 @@ PLOTS = [
 
 
 def model_figures(spec, corners, pending_model):
-    """Sensitivity and bandwidth of the model at every corner, from the model bench's logs."""
+    """Sensitivity and bandwidth of the model at every corner, from what the model bench printed."""
     figures = {}
     for corner in corners:
         folder = Path(spec) / "model" / corner
@@ -428,7 +430,7 @@ def model_figures(spec, corners, pending_model):
             if pending_model:
                 return None
             raise MeasureError(f"no run folder {folder} of the model bench")
-        figures[corner] = read_figures(folder / "run.log", MODEL_FIGURES)
+        figures[corner] = read_figures(folder / "command.log", MODEL_FIGURES)
         printed, computed = figures[corner]["sensitivity_dbm"], optical_dbm(figures[corner]["sensitivity_ua"])
         if abs(printed - computed) > 0.05:
             raise MeasureError(f"{folder}: sensitivity_dbm = {printed} but {figures[corner]['sensitivity_ua']} uA is {computed:.2f} dBm")

@@ -86,7 +86,17 @@ def test_empty_sweep_fails():
 
 # datasheet from the test case
 
-def sheet(tmp_path, spec=CASE / "spec", overload=CASE / "overload.md", pending=CASE / "pending", plots=True):
+def case_spec(tmp_path):
+    """A copy of the case's run folders; the model bench's logs are kept as .txt, since the repository ignores *.log."""
+    spec = tmp_path / "spec"
+    shutil.copytree(CASE / "spec", spec)
+    for text in spec.glob("model/*/command.txt"):
+        text.rename(text.with_suffix(".log"))
+    return spec
+
+
+def sheet(tmp_path, spec=None, overload=CASE / "overload.md", pending=CASE / "pending", plots=True):
+    spec = case_spec(tmp_path) if spec is None else spec
     folder = tmp_path / "plots"
     folder.mkdir(exist_ok=True)
     if plots:
@@ -137,16 +147,14 @@ def test_sheet_yield(tmp_path):
 
 
 def test_missing_model_run_fails(tmp_path):
-    spec = tmp_path / "spec"
-    shutil.copytree(CASE / "spec", spec)
+    spec = case_spec(tmp_path)
     shutil.rmtree(spec / "model" / "ff_hot")
     with pytest.raises(MeasureError, match="model"):
         sheet(tmp_path, spec=spec)
 
 
 def test_model_pending_is_printed_as_pending(tmp_path):
-    spec = tmp_path / "spec"
-    shutil.copytree(CASE / "spec", spec)
+    spec = case_spec(tmp_path)
     shutil.rmtree(spec / "model")
     values = (spec / "values.csv").read_text().splitlines()
     (spec / "values.csv").write_text("\n".join(line for line in values if not line.startswith("model_bw")) + "\n")
@@ -158,8 +166,7 @@ def test_model_pending_is_printed_as_pending(tmp_path):
 
 
 def test_missing_row_at_a_corner_fails(tmp_path):
-    spec = tmp_path / "spec"
-    shutil.copytree(CASE / "spec", spec)
+    spec = case_spec(tmp_path)
     values = (spec / "values.csv").read_text().splitlines()
     (spec / "values.csv").write_text("\n".join(line for line in values if not line.startswith("tester_gain,ff_hot")) + "\n")
     with pytest.raises(MeasureError, match="tester_gain"):
@@ -167,8 +174,7 @@ def test_missing_row_at_a_corner_fails(tmp_path):
 
 
 def test_garbled_values_fail(tmp_path):
-    spec = tmp_path / "spec"
-    shutil.copytree(CASE / "spec", spec)
+    spec = case_spec(tmp_path)
     with (spec / "values.csv").open("a") as handle:
         handle.write("power_corners,ss_cold,12.9 mW,mW,schematic\n")
     with pytest.raises(MeasureError, match="not a row"):
@@ -176,9 +182,8 @@ def test_garbled_values_fail(tmp_path):
 
 
 def test_wrong_sensitivity_conversion_fails(tmp_path):
-    spec = tmp_path / "spec"
-    shutil.copytree(CASE / "spec", spec)
-    (spec / "model" / "tt" / "run.log").write_text("sensitivity_ua = 1.8\nsensitivity_dbm = -20.1\nbw_mhz = 1028\nbw_error_pct = 3.5\n")
+    spec = case_spec(tmp_path)
+    (spec / "model" / "tt" / "command.log").write_text("sensitivity_ua = 1.8\nsensitivity_dbm = -20.1\nbw_mhz = 1028\nbw_error_pct = 3.5\n")
     with pytest.raises(MeasureError, match="sensitivity_dbm"):
         sheet(tmp_path, spec=spec)
 
@@ -201,8 +206,7 @@ def test_garbled_overload_record_fails(tmp_path):
 
 
 def test_schematic_core_is_named(tmp_path):
-    spec = tmp_path / "spec"
-    shutil.copytree(CASE / "spec", spec)
+    spec = case_spec(tmp_path)
     for corner in ("tt", "ff_hot"):
         cells = spec / "ac" / corner / "cells.spice"
         cells.write_text(cells.read_text().replace("X0 ", "xm1a "))
@@ -210,8 +214,7 @@ def test_schematic_core_is_named(tmp_path):
 
 
 def test_run_without_netlist_fails(tmp_path):
-    spec = tmp_path / "spec"
-    shutil.copytree(CASE / "spec", spec)
+    spec = case_spec(tmp_path)
     (spec / "power" / "tt" / "cells.spice").unlink()
     with pytest.raises(MeasureError, match="cells.spice"):
         sheet(tmp_path, spec=spec)
@@ -275,3 +278,10 @@ def test_overload_run_at_another_amplitude_fails(tmp_path):
     (folder / "run.log").write_text("z_ohm = 2760\nx_ua = 800\n")
     with pytest.raises(MeasureError, match="not 400"):
         datasheet.overload_record(sweep, ["ss_cold"], [400], "abc1234", "2026-12-21")
+
+
+def test_make_datasheet_needs_the_run():
+    import subprocess
+    done = subprocess.run(["make", "-s", "datasheet"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "RUN_COMMIT and RUN_DATE" in done.stdout
