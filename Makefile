@@ -93,6 +93,7 @@ OVERLOAD_AMPLITUDES ?= 400 800 1200 1600 2000 2400
 overload-sweep: tools layout
 	@mkdir -p build/overload
 	@rm -rf build/overload/*
+	@git rev-parse --short HEAD > build/overload/commit
 	@status=0; \
 	for amplitude in $(OVERLOAD_AMPLITUDES); do \
 		for corner in $(OVERLOAD_CORNERS); do \
@@ -107,7 +108,7 @@ overload-sweep: tools layout
 		done; \
 	done; \
 	python3 scripts/datasheet.py overload --sweep build/overload --corners "$(OVERLOAD_CORNERS)" --amplitudes "$(OVERLOAD_AMPLITUDES)" \
-		--commit $$(git rev-parse --short HEAD) --date $$(date -u +%F) --out doc/overload.md || status=1; \
+		--commit $$(cat build/overload/commit) --date $$(date -u +%F) --out doc/overload.md || status=1; \
 	exit $$status
 
 # the run folder holds neither its commit nor its date, so both are given

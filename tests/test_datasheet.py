@@ -198,6 +198,17 @@ def test_missing_overload_record_fails(tmp_path):
         sheet(tmp_path, overload=tmp_path / "none.md")
 
 
+def test_overload_record_without_its_run_fails(tmp_path):
+    record = tmp_path / "overload.md"
+    record.write_text((CASE / "overload.md").read_text().replace("on commit", "from"))
+    with pytest.raises(MeasureError, match="name its run"):
+        sheet(tmp_path, overload=record)
+
+
+def test_sheet_names_the_overload_run(tmp_path):
+    assert "(commit 0123abc, run on 2026-12-20, outside CI)" in sheet(tmp_path)
+
+
 def test_garbled_overload_record_fails(tmp_path):
     record = tmp_path / "overload.md"
     record.write_text((CASE / "overload.md").read_text().replace("| 1200 |", "| 12OO |"))
@@ -251,7 +262,7 @@ def test_overload_record(tmp_path):
     assert levels == ["| ss_cold | 140 | -112 | 140 | -112 | 1104 |"]
     record = tmp_path / "overload.md"
     record.write_text(text)
-    assert datasheet.read_overload(record) == {"ss_cold": (800.0, ""), "ff_hot": (1200.0, "≥")}
+    assert datasheet.read_overload(record) == ({"ss_cold": (800.0, ""), "ff_hot": (1200.0, "≥")}, "commit abc1234, run on 2026-12-21")
 
 
 def test_overload_record_keeps_failures(tmp_path):
