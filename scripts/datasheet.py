@@ -80,20 +80,16 @@ def largest_passing(widths, minimum=HORIZONTAL_EYE_MIN_UI):
 
 
 def fmt(value):
+    """Three significant figures, trailing zeros kept."""
     if value is None:
         raise MeasureError("a figure is missing")
     if not math.isfinite(value):
         raise MeasureError(f"figure {value} is not finite")
-    size = abs(value)
-    if size >= 100:
-        return f"{value:.0f}"
-    if size >= 10:
-        return f"{value:.1f}"
-    if size >= 1:
-        return f"{value:.2f}"
     if value == 0:
         return "0"
-    return f"{value:.3g}"
+    if abs(value) >= 999.5:
+        return f"{value:.0f}"
+    return f"{value:#.3g}".rstrip(".")
 
 
 # sign-off output

@@ -296,3 +296,8 @@ def test_make_datasheet_needs_the_run():
     done = subprocess.run(["make", "-s", "datasheet"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert "RUN_COMMIT and RUN_DATE" in done.stdout
+
+
+def test_figures_keep_three_significant_digits():
+    assert [datasheet.fmt(value) for value in (0.299795, 99.9997, 993.24, 1233.14, 4.5, -4.466, 0.0)] == \
+        ["0.300", "100", "993", "1233", "4.50", "-4.47", "0"]

@@ -37,7 +37,7 @@ Every figure in this table comes from the sign-off run of commit e9a2481 on 2026
 |---|---|---|---|---|---|---|---|---|
 | transimpedance | ≥ 60 dBohm | 68.1 | 68.7 | 68.5 | 69.0 | 66.1 | extracted core | met |
 | bandwidth | ≥ 600 MHz | 993 | 985 | 863 | 1233 | 1020 | extracted core | met |
-| noise | ≤ 0.6 uA | 0.25 | 0.207 | 0.25 | 0.243 | 0.3 | extracted core | met |
+| noise | ≤ 0.6 uA | 0.250 | 0.207 | 0.250 | 0.243 | 0.300 | extracted core | met |
 | vertical_eye | ≥ 50 % | 98.2 | 96.4 | 98.2 | 97.1 | 98.9 | extracted core | met |
 | offset | ±10 mV (3σ) | -4.47 / 4.63 | -4.19 / 4.47 | -4.50 / 4.73 | -4.43 / 4.53 | -4.79 / 4.80 | extracted core, schematic mismatch | met |
 | dc_shift | 0 to 10 mV | 0.857 | 0.917 | 0.968 | 0.754 | 1.52 | extracted core | met |
@@ -46,7 +46,7 @@ Every figure in this table comes from the sign-off run of commit e9a2481 on 2026
 | function | ≤ 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | stability_input | ≥ 45 deg | 87.1 | 82.2 | 85.7 | 85.7 | 93.1 | extracted core | met |
 | stability_offset | ≥ 60 deg | 85.5 | 85.1 | 86.1 | 83.7 | 86.4 | extracted core | met |
-| startup | 90 to 110 % | 100 | 100 | 100 | 100 | 100.0 | extracted core | met |
+| startup | 90 to 110 % | 100 | 100 | 100 | 100 | 100 | extracted core | met |
 | model_bw | 0 to 10 % | pending | pending | pending | pending | pending | not built | not measured |
 | logic_bench | ≤ 0 | pending | – | – | – | – | not built | not measured |
 | logic_reset | ≤ 0 | pending | – | – | – | – | not built | not measured |
@@ -57,7 +57,7 @@ Every figure in this table comes from the sign-off run of commit e9a2481 on 2026
 | horizontal_eye | ≥ 0.6 UI | 1.00 | 0.988 | 1.00 | 1.00 | 1.00 | extracted core | met (stretch) |
 | open_loop_offset | ≤ 2.5 uA (σ) | 2.16 | 2.00 | 2.10 | 2.25 | 2.41 | extracted core, schematic mismatch | met |
 | offset_loop_fu | 50 to 500 kHz | 202 | 200 | 141 | 359 | 180 | extracted core | met |
-| selftest_accuracy_low | 0 to 1 LSB | 0.19 | 0.106 | 0.113 | 0.486 | 0.288 | extracted core | met (stretch) |
+| selftest_accuracy_low | 0 to 1 LSB | 0.190 | 0.106 | 0.113 | 0.486 | 0.288 | extracted core | met (stretch) |
 | comparator_offset | ±6 mV (3σ) | – | – | – | – | -4.68 / 4.69 | schematic, no core | met |
 | tester_gain | ≥ 1 kohm | 2.56 | 2.65 | 2.42 | 3.16 | 2.12 | extracted core | met |
 | comparator_measures | ≤ 0 | – | – | – | – | 0 (30 samples) | schematic, no core | met |
