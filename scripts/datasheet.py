@@ -287,6 +287,9 @@ def sweep_run(sweep, corner, amplitude):
         if closed.is_file() and int(closed.read_text().split()[0]) < amplitude:
             return {"status": f"not run, the corner stopped at {closed.read_text().split()[0]} uA"}
         raise MeasureError(f"no run {folder}, and no lower amplitude closed the eye at {corner}")
+    core = netlist_source(Path(sweep) / name / "spec", "overload", name, {}, False)
+    if core != "extracted core":
+        raise MeasureError(f"{folder} ran on the {core}, not the extracted core")
     try:
         figures = read_figures(folder / "post.log", ["width_ui", "vertical_pct", "bit_errors"])
         figures.update(read_figures(folder / "run.log", ["z_ohm", "x_ua"]))

@@ -238,6 +238,7 @@ def write_run(sweep, corner, amplitude, width=None, z_ohm=2760.0, level_mv=140.0
     name = f"{corner}_{amplitude}ua"
     folder = sweep / name / "spec" / "overload" / name
     folder.mkdir(parents=True)
+    shutil.copy(CASE / "spec" / "ac" / "tt" / "cells.spice", folder / "cells.spice")
     (folder / "run.log").write_text(f"z_ohm = {z_ohm}\nx_ua = {amplitude}\n")
     if width is None:
         return folder
@@ -301,3 +302,11 @@ def test_make_datasheet_needs_the_run():
 def test_figures_keep_three_significant_digits():
     assert [datasheet.fmt(value) for value in (0.299795, 99.9997, 993.24, 1233.14, 4.5, -4.466, 0.0)] == \
         ["0.300", "100", "993", "1233", "4.50", "-4.47", "0"]
+
+
+def test_overload_run_on_the_schematic_core_fails(tmp_path):
+    sweep = tmp_path / "overload"
+    folder = write_run(sweep, "ss_cold", 400, 0.99)
+    (folder / "cells.spice").write_text(".subckt tia_input inp inn\nxm1a o1p inp tail vss nfet\n.ends\n")
+    with pytest.raises(MeasureError, match="schematic core"):
+        datasheet.overload_record(sweep, ["ss_cold"], [400], "abc1234", "2026-12-21")
