@@ -80,8 +80,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--receive-params", type=Path,
                         help="receive-mode parameters from this file instead of scripts/model_params.py")
-    parser.add_argument("--model", type=Path, default=ROOT / "model",
-                        help="folder with the model's SystemVerilog sources")
+    parser.add_argument("--model", type=Path, default=ROOT / "model" / "rx_model.sv",
+                        help="the model's SystemVerilog source")
     args = parser.parse_args()
 
     if "SIGNOFF_DIR" not in os.environ:
@@ -105,10 +105,9 @@ def main():
         params_file = folder / "rx_params.txt"
         params_file.write_text("".join(f"{name} {value:.9g}\n" for name, value in merged.items()))
 
-        model_sources = sorted(args.model.resolve().glob("*.sv"))
-        if not model_sources:
-            raise BenchError(f"no model sources in {args.model}")
-        sequencer_text = icarus([SEQUENCER, *model_sources, SEQUENCER_BENCH], "sequencer_tb", folder,
+        if not args.model.is_file():
+            raise BenchError(f"no model source {args.model}")
+        sequencer_text = icarus([SEQUENCER, args.model.resolve(), SEQUENCER_BENCH], "sequencer_tb", folder,
                                 [f"+model_params={params_file}"])
         reset_text = icarus([SEQUENCER, RESET_BENCH], "reset_tb", folder)
         results = bench_figures(sequencer_text, SEQUENCER_FIGURES, "sequencer_tb")
