@@ -1,12 +1,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test tools rtl prbs layout clean offset-split crossings extracted-runs flow overload-sweep datasheet
+.PHONY: all test tools rtl prbs layout extract clean offset-split crossings extracted-runs flow overload-sweep datasheet
 
 all: tools rtl
 	signoff sim signoff/pyrtia.toml chain --corner $(CORNER) --out build/main
 
-test: tools rtl layout
+test: tools rtl layout extract
 	python3 -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -39,6 +39,13 @@ build/rx_model_bench.vvp: model/rx_model.sv model/model_bench.sv
 	iverilog -g2012 -o $@ $^
 
 layout: build/layout/tia_input.gds
+
+# the receiver benches simulate the core's extraction with its fingers merged and its dummies dropped
+extract: build/extracted/tia_input_merged.spice
+
+build/extracted/tia_input_merged.spice: build/layout/tia_input.gds scripts/merge_fingers.py
+	signoff extract signoff/tia_input.toml tia_input
+	python3 scripts/merge_fingers.py build/extracted/tia_input.spice --out $@
 
 # magic keeps reading commands from stdin after a failed script, so stdin is closed and the file checked
 build/layout/tia_input.gds: layout/tia_input.tcl
