@@ -24,7 +24,7 @@ extracted-runs:
 tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "error: kit sky130A not found under PDK_ROOT=$$PDK_ROOT"; exit 1; }
-	@for tool in ngspice iverilog vvp magic netgen klayout signoff python3; do \
+	@for tool in ngspice iverilog vvp magic netgen klayout yosys openroad sta magick signoff python3; do \
 		command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH"; exit 1; }; \
 	done
 
