@@ -30,10 +30,11 @@ def test_missing_kit(tmp_path):
     assert "sky130A not found" in done.stdout
 
 
-@pytest.mark.parametrize("tool", ["ngspice", "iverilog", "magic", "signoff"])
+@pytest.mark.parametrize("tool", ["ngspice", "iverilog", "magic", "openroad", "magick", "signoff"])
 def test_missing_tool(tmp_path, tool):
     # a PATH that holds every needed tool but one
-    for name in ["ngspice", "iverilog", "vvp", "magic", "netgen", "klayout", "signoff", "python3", "make", "sh", "bash"]:
+    for name in ["ngspice", "iverilog", "vvp", "magic", "netgen", "klayout", "yosys", "openroad", "sta", "magick",
+                 "signoff", "python3", "make", "sh", "bash"]:
         found = shutil.which(name)
         if found and name != tool:
             (tmp_path / name).symlink_to(found)
