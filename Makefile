@@ -99,9 +99,9 @@ crossings: tools layout
 
 # outside CI: amplitudes upward at each corner, stopping a corner after its first closed eye
 OVERLOAD_CORNERS ?= ss_cold ff_hot
-OVERLOAD_AMPLITUDES ?= 400 800 1200 1600 2000 2400
+OVERLOAD_AMPLITUDES ?= 400 800 1200 1400 1600 1800 2000 2400
 
-overload-sweep: tools layout
+overload-sweep: tools layout extract
 	@mkdir -p build/overload
 	@rm -rf build/overload/*
 	@git rev-parse --short HEAD > build/overload/commit
