@@ -170,7 +170,8 @@ module rx_model #(
   endtask
 
   // comparator, clocked only in test mode
-  always @(posedge clk) begin
+  // it decides on the falling edge, as the transistor comparator does, so q is steady at the sequencer's rising edge
+  always @(negedge clk) begin
     if (ready && test === 1'b1) begin
       real sensed;
       sensed = (swap === 1'b1) ? -v_od : v_od;

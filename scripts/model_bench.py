@@ -20,7 +20,9 @@ from model_params import deck_head, environment, load_columns, run_decks  # noqa
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "rx_model.sv", ROOT / "model" / "model_bench.sv"]
-Q_TARGET = 6.0
+Q_TARGET = model_fit.Q_TARGET
+NOISE_TOLERANCE_PCT = 10.0
+CHECK_TOLERANCE_PCT = 10.0
 PRBS_BITS = 2 ** 15 + 65
 LIMIT_CURRENT = 400e-6
 SWEEP_HZ = [10e6] + list(np.logspace(8, math.log10(5e9), 71))
@@ -146,6 +148,9 @@ def parse_record(text):
 def measure(env, test_params, seed):
     folder = env["dir"]
     params_file, params = parameters(env, test_params)
+    missing = [name for name in ("noise_a_rms", "noise_wide_a_rms", "z_ohm") if name not in params]
+    if missing:
+        raise MeasureError(f"{params_file} lacks {', '.join(missing)}")
     sigma = params["noise_a_rms"]
     sensitivity = Q_TARGET * sigma
 
@@ -162,6 +167,12 @@ def measure(env, test_params, seed):
     }
     outputs = {name: finish(start(command, folder / f"model_{name}.log", folder), name, folder)
                for name, command in jobs.items()}
+    eye = parse_record(outputs["record"])
+
+    # amplitude for Q = 6 from the first eye, then a record at that amplitude to check it
+    needed = model_fit.record_sensitivity(sensitivity, eye)
+    check_command = common + ["+prbs=15", f"+bits={PRBS_BITS}", f"+amplitude={needed:.9g}", "+noise=1"]
+    check = parse_record(finish(start(check_command, folder / "model_check.log", folder), "check", folder))
 
     # transistor chain
     run_decks(env, {"chain": deck_head("transimpedance of the whole receiver on transistors, photodiode model and "
@@ -174,8 +185,9 @@ def measure(env, test_params, seed):
     freq, gain = parse_sweep(outputs["sweep"])
     model_bw = model_fit.bandwidth(freq, gain)
     model_z = model_fit.value_at(freq, gain, model_fit.REFERENCE_HZ)
-    eye = parse_record(outputs["record"])
     limit = parse_record(outputs["limit"])
+    wide = params["noise_wide_a_rms"]
+    record_sigma = (eye["sigma1"] + eye["sigma0"]) / 2 / params["z_ohm"]
 
     return {
         "bw_error_pct": model_fit.bw_error_pct(model_bw, chain_bw),
@@ -184,16 +196,36 @@ def measure(env, test_params, seed):
         "chain_bw_mhz": chain_bw / 1e6,
         "chain_z_dbohm": 20 * math.log10(chain_z),
         "sigma_ua": sigma * 1e6,
+        "sigma_wide_ua": wide * 1e6,
+        "noise_above_1g_pct": 100 * (wide ** 2 - sigma ** 2) / wide ** 2,
         "sensitivity_ua": sensitivity * 1e6,
         "sensitivity_dbm": model_fit.optical_dbm(sensitivity),
         "prbs_bits": eye["bits"],
         "prbs_q": eye["q"],
         "prbs_errors": eye["errors"],
         "prbs_phase_ps": (eye["phase"] + 0.5) * 20.0,
-        "prbs_sigma_ua": (eye["sigma1"] + eye["sigma0"]) / 2 / params["z_ohm"] * 1e6,
+        "prbs_sigma_ua": record_sigma * 1e6,
+        "noise_error_pct": 100 * abs(record_sigma - wide) / wide,
+        "record_sensitivity_ua": needed * 1e6,
+        "record_sensitivity_dbm": model_fit.optical_dbm(needed),
+        "record_check_q": check["q"],
+        "record_check_errors": check["errors"],
         "limit_high_mv": limit["high"] * 1e3,
         "limit_low_mv": limit["low"] * 1e3,
     }
+
+
+def check_figures(result):
+    """The model's own checks: its record noise against the transistor's, and the checked record amplitude."""
+    failed = []
+    if not result["noise_error_pct"] <= NOISE_TOLERANCE_PCT:
+        failed.append(f"the record's noise {result['prbs_sigma_ua']:.3g} uA is {result['noise_error_pct']:.1f}% from "
+                      f"the transistor's {result['sigma_wide_ua']:.3g} uA to 20 GHz, more than {NOISE_TOLERANCE_PCT:g}%")
+    miss = 100 * abs(result["record_check_q"] - Q_TARGET) / Q_TARGET
+    if not miss <= CHECK_TOLERANCE_PCT:
+        failed.append(f"the record at {result['record_sensitivity_ua']:.3g} uA gives Q {result['record_check_q']:.2f}, "
+                      f"{miss:.1f}% from {Q_TARGET:g}")
+    return failed
 
 
 def start(command, log_path, folder):
@@ -224,7 +256,10 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    failed = check_figures(result)
+    for message in failed:
+        print(f"error: {message}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ from figures import MeasureError
 
 RESPONSIVITY_A_PER_W = 0.37
 REFERENCE_HZ = 10e6
+Q_TARGET = 6.0
 
 
 def two_pole(freq, f1, f2):
@@ -103,13 +104,39 @@ def fit_two_poles(freq, response, reference=REFERENCE_HZ, steep_db=10.0):
 # the model makes its 1/f part from one first-order filtered source a decade, weighted to sum to fk/f
 FLICKER_CORNERS_HZ = (1e5, 1e6, 1e7, 1e8)
 FLICKER_WEIGHT = 2 * math.log(10) / math.pi
+STEP_S = 20e-12
+WIDE_HZ = 20e9
 
 
-def fit_noise_shape(freq, density, low=1e6, high=1e9):
+def model_response(freq, f1, f2, fu, step=STEP_S):
+    """Magnitude of the model's stepped poles and offset-loop high-pass, unity in the passband."""
+    z = np.exp(-2j * math.pi * np.asarray(freq, dtype=float) * step)
+    poles = 1.0
+    for pole in (f1, f2):
+        decay = math.exp(-2 * math.pi * pole * step)
+        poles = poles * (1 - decay) / (1 - decay * z)
+    return np.abs(poles * high_pass(freq, fu))
+
+
+def rising_shape(freq, corner, step=STEP_S):
+    """Density of the model's differenced white samples over S0, (f/fc)^2 well below the step rate."""
+    f = np.asarray(freq, dtype=float)
+    return (np.sin(math.pi * f * step) / (math.pi * step * corner)) ** 2
+
+
+def model_noise_shape(freq, flicker, corner, step=STEP_S):
+    """Input noise density of the model over S0, each part as the model builds it."""
+    f = np.asarray(freq, dtype=float)
+    excess = sum(1 / (fi * (1 + (f / fi) ** 2)) for fi in FLICKER_CORNERS_HZ)
+    return 1 + flicker * FLICKER_WEIGHT * excess + rising_shape(f, corner, step)
+
+
+def fit_noise_shape(freq, density, low=1e6, high=WIDE_HZ, step=STEP_S):
     """Input noise density S0 (1 + fk/f + (f/fc)^2), fitted in relative terms from low to high.
 
-    density is the input-referred current noise in A/rtHz. Returns sqrt(S0), fk and fc; fk is 0 when the
-    density shows no excess at low frequency.
+    density is the current noise in A/rtHz that the model's input must carry, so the f-squared column is the
+    model's own differenced samples. Returns sqrt(S0), fk and fc; fk is 0 when the density shows no excess at
+    low frequency.
     """
     freq, density = check_curve(freq, density, "noise density")
     if np.any(density <= 0):
@@ -117,33 +144,45 @@ def fit_noise_shape(freq, density, low=1e6, high=1e9):
     used = (freq >= low) & (freq <= high)
     if np.count_nonzero(used) < 5:
         raise MeasureError(f"too few noise points between {low:g} and {high:g} Hz")
-    f, s = freq[used] / high, density[used] ** 2
+    f, s = freq[used] / 1e9, density[used] ** 2
     scale = np.median(s)
-    rows = np.column_stack([np.ones_like(f), 1 / f, f ** 2]) / (s / scale)[:, None]
+    rows = np.column_stack([np.ones_like(f), 1 / f, rising_shape(freq[used], 1e9, step)]) / (s / scale)[:, None]
     (white, flicker, rising), *_ = np.linalg.lstsq(rows, np.ones_like(f), rcond=None)
     if flicker < 0:
         (white, rising), *_ = np.linalg.lstsq(rows[:, [0, 2]], np.ones_like(f), rcond=None)
         flicker = 0.0
     if white <= 0 or rising <= 0:
         raise MeasureError(f"noise density does not fit white plus f-squared (S0 {white:g}, S2 {rising:g})")
-    return math.sqrt(white * scale), high * flicker / white, high * math.sqrt(white / rising)
+    return math.sqrt(white * scale), 1e9 * flicker / white, 1e9 * math.sqrt(white / rising)
 
 
-def model_noise_shape(freq, flicker, corner):
-    """Input noise density of the model over S0, with its 1/f part as the model builds it."""
-    f = np.asarray(freq, dtype=float)
-    excess = sum(1 / (fi * (1 + (f / fi) ** 2)) for fi in FLICKER_CORNERS_HZ)
-    return 1 + flicker * FLICKER_WEIGHT * excess + (f / corner) ** 2
+def model_output_noise(freq, white, f1, f2, fu, flicker, corner, step=STEP_S):
+    """Output density of the model, input-referred through its passband gain, in A/rtHz."""
+    return white * model_response(freq, f1, f2, fu, step) * np.sqrt(model_noise_shape(freq, flicker, corner, step))
 
 
-def noise_white_level(sigma, f1, f2, fu, flicker, corner, low=1e3, high=1e9, points=4000):
+def integrate(density, low, high, points=4000):
+    """rms of a density from low to high, trapezoids on a log grid."""
+    f = np.logspace(math.log10(low), math.log10(high), points)
+    power = np.asarray(density(f)) ** 2
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(f))))
+
+
+def noise_white_level(sigma, f1, f2, fu, flicker, corner, low=1e3, high=WIDE_HZ, step=STEP_S):
     """sqrt(S0) that gives sigma when the model's noise passes its poles and high-pass from low to high."""
     if min(sigma, f1, f2, fu, corner) <= 0 or flicker < 0:
         raise MeasureError("noise, poles and corners must be positive")
-    f = np.logspace(math.log10(low), math.log10(high), points)
-    shape = np.abs(two_pole(f, f1, f2) * high_pass(f, fu)) ** 2 * model_noise_shape(f, flicker, corner)
-    integral = float(np.sum((shape[1:] + shape[:-1]) / 2 * np.diff(f)))
-    return sigma / math.sqrt(integral)
+    unit = integrate(lambda f: model_output_noise(f, 1.0, f1, f2, fu, flicker, corner, step), low, high)
+    return sigma / unit
+
+
+def noise_fit_error(freq, target, model, low=1e6, high=WIDE_HZ):
+    """Largest relative distance of two noise densities from low to high."""
+    freq, target = check_curve(freq, target, "noise density")
+    used = (freq >= low) & (freq <= high)
+    if np.count_nonzero(used) < 5 or np.any(target[used] <= 0):
+        raise MeasureError("too few or non-positive noise points to compare")
+    return float(np.max(np.abs(np.asarray(model)[used] / target[used] - 1)))
 
 
 def limit_level(saturated, slope, current):
@@ -188,6 +227,17 @@ def optical_dbm(current_a):
     if current_a <= 0:
         raise MeasureError("photocurrent must be positive")
     return 10 * math.log10(current_a / RESPONSIVITY_A_PER_W / 1e-3)
+
+
+def record_sensitivity(amplitude, eye, target=Q_TARGET):
+    """Amplitude at which the eye reaches Q = target, with its levels scaled by amplitude and its spread held."""
+    opening = eye["high"] - eye["low"]
+    spread = eye["sigma1"] + eye["sigma0"]
+    if amplitude <= 0 or not math.isfinite(opening) or opening <= 0:
+        raise MeasureError(f"the eye at {amplitude:g} A is closed, so no amplitude for Q = {target:g} follows")
+    if not math.isfinite(spread) or spread <= 0:
+        raise MeasureError(f"the eye has no spread, so no amplitude for Q = {target:g} follows")
+    return amplitude * target * spread / opening
 
 
 def eye_at_best_phase(phases):

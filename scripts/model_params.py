@@ -154,13 +154,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+* 1 GHz for the specification's sigma, 20 GHz for the model
 noise v(outp,outn) ipdp dec 20 1k 1g
-setplot noise1
-let density = onoise_spectrum
-wrdata noise_density.dat density
 setplot noise2
 let total = onoise_total
 echo "onoise_total = $&total"
+noise v(outp,outn) ipdp dec 20 1k 20g
+setplot noise3
+let density = onoise_spectrum
+wrdata noise_density.dat density
+setplot noise4
+let total_wide = onoise_total
+echo "onoise_total_wide = $&total_wide"
 ac dec 20 1k 1g
 let zmag = mag(v(outp) - v(outn))
 wrdata noise_z.dat zmag
@@ -307,6 +312,35 @@ def limiter(values):
     return model_fit.limit_level((high + low) / 2, slope, LIMIT_CURRENT), slope
 
 
+def fit_noise(freq, output, wide, f1, f2, fu):
+    """Model noise whose output density follows the transistor's, with output given in A/rtHz over |Z(10 MHz)|.
+
+    The shape is fitted to what the model's input must carry behind its own poles and high-pass, and S0 is
+    scaled so that the model's output integrates to wide from 1 kHz to 20 GHz.
+    """
+    response = model_fit.model_response(freq, f1, f2, fu)
+    _, flicker, corner = model_fit.fit_noise_shape(freq, np.asarray(output) / response)
+    white = model_fit.noise_white_level(wide, f1, f2, fu, flicker, corner)
+    model = model_fit.model_output_noise(freq, white, f1, f2, fu, flicker, corner)
+    error = model_fit.noise_fit_error(freq, np.asarray(output), model)
+    return {"white": white, "flicker": flicker, "corner": corner, "error_pct": 100 * error}
+
+
+def noise_figures(folder, log, f1, f2, fu):
+    """Transistor sigma to 1 GHz and to 20 GHz over |Z(10 MHz)|, and the model noise fitted to the wide density."""
+    density = load_columns(folder / "noise_density.dat", 1)
+    transfer = load_columns(folder / "noise_z.dat", 1)
+    if density[-1, 0] < 0.99 * model_fit.WIDE_HZ:
+        raise MeasureError(f"the noise density stops at {density[-1, 0]:g} Hz, short of {model_fit.WIDE_HZ:g} Hz")
+    totals = read_figures(log, ["onoise_total", "onoise_total_wide"])
+    z10 = model_fit.value_at(transfer[:, 0], transfer[:, 1], model_fit.REFERENCE_HZ)
+    sigma, wide = totals["onoise_total"] / z10, totals["onoise_total_wide"] / z10
+    if not 0 < sigma <= wide:
+        raise MeasureError(f"noise to 1 GHz ({sigma:g} A) is not positive or exceeds the noise to 20 GHz ({wide:g} A)")
+    noise = fit_noise(density[:, 0], density[:, 1] / z10, wide, f1, f2, fu)
+    return {"sigma": sigma, "wide": wide, "z_ohm": z10, **noise}
+
+
 def measure(env):
     logs = run_decks(env, {"blocks": blocks_deck(env), "loop": loop_deck(env),
                            "noise": noise_deck(env), "limit": limit_deck(env)})
@@ -323,23 +357,16 @@ def measure(env):
         raise MeasureError(f"offset loop unity-gain frequency {fu:g} Hz is outside 1 kHz to 10 MHz")
 
     # noise level and shape
-    density = load_columns(folder / "noise_density.dat", 1)
-    transfer = load_columns(folder / "noise_z.dat", 1)
-    if density.shape != transfer.shape or not np.allclose(density[:, 0], transfer[:, 0], rtol=1e-9):
-        raise MeasureError("noise and transimpedance frequencies differ")
-    total = read_figures(logs["noise"], ["onoise_total"])["onoise_total"]
-    z10 = model_fit.value_at(transfer[:, 0], transfer[:, 1], model_fit.REFERENCE_HZ)
-    sigma = total / z10
-    _, flicker, corner = model_fit.fit_noise_shape(density[:, 0], density[:, 1] / transfer[:, 1])
-    white = model_fit.noise_white_level(sigma, f1, f2, fu, flicker, corner)
+    noise = noise_figures(folder, logs["noise"], f1, f2, fu)
 
     # limiting
     vlim, slope = limiter(read_figures(logs["limit"], ["vod_zero", "vod_up", "vod_down", "vod_high", "vod_low"]))
 
     return {
         "z_ohm": z_ohm, "f1_hz": f1, "f2_hz": f2, "fu_hz": fu, "vlim_v": vlim,
-        "noise_a_rms": sigma, "noise_white_a_rthz": white, "noise_flicker_hz": flicker, "noise_corner_hz": corner,
-    }, {"limit_slope_ohm": slope, "noise_z_ohm": z10}
+        "noise_a_rms": noise["sigma"], "noise_wide_a_rms": noise["wide"], "noise_white_a_rthz": noise["white"],
+        "noise_flicker_hz": noise["flicker"], "noise_corner_hz": noise["corner"],
+    }, {"limit_slope_ohm": slope, "noise_z_ohm": noise["z_ohm"], "noise_fit_error_pct": noise["error_pct"]}
 
 
 def main():

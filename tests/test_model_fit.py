@@ -78,20 +78,26 @@ def test_garbled_curves_fail():
 
 
 def test_noise_shape_fit_known_density():
-    freq = np.logspace(3, 9, 121)
-    density = 5e-12 * np.sqrt(1 + 30e6 / freq + (freq / 800e6) ** 2)
-    white, flicker, corner = model_fit.fit_noise_shape(freq, density)
+    freq = np.logspace(3, math.log10(20e9), 141)
+    shape = model_fit.model_noise_shape(freq, 0.0, 2e9) + 30e6 / freq
+    white, flicker, corner = model_fit.fit_noise_shape(freq, 5e-12 * np.sqrt(shape))
     assert white == pytest.approx(5e-12, rel=1e-6)
     assert flicker == pytest.approx(30e6, rel=1e-6)
-    assert corner == pytest.approx(800e6, rel=1e-6)
+    assert corner == pytest.approx(2e9, rel=1e-6)
 
 
 def test_noise_shape_without_excess():
-    freq = np.logspace(3, 9, 121)
-    density = 5e-12 * np.sqrt(1 + (freq / 800e6) ** 2)
+    freq = np.logspace(3, math.log10(20e9), 141)
+    density = 5e-12 * np.sqrt(1 + model_fit.rising_shape(freq, 800e6))
     white, flicker, corner = model_fit.fit_noise_shape(freq, density)
     assert (white, flicker) == (pytest.approx(5e-12, rel=1e-6), pytest.approx(0, abs=1e-3))
     assert corner == pytest.approx(800e6, rel=1e-6)
+
+
+def test_rising_part_follows_f_squared_below_the_step_rate():
+    # the differenced samples roll off as sinc squared, 0.57 of f-squared at 20 GHz with 20 ps steps
+    assert model_fit.rising_shape(1e8, 1e9) == pytest.approx(0.01, rel=1e-3)
+    assert model_fit.rising_shape(20e9, 1e9) / 400 == pytest.approx(0.5729, rel=1e-3)
 
 
 def test_falling_noise_density_fails():
@@ -108,9 +114,43 @@ def test_model_flicker_sources_sum_to_one_over_f():
 
 
 def test_white_level_gives_sigma():
-    # white noise only, one pole far above 1 GHz: sigma^2 = S0 * 1 GHz
-    white = model_fit.noise_white_level(1e-6, 1e15, 1e15, 1.0, 0.0, 1e30)
+    # white noise only, poles far above the band: sigma^2 = S0 * 1 GHz, and S0 * 20 GHz by default
+    white = model_fit.noise_white_level(1e-6, 1e15, 1e15, 1.0, 0.0, 1e30, high=1e9)
     assert white == pytest.approx(1e-6 / math.sqrt(1e9), rel=1e-3)
+    white = model_fit.noise_white_level(1e-6, 1e15, 1e15, 1.0, 0.0, 1e30)
+    assert white == pytest.approx(1e-6 / math.sqrt(20e9), rel=1e-3)
+
+
+def test_stepped_pole_matches_the_continuous_one_in_band():
+    freq = np.array([1e8, 1.6e9, 5e9])
+    stepped = model_fit.model_response(freq, 1.6e9, 1e15, 1.0)
+    assert np.allclose(stepped, np.abs(1 / (1 + 1j * freq / 1.6e9)), rtol=0.06)
+    assert stepped[1] == pytest.approx(1 / math.sqrt(2), rel=0.02)
+
+
+@pytest.mark.parametrize("eye, expected", [
+    ({"high": 1e-3, "low": -1e-3, "sigma1": 1e-4, "sigma0": 1e-4}, 0.6e-6),
+    ({"high": 1e-3, "low": -1e-3, "sigma1": 5e-4, "sigma0": 1.667e-4}, 2.0e-6),
+])
+def test_record_sensitivity_scales_the_eye(eye, expected):
+    # Q of 10 at 1 uA needs 0.6 uA for Q = 6, and Q of 3 needs 2 uA
+    assert model_fit.record_sensitivity(1e-6, eye) == pytest.approx(expected, rel=1e-3)
+
+
+def test_record_sensitivity_offset_levels():
+    # only the distance of the levels counts, not their common offset
+    eye = {"high": 5e-3, "low": 3e-3, "sigma1": 1e-4, "sigma0": 3e-4}
+    assert model_fit.record_sensitivity(2e-6, eye) == pytest.approx(2.4e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("eye, message", [
+    ({"high": -1e-3, "low": 1e-3, "sigma1": 1e-4, "sigma0": 1e-4}, "closed"),
+    ({"high": 1e-3, "low": -1e-3, "sigma1": 0.0, "sigma0": 0.0}, "no spread"),
+    ({"high": math.nan, "low": -1e-3, "sigma1": 1e-4, "sigma0": 1e-4}, "closed"),
+])
+def test_record_sensitivity_of_a_bad_eye_fails(eye, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.record_sensitivity(1e-6, eye)
 
 
 def test_limit_level_known_tanh():

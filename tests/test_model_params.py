@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
+import model_fit  # noqa: E402
 import model_params  # noqa: E402
 from figures import MeasureError  # noqa: E402
 
@@ -94,3 +95,94 @@ def test_parameter_file_reading(tmp_path):
     path.write_text("z_ohm many\n")
     with pytest.raises(MeasureError, match="not a name and a number"):
         model_bench.read_parameters(path)
+
+
+def known_output(freq, roll_off_hz=None):
+    """7 pA/rtHz with fk of 30 MHz and fc of 2.3 GHz behind the model's poles at 1.6 GHz and 200 kHz high-pass."""
+    shape = 1 + 30e6 / freq + model_fit.rising_shape(freq, 2.3e9)
+    output = 7e-12 * model_fit.model_response(freq, 1.6e9, 1.6e9, 2e5) * np.sqrt(shape)
+    if roll_off_hz:
+        output = output / np.sqrt(1 + (freq / roll_off_hz) ** 2)
+    return output
+
+
+def test_noise_fit_follows_a_known_output_density():
+    freq = np.logspace(3, math.log10(20e9), 141)
+    noise = model_params.fit_noise(freq, known_output(freq), 3e-7, 1.6e9, 1.6e9, 2e5)
+    assert noise["flicker"] == pytest.approx(30e6, rel=1e-6)
+    assert noise["corner"] == pytest.approx(2.3e9, rel=1e-6)
+
+
+def test_noise_fit_integrates_to_the_wide_sigma():
+    # flicker of the model's four sources differs from 1/f, so S0 moves a little to keep the integral
+    freq = np.logspace(3, math.log10(20e9), 141)
+    wide = model_fit.integrate(known_output, 1e3, 20e9)
+    noise = model_params.fit_noise(freq, known_output(freq), wide, 1.6e9, 1.6e9, 2e5)
+    assert noise["white"] == pytest.approx(7e-12, rel=0.02)
+    model = model_fit.model_output_noise(freq, noise["white"], 1.6e9, 1.6e9, 2e5, noise["flicker"], noise["corner"])
+    assert model_fit.integrate(lambda f: np.interp(np.log(f), np.log(freq), model), 1e3, 20e9) == \
+        pytest.approx(wide, rel=2e-3)
+    assert noise["error_pct"] < 12
+
+
+def test_noise_fit_reports_a_steeper_roll_off():
+    # the same density behind a third pole at 3 GHz: the model can only follow it approximately
+    freq = np.logspace(3, math.log10(20e9), 141)
+    output = known_output(freq, 3e9)
+    noise = model_params.fit_noise(freq, output, 3e-7, 1.6e9, 1.6e9, 2e5)
+    assert noise["corner"] > 2.3e9
+    assert noise["error_pct"] > 5
+
+
+def write_noise(folder, top=20e9, wide=True, garble=False):
+    freq = np.logspace(3, math.log10(top), 141)
+    output = 2000 * known_output(freq)
+    write_data(folder / "noise_density.dat", ["density"], np.column_stack([freq, output]))
+    write_data(folder / "noise_z.dat", ["zmag"], [[f, 2000.0] for f in np.logspace(3, 9, 121)])
+    if garble:
+        (folder / "noise_density.dat").write_text("frequency density\n1e3 2e-8\n2e3 -\n")
+    log = folder / "noise.log"
+    log.write_text("onoise_total = 4.8e-4\n" + ("onoise_total_wide = 6.7e-4\n" if wide else ""))
+    return log
+
+
+def test_noise_figures_from_the_decks(tmp_path):
+    noise = model_params.noise_figures(tmp_path, write_noise(tmp_path), 1.6e9, 1.6e9, 2e5)
+    assert noise["sigma"] == pytest.approx(0.24e-6, rel=1e-9)
+    assert noise["wide"] == pytest.approx(0.335e-6, rel=1e-9)
+    assert noise["corner"] == pytest.approx(2.3e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [({"wide": False}, "onoise_total_wide"),
+                                           ({"top": 1e9}, "short of"),
+                                           ({"garble": True}, "not a number")])
+def test_bad_noise_output_fails(tmp_path, case, message):
+    log = write_noise(tmp_path, **case)
+    with pytest.raises(MeasureError, match=message):
+        model_params.noise_figures(tmp_path, log, 1.6e9, 1.6e9, 2e5)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    log = write_noise(tmp_path)
+    (tmp_path / "noise_density.dat").unlink()
+    with pytest.raises(MeasureError, match="no data file"):
+        model_params.noise_figures(tmp_path, log, 1.6e9, 1.6e9, 2e5)
+
+
+def test_wide_noise_below_the_1ghz_noise_fails(tmp_path):
+    log = write_noise(tmp_path)
+    log.write_text("onoise_total = 6.7e-4\nonoise_total_wide = 4.8e-4\n")
+    with pytest.raises(MeasureError, match="exceeds"):
+        model_params.noise_figures(tmp_path, log, 1.6e9, 1.6e9, 2e5)
+
+
+def bench_result(record_sigma, wide, check_q):
+    return {"prbs_sigma_ua": record_sigma, "sigma_wide_ua": wide, "noise_error_pct": 100 * abs(record_sigma - wide) / wide,
+            "record_sensitivity_ua": 2.0, "record_check_q": check_q}
+
+
+@pytest.mark.parametrize("record_sigma, wide, check_q, failures", [
+    (0.35, 0.337, 6.1, 0), (0.50, 0.337, 6.0, 1), (0.337, 0.50, 6.0, 1), (0.34, 0.337, 5.2, 1), (0.34, 0.337, 6.8, 1),
+    (0.50, 0.337, 4.0, 2)])
+def test_bench_checks_noise_and_the_checked_record(record_sigma, wide, check_q, failures):
+    assert len(model_bench.check_figures(bench_result(record_sigma, wide, check_q))) == failures

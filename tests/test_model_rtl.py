@@ -145,3 +145,12 @@ def test_garbled_sweep_fails():
         model_bench.parse_sweep("sine 1 2 3\nmodel_bench_done\n")
     with pytest.raises(MeasureError, match="frequencies"):
         model_bench.parse_sweep("model_bench_done\n")
+
+
+def test_comparator_decides_on_the_falling_edge(tmp_path):
+    # clk rises at 20 and 40 ns and falls at 30 and 50 ns; the delay is 0.2 ns and the input flips at 32 ns
+    image = build(tmp_path, MODEL, CASES / "comparator_edge_tb.sv")
+    done = simulate(image, f"+model_params={CASES / 'params.txt'}", folder=tmp_path)
+    assert done.returncode == 0 and "edge_done" in done.stdout, done.stdout + done.stderr
+    changes = [(float(time), value) for time, value in re.findall(r"^change (\S+) (\S)$", done.stdout, re.M)]
+    assert changes == [(0.0, "0"), (pytest.approx(30.2, abs=1e-3), "1"), (pytest.approx(50.2, abs=1e-3), "0")]

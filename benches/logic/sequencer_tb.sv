@@ -54,11 +54,13 @@ module sequencer_tb;
       .q(q)
   );
 
-  always #5 clk = ~clk;
+  localparam real HALF_PERIOD_NS = 5.0;
+
+  always #(HALF_PERIOD_NS) clk = ~clk;
 
   // parameters the reference needs, from the same file as the model
   real z_test_ohm, dac_zero_a, open_offset_a, noise_a_rms, vlim_v;
-  real comparator_noise_v;
+  real comparator_noise_v, comparator_delay_s;
   real bit_a[4];
   real sigma_v;
   real lsb_v;
@@ -224,6 +226,11 @@ module sequencer_tb;
     check(name, done && code == kept_code && pass == kept_pass, "result lost after the forced codes");
   endtask
 
+  // the comparator decides on the falling edge, so q must never move while clk is high
+  always @(q)
+    if (rst_n === 1'b1 && clk !== 1'b0)
+      check("comparator timing", 1'b0, $sformatf("q changed at %0t with clk high", $time));
+
   int draw_seed = FIRST_SEED;
   string path;
   string name;
@@ -240,6 +247,10 @@ module sequencer_tb;
     noise_a_rms = parameter_value(path, "noise_a_rms");
     vlim_v = parameter_value(path, "vlim_v");
     comparator_noise_v = parameter_value(path, "comparator_noise_v");
+    comparator_delay_s = parameter_value(path, "comparator_delay_s");
+    if (comparator_delay_s * 1e9 >= HALF_PERIOD_NS)
+      $fatal(1, "comparator delay %.3f ns does not fit in the %.1f ns low phase of clk", 1e9 * comparator_delay_s,
+             HALF_PERIOD_NS);
     sigma_v = $sqrt(comparator_noise_v ** 2 + (noise_a_rms * z_test_ohm) ** 2);
     lsb_v = z_test_ohm * bit_a[0];
     $display("test-mode gain %.1f ohm, lsb %.3f mV, decision noise %.3f mV rms", z_test_ohm,
