@@ -12,7 +12,7 @@ model/rx_model.sv is a real-number SystemVerilog model of the receiver for recor
 | offset loop, receive mode | d(correction)/dt = 2π·fu · v_od / Z, so the chain is high-passed at fu |
 | offset loop, test mode | correction held at 0 |
 | DAC | i_dac = dac_zero_a + Σ dac_bit_a_k over the raised bits, while dac_en is 1 |
-| comparator | on a rising clk in test mode, q = (±v_od + comparator_offset_v + noise > 0) after comparator_delay_s, with − while swap is high |
+| comparator | on a falling clk in test mode, q = (±v_od + comparator_offset_v + noise > 0) after comparator_delay_s, with − while swap is high |
 
 Z is z_ohm in receive mode and z_test_ohm in test mode. Receive mode starts from its operating point, so the correction starts at offset_a. The limiter is memoryless, so it keeps the zero crossings and the model cannot close a horizontal eye. The comparator is not clocked in receive mode and q holds.
 
@@ -23,7 +23,7 @@ Z is z_ohm in receive mode and z_test_ohm in test mode. Receive mode starts from
 | i_d | input real | i_p − i_n in A |
 | clk, test, swap, dac_en, dac[3:0] | input logic | as at rx_top |
 | v_od | output real | outp − outn in V |
-| q | output logic | comparator decision, changes comparator_delay_s after the rising clk edge |
+| q | output logic | comparator decision, changes comparator_delay_s after the falling clk edge |
 | offset_a | real | input-referred chain offset in test mode, starts at open_offset_a |
 | comparator_offset_v | real | starts at the parameter |
 | seed | integer | restarts both noise sources when assigned, 1 by default |
@@ -40,19 +40,20 @@ The model reads `name value` lines, in SI units, from the file named by +model_p
 | fu_hz | crossover of the offset loop's loop gain, broken at the OTA inputs as in the stab bench |
 | vlim_v | tanh through the test-mode DC transfer at ±400 µA, with the slope of the same transfer at 0 |
 | noise_a_rms | differential output noise from .noise, 1 kHz to 1 GHz, over the transimpedance at 10 MHz |
-| noise_white_a_rthz, noise_flicker_hz, noise_corner_hz | shape of the input-referred density, see below |
+| noise_wide_a_rms | the same from 1 kHz to 20 GHz |
+| noise_white_a_rthz, noise_flicker_hz, noise_corner_hz | shape of the model's input noise, see below |
 
 The block responses come from one deck. tia_input has the photodiode model and the wire estimates at its inputs, the disabled DAC, the sinks at zero correction and tia_post as its load. A second tia_post is driven by a voltage-controlled copy of the first stage's output and loaded by tia_buffer and the 100 Ω line, and a second tia_buffer is driven by a copy of that post-amplifier output and loaded by the line, its wire estimates and the comparator. Every block has its own bias cell. The product of the three ratios is the composed transimpedance.
 
 ## Noise
 
-The input-referred density is the output density from .noise divided by |Z(f)| of the whole receiver from an .ac at the same frequencies. It is fitted in relative terms from 1 MHz to 1 GHz by S0·(1 + fk/f + (f/fc)²). The model makes this density from three parts, all drawn from one seeded Gaussian source ($dist_normal in millionths of a sigma):
+The noise deck runs .noise of the whole receiver twice, from 1 kHz to 1 GHz for noise_a_rms and from 1 kHz to 20 GHz for noise_wide_a_rms and the output density. The model's input noise has the density S0·(1 + fk/f + (f/fc)²). It is made from three parts, all drawn from one seeded Gaussian source ($dist_normal in millionths of a sigma):
 
 - white samples of density S0;
-- the difference of successive white samples scaled by 1/(2π·fc·step), which has the density S0·(f/fc)² well below the step rate;
+- the difference of successive white samples scaled by 1/(2π·fc·step), whose density is S0·sin²(πf·step)/(π·step·fc)², (f/fc)² well below the step rate;
 - four first-order filtered sources with corners at 100 kHz, 1 MHz, 10 MHz and 100 MHz, each of variance S0·fk·ln 10, whose sum follows S0·fk/f within 10% between the first and the last corner.
 
-S0 is then scaled so that the model's own density, through its poles and high-pass, integrates from 1 kHz to 1 GHz to noise_a_rms exactly. At tt the fit gives 6.5 pA/√Hz white, fk of 44 MHz and fc of 950 MHz, and the scaled S0 is 6.8 pA/√Hz. The fitted density follows the transistor density within 10% from 1 MHz to 1 GHz. Below 1 MHz the loop's own noise rises faster than 1/f, but the high-pass removes most of it from the model's output.
+The shape is fitted so that the model's output density follows the transistor output density. The target is the transistor output density over |Z(10 MHz)|, divided by the model's own stepped poles and high-pass, and it is fitted in relative terms from 1 MHz to 20 GHz. S0 is then scaled so that the model's output integrates from 1 kHz to 20 GHz to noise_wide_a_rms exactly. scripts/model_params.py prints noise_fit_error_pct, the largest distance of the two output densities from 1 MHz to 20 GHz. model-wide-noise.md gives the reason for this fit and its figures at tt.
 
 ## Bench
 
@@ -64,11 +65,16 @@ The command bench `model` (scripts/model_bench.py) runs both parameter scripts, 
 | chain_bw_mhz, chain_z_dbohm | transistor .ac of rx_top, photodiode model and 100 Ω line |
 | bw_error_pct | \|bw_mhz − chain_bw_mhz\| / chain_bw_mhz |
 | sigma_ua | noise_a_rms, from .noise on transistors |
-| sensitivity_ua, sensitivity_dbm | X = 6·sigma, and X / 0.37 A/W in dBm |
+| sigma_wide_ua | noise_wide_a_rms, from .noise on transistors |
+| noise_above_1g_pct | share of the transistor noise power to 20 GHz that lies above 1 GHz |
+| sensitivity_ua, sensitivity_dbm | X = 6·sigma, and X / 0.37 A/W in dBm, the specification's estimate from .noise |
 | prbs_bits, prbs_q, prbs_errors, prbs_phase_ps, prbs_sigma_ua | model, PRBS15 record with noise at X = sensitivity_ua, at the sampling phase of the largest Q |
+| noise_error_pct | \|prbs_sigma_ua − sigma_wide_ua\| / sigma_wide_ua |
+| record_sensitivity_ua, record_sensitivity_dbm | model, amplitude at which the record reaches Q = 6, and the same in dBm |
+| record_check_q, record_check_errors | model, a second PRBS15 record at record_sensitivity_ua |
 | limit_high_mv, limit_low_mv | model, mean levels of ones and zeros at the best phase of a PRBS7 record at 400 µA peak-to-peak, noise off |
 
-The eye's Q is (mean of ones − mean of zeros) / (σ of ones + σ of zeros), so it holds both noise and intersymbol interference. prbs_sigma_ua is the mean of the two level spreads referred to the input through z_ohm. The bandwidth is judged against the transistor .ac, which is not used to make any parameter, so the model is not fitted to the figure it is judged on.
+The eye's Q is (mean of ones − mean of zeros) / (σ of ones + σ of zeros), so it holds both noise and intersymbol interference. prbs_sigma_ua is the mean of the two level spreads referred to the input through z_ohm. record_sensitivity_ua is the record's amplitude scaled by 6·(σ of ones + σ of zeros) / (mean of ones − mean of zeros) at the best phase, so the levels scale with the amplitude and the spread is held. The bench prints every figure and then fails when noise_error_pct exceeds 10% or when record_check_q lies more than 10% from 6. The bandwidth is judged against the transistor .ac, which is not used to make any parameter, so the model is not fitted to the figure it is judged on.
 
 ## Results
 
