@@ -78,29 +78,43 @@ The eye's Q is (mean of ones − mean of zeros) / (σ of ones + σ of zeros), so
 
 ## Results
 
-The bench was run with `signoff sim` at tt, ss_hot and ff_hot, with the extracted tia_input, scripts/test_params.py did not yet exist, so the test-mode parameters came from a file of nominal values (z_test_ohm 2560 Ω, the nominal DAC, no offsets, 0.5 mV of comparator noise, 0.2 ns delay), which no figure below depends on. ss_cold and ff_cold were not run.
+The bench was run once at each corner below with `signoff sim ... model --corner C -j 1`, with the extracted tia_input and the test-mode parameters from scripts/test_params.py. ss_cold and ff_cold were not run. Every record counted 32769 bits.
 
 | figure | source | tt | ss_hot | ff_hot |
 |---|---|---|---|---|
-| bw_mhz | model | 1027 | 887 | 1054 |
-| chain_bw_mhz | transistors | 993 | 863 | 1020 |
-| bw_error_pct | both | 3.4 | 2.7 | 3.3 |
-| z_dbohm | model | 68.0 | 68.4 | 66.1 |
-| chain_z_dbohm | transistors | 68.1 | 68.5 | 66.1 |
-| f1_hz = f2_hz | blocks | 1.60 GHz | 1.38 GHz | 1.64 GHz |
-| fu_hz | loop gain | 202 kHz | 141 kHz | 180 kHz |
-| vlim_v | DC transfer | 207 mV | 198 mV | 289 mV |
-| sigma_ua | .noise | 0.250 | 0.250 | 0.300 |
-| sensitivity_ua | .noise | 1.50 | 1.50 | 1.80 |
-| sensitivity_dbm | .noise | −23.9 | −23.9 | −23.1 |
-| prbs_q | model | 3.09 | 3.16 | 3.21 |
-| prbs_errors | model | 31 | 27 | 18 |
-| prbs_sigma_ua | model | 0.48 | 0.47 | 0.56 |
-| limit_high_mv, limit_low_mv | model | ±207 | ±198 | ±286 |
-| CPU time of the bench, s | | 113 | 109 | 88 |
+| bw_mhz | model | 1033 | 891 | 1059 |
+| chain_bw_mhz | transistors | 1004 | 870 | 1030 |
+| bw_error_pct | both | 2.9 | 2.5 | 2.9 |
+| z_dbohm | model | 66.4 | 66.6 | 65.0 |
+| chain_z_dbohm | transistors | 66.4 | 66.6 | 65.0 |
+| f1_hz = f2_hz | blocks | 1.60 GHz | 1.39 GHz | 1.64 GHz |
+| fu_hz | loop gain | 165 kHz | 112 kHz | 157 kHz |
+| vlim_v | DC transfer | 136 mV | 131 mV | 190 mV |
+| noise_corner_hz, noise_flicker_hz | fit | 2.33 GHz, 27 MHz | 1.84 GHz, 19 MHz | 2.06 GHz, 31 MHz |
+| sigma_ua | transistors, .noise to 1 GHz | 0.242 | 0.243 | 0.289 |
+| sigma_wide_ua | transistors, .noise to 20 GHz | 0.336 | 0.327 | 0.419 |
+| noise_above_1g_pct | transistors | 48 | 45 | 53 |
+| sensitivity_ua | transistors, .noise estimate | 1.452 | 1.459 | 1.731 |
+| sensitivity_dbm | transistors, .noise estimate | −24.06 | −24.04 | −23.30 |
+| prbs_q | model | 4.26 | 4.39 | 4.08 |
+| prbs_errors | model | 1 | 1 | 1 |
+| prbs_sigma_ua | model | 0.340 | 0.330 | 0.423 |
+| noise_error_pct | both | 0.9 | 1.0 | 1.1 |
+| record_sensitivity_ua | model | 2.046 | 1.995 | 2.547 |
+| record_sensitivity_dbm | model | −22.57 | −22.68 | −21.62 |
+| record_check_q, record_check_errors | model | 5.97, 0 | 5.98, 0 | 5.97, 0 |
+| limit_high_mv, limit_low_mv | model | ±136 | ±131 | ±189 |
+| CPU time of the bench, s |  | 193 | 175 | 187 |
 
-The ss_hot and ff_hot records counted 32767 bits. The record was then lengthened to 2^15 + 65 bits so that at least 2^15 are counted after the first 64, and the tt run was repeated with 32769 counted bits and the same Q and errors. About two thirds of the CPU time is the PRBS15 record in Icarus, and the rest is the five ngspice decks.
+scripts/model_params.py gave a noise_fit_error_pct of 20.4 at tt, 21.6 at ss_hot and 17.4 at ff_hot. The two PRBS15 records take about two thirds of the CPU time and the ngspice decks the rest.
 
 ## Sensitivity and the record
 
-The sensitivity follows the specification's definition, Q·σ with σ from .noise to 1 GHz. The model's noise is not cut at 1 GHz, because nothing in the chain cuts it there. At tt the record at the sensitivity amplitude gives a Q of 3.1 and 31 errors in 32769 bits, and the level spread referred to the input is 0.48 µA against the 0.25 µA of sigma_ua. Integrating the model's own density gives 0.33 µA to 2 GHz and 0.47 µA to the 25 GHz of its step rate, so most of the difference is noise above 1 GHz. Two real poles fall more slowly there than the transistor chain does (at 4 GHz the model's response is 2.6 times the composed one), so the model overstates this part. The record's Q is therefore a pessimistic model figure, and the sensitivity row of the datasheet stays with the specification's definition.
+The datasheet can state two sensitivities, and they answer different questions.
+
+| figure | source | definition |
+|---|---|---|
+| sensitivity_ua, sensitivity_dbm | transistors | the specification's estimate, Q·σ with Q = 6 and σ from .noise to 1 GHz over \|Z(10 MHz)\| |
+| record_sensitivity_ua, record_sensitivity_dbm | model | amplitude at which the model's PRBS15 record reaches Q = 6 at its best sampling phase |
+
+The record counts what the specification's estimate leaves out. The chain does not cut its noise at 1 GHz, and the transistor .noise to 20 GHz puts 48% of the noise power above 1 GHz at tt, 45% at ss_hot and 53% at ff_hot. The record also holds the intersymbol interference of the poles and of the offset loop's high-pass. At tt the wide noise alone raises σ by 0.336/0.242, or 1.43 dB in optical power, and the record needs 1.49 dB more than the estimate. At ss_hot and ff_hot the record needs 1.36 and 1.68 dB more, against 1.28 and 1.62 dB from the noise alone. The remaining 0.06 to 0.08 dB is the intersymbol interference together with the record's spread lying about 1% above the transistor σ. The model's noise is fitted to the transistor density to 20 GHz, and its record spread lies within 1.1% of the transistor's σ to 20 GHz at all three corners, so the record figure rests on the transistor noise and not on the model's shape alone.

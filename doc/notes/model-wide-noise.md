@@ -16,4 +16,4 @@ The shape is now fitted to the density that the model's input must carry so that
 
 A roll-off pole on the f-squared part was tried first. Its best place at tt was the top of the search range (50 GHz), because the density the model's input needs keeps rising about as f² up to 20 GHz, so the pole was left out.
 
-At tt the fit gives fc of 2.33 GHz, fk of 27 MHz and S0 of 7.5 pA/√Hz. The model's output then integrates to 0.241 µA up to 1 GHz and 0.339 µA up to its step rate, and the record's spread is 0.340 µA against 0.336 µA from transistors. The model's output density lies within 20% of the transistor's from 1 MHz to 20 GHz. The largest deviations are +20% near 18 MHz, where the four flicker sources ripple about 1/f and the loop's own noise adds, −10% at 1 GHz, where the chain's response has a shoulder that two real poles cannot make, and +15% near 8 GHz.
+At tt the fit gives fc of 2.33 GHz, fk of 27 MHz and S0 of 7.5 pA/√Hz. The model's output then integrates to 0.241 µA up to 1 GHz and 0.339 µA up to its step rate, and the record's spread is 0.340 µA against 0.336 µA from transistors. The model's output density lies within 20.4% of the transistor's from 1 MHz to 20 GHz. The largest deviations are +20.4% near 18 MHz, where the four flicker sources ripple about 1/f and the loop's own noise adds, −10% at 1 GHz, where the chain's response has a shoulder that two real poles cannot make, and +15% near 8 GHz.
