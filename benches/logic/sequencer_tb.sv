@@ -43,7 +43,8 @@ module sequencer_tb;
       .code(code)
   );
 
-  rx_model model (
+  // a 100 ps step keeps 400 dies to a few minutes; the noise band below is the wide-band one, which this step can only undercut
+  rx_model #(.STEP_NS(0.1)) model (
       .i_d(i_d),
       .clk(clk),
       .test(test),
@@ -59,7 +60,7 @@ module sequencer_tb;
   always #(HALF_PERIOD_NS) clk = ~clk;
 
   // parameters the reference needs, from the same file as the model
-  real z_test_ohm, dac_zero_a, open_offset_a, noise_a_rms, vlim_v;
+  real z_test_ohm, dac_zero_a, open_offset_a, noise_wide_a_rms, vlim_v;
   real comparator_noise_v, comparator_delay_s;
   real bit_a[4];
   real sigma_v;
@@ -94,7 +95,7 @@ module sequencer_tb;
     real current;
     current = dac_zero_a + chain_offset;
     for (int b = 0; b < 4; b++) if ((trial >> b) & 1) current += bit_a[b];
-    return z_test_ohm * current;
+    return vlim_v * $tanh(z_test_ohm * current / vlim_v);
   endfunction
 
   // bit 0: decision 0 possible, bit 1: decision 1 possible
@@ -214,11 +215,8 @@ module sequencer_tb;
       end
       expected = die_output(force_code, chain_offset);
       tolerance = AVERAGE_SIGMAS * sigma_v / $sqrt(AVERAGED) + 0.01 * (expected < 0 ? -expected : expected);
-      if (expected > 0.5 * vlim_v || expected < -0.5 * vlim_v)
-        check(name, 1'b0, $sformatf("forced code %0d expects %.4f V, beyond the linear range", force_code, expected));
-      else
-        check(name, (sum / AVERAGED - expected) <= tolerance && (expected - sum / AVERAGED) <= tolerance,
-              $sformatf("code %0d gives %.5f V, die must give %.5f V", force_code, sum / AVERAGED, expected));
+      check(name, (sum / AVERAGED - expected) <= tolerance && (expected - sum / AVERAGED) <= tolerance,
+            $sformatf("code %0d gives %.5f V, die must give %.5f V", force_code, sum / AVERAGED, expected));
     end
     force_en = 1'b0;
     @(posedge clk) #1;
@@ -244,14 +242,14 @@ module sequencer_tb;
     dac_zero_a = parameter_value(path, "dac_zero_a");
     for (int b = 0; b < 4; b++) bit_a[b] = parameter_value(path, $sformatf("dac_bit_a_%0d", b));
     open_offset_a = parameter_value(path, "open_offset_a");
-    noise_a_rms = parameter_value(path, "noise_a_rms");
+    noise_wide_a_rms = parameter_value(path, "noise_wide_a_rms");
     vlim_v = parameter_value(path, "vlim_v");
     comparator_noise_v = parameter_value(path, "comparator_noise_v");
     comparator_delay_s = parameter_value(path, "comparator_delay_s");
     if (comparator_delay_s * 1e9 >= HALF_PERIOD_NS)
       $fatal(1, "comparator delay %.3f ns does not fit in the %.1f ns low phase of clk", 1e9 * comparator_delay_s,
              HALF_PERIOD_NS);
-    sigma_v = $sqrt(comparator_noise_v ** 2 + (noise_a_rms * z_test_ohm) ** 2);
+    sigma_v = $sqrt(comparator_noise_v ** 2 + (noise_wide_a_rms * z_test_ohm) ** 2);
     lsb_v = z_test_ohm * bit_a[0];
     $display("test-mode gain %.1f ohm, lsb %.3f mV, decision noise %.3f mV rms", z_test_ohm,
              1e3 * lsb_v, 1e3 * sigma_v);

@@ -25,11 +25,11 @@ At tt on the extracted core the decks give:
 
 | parameter | value |
 |---|---|
-| z_test_ohm | 2523 Ω |
-| dac_bit_a_0 to dac_bit_a_3 | 2.00, 4.00, 7.99, 16.00 µA |
-| dac_zero_a | −14.99 µA |
-| open_offset_a | −0.17 µA |
-| staircase residual | 54 µV |
+| z_test_ohm | 2086 Ω |
+| dac_bit_a_0 to dac_bit_a_3 | 1.99, 3.97, 7.95, 15.96 µA |
+| dac_zero_a | −14.94 µA |
+| open_offset_a | 0.01 µA |
+| staircase residual | 74 µV |
 | comparator_offset_v | −0.01 mV (the search resolution is 0.02 mV) |
 | comparator_noise_v | 0.20 mV rms, estimate from .noise |
 | comparator_delay_s | 1.82 ns from the falling clock edge |
@@ -42,9 +42,9 @@ The transistor comparator decides while clk is low, so its delay is measured fro
 
 ## Reference
 
-The expected outcome is computed in the testbench from the sequence described in the architecture and not from the sequencer's code. The die's output at code c is z_test·(dac_zero + Σ bits of c + offset_a). With swap low the decision is high when that output plus the comparator offset is above zero, and with swap high when the output less the comparator offset is above zero. A decision whose margin is within 3.5σ of zero may go either way, with σ the root sum of squares of comparator_noise_v and noise_a_rms·z_test_ohm. The reference follows both branches of every such decision through both searches and the four flip checks, and collects every code and pass flag that the die may give. The sequencer's result must be one of them.
+The expected outcome is computed in the testbench from the sequence described in the architecture and not from the sequencer's code. The die's output at code c is vlim·tanh(z_test·(dac_zero + Σ bits of c + offset_a)/vlim), the model's test-mode transfer with its limiter, which compresses the forced-code outputs of the dies with the largest offsets by 3 to 5%. With swap low the decision is high when that output plus the comparator offset is above zero, and with swap high when the output less the comparator offset is above zero. A decision whose margin is within 3.5σ of zero may go either way, with σ the root sum of squares of comparator_noise_v and noise_wide_a_rms·z_test_ohm, the model's noise integrated to 20 GHz. The reference follows both branches of every such decision through both searches and the four flip checks, and collects every code and pass flag that the die may give. The sequencer's result must be one of them.
 
-At 3.5σ one vote goes wrong with a probability of 2.3e-4, and a majority of three with about 1.6e-7, so a good sequencer misses less than once in a thousand runs of the bench. With 0.66 mV of decision noise against an LSB of 5.05 mV the band covers more than a quarter of the axis around each code edge, so most dies meet at least one uncertain decision. With the fixed seeds 290 of the 400 dies allow more than one outcome, usually two neighbouring codes or a pass flag either way.
+At 3.5σ one vote goes wrong with a probability of 2.3e-4, and a majority of three with about 1.6e-7, so a good sequencer misses less than once in a thousand runs of the bench. With 0.73 mV of decision noise against an LSB of 4.15 mV the band covers more than half of the axis around each code edge, so most dies meet at least one uncertain decision. With the fixed seeds 338 of the 400 dies allow more than one outcome, usually two neighbouring codes or a pass flag either way.
 
 ## Reset
 
@@ -52,8 +52,10 @@ reset_tb.sv drives every input of the sequencer to a known level, pulls rst_n lo
 
 ## Fault
 
-tests/faults/flip_clamp_wrap.patch clamps the high flip-check code only when the larger search result is 15. A result of 14 then wraps to code 0, and a good die whose result in one order is 14 fails. On a copy of the project with the patch applied, `signoff sim` of the logic bench with the stand-in model counted 10 failed checks (185 passing dies) against none (201 passing dies) without it. The fault run of signoff (`signoff run --only faults`) was started once and stopped, because its clean reference run simulated every row of the configuration, which does not fit on two cores.
+tests/faults/flip_clamp_wrap.patch clamps the high flip-check code only when the larger search result is 15. A result of 14 then wraps to code 0, and a good die whose result in one order is 14 fails. On a copy of the sequencer with the patch applied, the sequencer bench with the parameters of the tt run below counted 4 failed checks (189 passing dies) against none (203 passing dies) without it. The fault run of signoff reruns the logic bench with the patch.
 
-## Status
+## Run
 
-The model and scripts/model_params.py are written separately and were not on this branch. Every run of the sequencer bench so far used a minimal stand-in of rx_model (linear test-mode transfer, Gaussian decision noise, q a fixed delay after the rising clock edge) and hand-written receive-mode parameters (noise_a_rms 0.25 µA, vlim_v 0.35 V), both kept out of the repository. The test-mode parameters came from the transistor decks above. With the stand-in the bench gave logic.failures = 0, logic.reset_unknowns = 0, 201 passing and 290 ambiguous dies of 400. The committed bench runs scripts/model_params.py and the sources in model/, and fails until they are present.
+The testbench runs the model at a 100 ps step, which keeps 400 dies to about 2.5 minutes of Icarus time. At that step the model's noise above 5 GHz is not generated, so the decisions are slightly quieter than the 3.5σ band assumes, which only widens the set of accepted outcomes. `signoff sim signoff/pyrtia.toml logic --corner tt` on the merged extraction gave logic.failures = 0 and logic.reset_unknowns = 0, with 203 passing and 338 ambiguous dies of 400, in 2.9 CPU minutes with the transistor decks.
+
+Before the model was merged, the testbench was developed against a minimal stand-in of rx_model that was never committed. Its first run with the model gave 96 failures, every one a forced-code mean of a die with a large offset, because the reference then took the test-mode transfer as linear and the model's limiter compresses it. The reference now applies the same limiter.
