@@ -23,7 +23,8 @@ LSB_UA = 2.0
 FULL_SCALE_CODE = 15
 PASS_CODES = (3, 12)
 TESTER_CODES = (4, 11)
-MODEL_FIGURES = ["sensitivity_ua", "sensitivity_dbm", "bw_mhz", "bw_error_pct"]
+MODEL_FIGURES = ["sensitivity_ua", "sensitivity_dbm", "bw_mhz", "bw_error_pct", "chain_bw_mhz", "sigma_ua",
+                 "sigma_wide_ua", "record_sensitivity_ua", "record_sensitivity_dbm", "prbs_q", "limit_high_mv"]
 
 # a command bench gets the netlist too, so its source is told by its kind
 COMMAND_SOURCES = {"model": "model", "logic": "model", "flow": "routed sequencer"}
@@ -393,6 +394,29 @@ def read_overload(path):
     return found, f"commit {run.group(1)}, run on {run.group(2)}"
 
 
+def read_overload_levels(path):
+    """{corner: mean level of the ones in mV} from the output-level table of doc/overload.md."""
+    path = Path(path)
+    found, inside = {}, False
+    for line in path.read_text().splitlines():
+        if line.startswith("| corner | ones, mean (mV)"):
+            inside = True
+            continue
+        if inside:
+            if not line.startswith("|"):
+                break
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if cells[0].startswith("---"):
+                continue
+            try:
+                found[cells[0]] = float(cells[1])
+            except ValueError:
+                raise MeasureError(f"{path}: level {cells[1]!r} at {cells[0]} is not a figure") from None
+    if not found:
+        raise MeasureError(f"{path}: no output-level table")
+    return found
+
+
 # datasheet
 
 PORTS = [
@@ -434,9 +458,11 @@ def model_figures(spec, corners, pending_model):
                 return None
             raise MeasureError(f"no run folder {folder} of the model bench")
         figures[corner] = read_figures(folder / "command.log", MODEL_FIGURES)
-        printed, computed = figures[corner]["sensitivity_dbm"], optical_dbm(figures[corner]["sensitivity_ua"])
-        if abs(printed - computed) > 0.05:
-            raise MeasureError(f"{folder}: sensitivity_dbm = {printed} but {figures[corner]['sensitivity_ua']} uA is {computed:.2f} dBm")
+        for name in ("sensitivity", "record_sensitivity"):
+            printed, computed = figures[corner][f"{name}_dbm"], optical_dbm(figures[corner][f"{name}_ua"])
+            if abs(printed - computed) > 0.05:
+                raise MeasureError(f"{folder}: {name}_dbm = {printed} but {figures[corner][f'{name}_ua']} uA "
+                                   f"is {computed:.2f} dBm")
     return figures
 
 
@@ -522,38 +548,73 @@ def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, 
         "## Sensitivity and overload",
         "",
         "Optical power is X / 0.37 A/W for X µA peak-to-peak of photocurrent, since DPSK has a constant envelope. "
-        "Sensitivity is the model's Q = 6 estimate, X = Q·σ with σ the input-referred noise from .noise, made by the "
-        "model bench at each corner. Overload is the largest X at which the horizontal eye of the transistor overload "
-        f"bench is still 0.6 UI, from the amplitude sweep of the overload record ({overload_run}, outside CI). "
+        "The sensitivity is the specification's estimate, X = Q·σ for Q = 6, with σ the transistor chain's output "
+        "noise from .noise integrated from 1 kHz to 1 GHz over |Z(10 MHz)|. The model bench computes it at each "
+        "corner from its own .noise run. Overload is the largest X at which the horizontal eye of the transistor "
+        f"overload bench is still 0.6 UI, from the amplitude sweep of the overload record ({overload_run}, outside CI). "
         "The dynamic range is the difference of the two in dB of optical power.",
         "",
     ]
     body = []
     for corner in corners:
         if model is None:
-            sensitivity = ["pending", "pending", "pending", "pending"]
+            sensitivity = ["pending"] * 3
         else:
             figure = model[corner]
-            sensitivity = [fmt(figure["sensitivity_ua"]), f"{optical_dbm(figure['sensitivity_ua']):+.1f}",
-                           fmt(figure["bw_mhz"]), fmt(figure["bw_error_pct"])]
+            sensitivity = [fmt(figure["sigma_ua"]), fmt(figure["sensitivity_ua"]),
+                           f"{optical_dbm(figure['sensitivity_ua']):+.1f}"]
         if corner in overload:
             amount, qualifier = overload[corner]
             prefix = {"≥": "≥ ", "below": "below ", "": ""}[qualifier]
             over = [f"{prefix}{fmt(amount)}", f"{prefix}{optical_dbm(amount):+.1f}"]
             if model is None:
                 span = "pending"
-            elif qualifier == "below":
-                span = "below " + f"{optical_dbm(amount) - optical_dbm(model[corner]['sensitivity_ua']):.1f}"
             else:
                 span = prefix + f"{optical_dbm(amount) - optical_dbm(model[corner]['sensitivity_ua']):.1f}"
         else:
             over, span = ["–", "–"], "–"
         body.append([corner] + sensitivity + over + [span])
-    lines += table(["corner", "sensitivity (µA)", "sensitivity (dBm)", "model bandwidth (MHz)", "bandwidth error (%)",
+    lines += table(["corner", "σ to 1 GHz (µA)", "sensitivity (µA)", "sensitivity (dBm)",
                     "overload (µA)", "overload (dBm)", "dynamic range (dB)"], body)
     if model is None:
-        lines += ["", "The model bench is not built yet, so sensitivity and the model's bandwidth are pending "
+        lines += ["", "The model bench is not built yet, so sensitivity and the model's figures are pending "
                   "(signoff/pending lists it)."]
+    else:
+        lines += [
+            "",
+            "The chain's output noise does not stop at 1 GHz. Integrated to 20 GHz, σ is larger, and a long record "
+            "of the model, whose noise follows the transistor output density to 20 GHz, needs more light for Q = 6. "
+            "The model bench runs a PRBS15 record with seeded noise at the estimate above, reads Q from the levels and "
+            "spread of the eye at its best sampling phase, and finds the amplitude for Q = 6, which a second record "
+            "confirms. σ to 20 GHz comes from transistors, the record figures from the model.",
+            "",
+        ]
+        body = []
+        for corner in corners:
+            figure = model[corner]
+            body.append([corner, fmt(figure["sigma_wide_ua"]), fmt(figure["prbs_q"]),
+                         fmt(figure["record_sensitivity_ua"]), f"{optical_dbm(figure['record_sensitivity_ua']):+.1f}"])
+        lines += table(["corner", "σ to 20 GHz (µA)", "record Q at the estimate", "record sensitivity (µA)",
+                        "record sensitivity (dBm)"], body)
+        lines += [
+            "",
+            "## Model against transistors",
+            "",
+            "The model's −3 dB bandwidth comes from its own sine sweep with parameters from block simulations at the "
+            "same corner, and is compared with a transistor .ac of the whole chain made in the same command (row "
+            "model_bw). The model's limiter is compared with the differential output of the transistor overload bench "
+            "at 400 µA, the mean level of the ones at the best sampling phase.",
+            "",
+        ]
+        levels = read_overload_levels(overload_path)
+        body = []
+        for corner in corners:
+            figure = model[corner]
+            transistor = levels.get(corner)
+            body.append([corner, fmt(figure["bw_mhz"]), fmt(figure["chain_bw_mhz"]), fmt(figure["bw_error_pct"]),
+                         fmt(figure["limit_high_mv"]), "–" if transistor is None else fmt(transistor)])
+        lines += table(["corner", "model bandwidth (MHz)", "chain .ac (MHz)", "error (%)",
+                        "model output at 400 µA (mV)", "transistor eye at 400 µA (mV)"], body)
 
     # power and acquisition
     lines += ["", "## Power and acquisition", "",

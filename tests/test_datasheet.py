@@ -135,9 +135,17 @@ def test_sheet_rows_at_every_corner(tmp_path):
 
 def test_sheet_sensitivity_overload_and_range(tmp_path):
     text = sheet(tmp_path)
-    assert table_row(text, "tt")[1:3] == ["1.80", "-23.1"]
+    assert table_row(text, "tt")[1:4] == ["0.300", "1.80", "-23.1"]
     # 1200 uA is +5.11 dBm and 2.2 uA is -22.26 dBm
-    assert table_row(text, "ff_hot")[1:8] == ["2.20", "-22.3", "1083", "6.25", "1200", "+5.1", "27.4"]
+    assert table_row(text, "ff_hot")[1:7] == ["0.367", "2.20", "-22.3", "1200", "+5.1", "27.4"]
+
+
+def test_sheet_record_sensitivity_and_model(tmp_path):
+    text = sheet(tmp_path)
+    # 2.5 uA is -21.70 dBm
+    assert "| tt | 0.420 | 4.30 | 2.50 | -21.7 |" in text
+    assert "| ff_hot | 1083 | 1020 | 6.25 | 180 | 192 |" in text
+    assert "| tt | 1028 | 995 | 3.50 | 136 | – |" in text
 
 
 def test_sheet_yield(tmp_path):
@@ -162,7 +170,7 @@ def test_model_pending_is_printed_as_pending(tmp_path):
     pending.write_text("pyrtia:spec:model_bw    the model is not built\n")
     text = sheet(tmp_path, spec=spec, pending=pending)
     assert table_row(text, "model_bw")[2:5] == ["pending", "pending", "not built"]
-    assert table_row(text, "ff_hot")[1:8] == ["pending"] * 4 + ["1200", "+5.1", "pending"]
+    assert table_row(text, "ff_hot")[1:7] == ["pending"] * 3 + ["1200", "+5.1", "pending"]
 
 
 def test_missing_row_at_a_corner_fails(tmp_path):
@@ -183,8 +191,13 @@ def test_garbled_values_fail(tmp_path):
 
 def test_wrong_sensitivity_conversion_fails(tmp_path):
     spec = case_spec(tmp_path)
-    (spec / "model" / "tt" / "command.log").write_text("sensitivity_ua = 1.8\nsensitivity_dbm = -20.1\nbw_mhz = 1028\nbw_error_pct = 3.5\n")
+    log = spec / "model" / "tt" / "command.log"
+    good = log.read_text()
+    log.write_text(good.replace("sensitivity_dbm = -23.1293", "sensitivity_dbm = -20.1"))
     with pytest.raises(MeasureError, match="sensitivity_dbm"):
+        sheet(tmp_path, spec=spec)
+    log.write_text(good.replace("record_sensitivity_dbm = -21.7", "record_sensitivity_dbm = -24.7"))
+    with pytest.raises(MeasureError, match="record_sensitivity_dbm"):
         sheet(tmp_path, spec=spec)
 
 
