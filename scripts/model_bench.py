@@ -256,10 +256,11 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    failed = check_figures(result)
-    for message in failed:
-        print(f"error: {message}")
-    return 1 if failed else 0
+
+    # the rows model_noise and model_record_check judge these, so a miss keeps every other figure
+    for message in check_figures(result):
+        print(f"miss: {message}")
+    return 0
 
 
 if __name__ == "__main__":

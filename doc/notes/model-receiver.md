@@ -74,7 +74,7 @@ The command bench `model` (scripts/model_bench.py) runs both parameter scripts, 
 | record_check_q, record_check_errors | model, a second PRBS15 record at record_sensitivity_ua |
 | limit_high_mv, limit_low_mv | model, mean levels of ones and zeros at the best phase of a PRBS7 record at 400 µA peak-to-peak, noise off |
 
-The eye's Q is (mean of ones − mean of zeros) / (σ of ones + σ of zeros), so it holds both noise and intersymbol interference. prbs_sigma_ua is the mean of the two level spreads referred to the input through z_ohm. record_sensitivity_ua is the record's amplitude scaled by 6·(σ of ones + σ of zeros) / (mean of ones − mean of zeros) at the best phase, so the levels scale with the amplitude and the spread is held. The bench prints every figure and then fails when noise_error_pct exceeds 10% or when record_check_q lies more than 10% from 6. The bandwidth is judged against the transistor .ac, which is not used to make any parameter, so the model is not fitted to the figure it is judged on.
+The eye's Q is (mean of ones − mean of zeros) / (σ of ones + σ of zeros), so it holds both noise and intersymbol interference. prbs_sigma_ua is the mean of the two level spreads referred to the input through z_ohm. record_sensitivity_ua is the record's amplitude scaled by 6·(σ of ones + σ of zeros) / (mean of ones − mean of zeros) at the best phase, so the levels scale with the amplitude and the spread is held. The bench prints every figure, and the rows model_noise (noise_error_pct at most 10%) and model_record_check (record_check_q within 10% of 6) judge the two checks of the record. A miss of either is printed as a line that starts with miss: and leaves the other figures standing. The bandwidth is judged against the transistor .ac, which is not used to make any parameter, so the model is not fitted to the figure it is judged on.
 
 ## Results
 
