@@ -5,7 +5,7 @@ set diode  {w 9 l 0.5 nf 2}
 set sink   {w 10 l 0.5 nf 2}
 set load_l  6.3
 set rf_l    24.3
-set degen_l 11.5
+set degen_l 9.2
 
 # drawn split
 set tail_parts  4

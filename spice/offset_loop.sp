@@ -91,41 +91,41 @@ xr9b vdd s9 vss sky130_fd_pr__res_high_po_0p69 l=28
 
 * subtractor, pulls I_ctl out of the snkp replica
 * 32 um2 each, like the replicas, since its mismatch reaches snkp ten times over
-* 35 kohm puts its diode at the replica's voltage, so both control copies see the same drain voltage
+* 30 kohm puts its diode at the replica's voltage, so both control copies see the same drain voltage
 xn1 dsub dsub t1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2 repp dsub t2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrt1 t1 vss vss sky130_fd_pr__res_high_po_1p41 l=151
-xrt2 t2 vss vss sky130_fd_pr__res_high_po_1p41 l=151
+xrt1 t1 vss vss sky130_fd_pr__res_high_po_1p41 l=128
+xrt2 t2 vss vss sky130_fd_pr__res_high_po_1p41 l=128
 
 * sink replicas at a tenth of the sink current
 * 32 um2 rather than a scaled sink finger, for 0.15 uA sigma at each sink
 * twelve of the sink's own resistors in series set the 1:10 ratio at every corner
 xrn repn repn qn0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xqn0 qn0 qn1 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn1 qn1 qn2 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn2 qn2 qn3 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn3 qn3 qn4 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn4 qn4 qn5 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn5 qn5 qn6 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn6 qn6 qn7 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn7 qn7 qn8 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn8 qn8 qn9 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn9 qn9 qn10 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn10 qn10 qn11 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqn11 qn11 vss vss sky130_fd_pr__res_high_po_1p41 l=11.5
+xqn0 qn0 qn1 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn1 qn1 qn2 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn2 qn2 qn3 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn3 qn3 qn4 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn4 qn4 qn5 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn5 qn5 qn6 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn6 qn6 qn7 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn7 qn7 qn8 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn8 qn8 qn9 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn9 qn9 qn10 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn10 qn10 qn11 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqn11 qn11 vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xrp repp repp qp0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xqp0 qp0 qp1 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp1 qp1 qp2 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp2 qp2 qp3 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp3 qp3 qp4 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp4 qp4 qp5 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp5 qp5 qp6 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp6 qp6 qp7 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp7 qp7 qp8 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp8 qp8 qp9 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp9 qp9 qp10 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp10 qp10 qp11 vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xqp11 qp11 vss vss sky130_fd_pr__res_high_po_1p41 l=11.5
+xqp0 qp0 qp1 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp1 qp1 qp2 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp2 qp2 qp3 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp3 qp3 qp4 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp4 qp4 qp5 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp5 qp5 qp6 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp6 qp6 qp7 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp7 qp7 qp8 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp8 qp8 qp9 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp9 qp9 qp10 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp10 qp10 qp11 vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xqp11 qp11 vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
 
 * sink gate filters
 * 17 um squares hold the loop's share of the sink noise at 100 MHz near 1.2 pA/rtHz

@@ -24,9 +24,9 @@ xrfp fbp o1n vss sky130_fd_pr__res_high_po_5p73 l=24.3
 xrfn fbn o1p vss sky130_fd_pr__res_high_po_5p73 l=24.3
 
 * offset sinks
-* ten times the loop's replica, 2.9 kohm at l 11.5 on the 1.41 um resistor, since its own 4kT/R sets most of the sink noise
+* ten times the loop's replica, 2.4 kohm of degeneration needs l 9.2 on the 1.41 um resistor
 xmsp inp snkp sinkp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmsn inn snkn sinkn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrsp sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xrsn sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=11.5
+xrsp sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
+xrsn sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
 .ends
