@@ -128,8 +128,8 @@ xqp10 qp10 qp11 vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xqp11 qp11 vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
 
 * sink gate filters
-* 17 um squares hold the loop's share of the sink noise at 100 MHz near 1.2 pA/rtHz
-* the copies' drain capacitance adds slower poles, and a control step settles to 1% in 270 ns at ss_cold
+* 17 um squares hold the loop's share of the sink noise at 100 MHz near 1.4 pA/rtHz at ff_hot
+* the copies' drain capacitance adds slower poles, and a control step settles to 1% in 230 ns at ss_cold
 xfn repn snkn vss sky130_fd_pr__res_high_po_0p35 l=2
 xfp repp snkp vss sky130_fd_pr__res_high_po_0p35 l=2
 xcfn snkn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17

@@ -12,6 +12,6 @@ ngspice evaluates every finger as a separate BSIM4 instance at every time step. 
 
 `make extract` runs `signoff extract` on the core and then scripts/merge_fingers.py, which joins fingers with the same gate, bulk, model, length and drain and source nets (in either orientation) into one device whose width, areas, perimeters and finger count are their sums, and drops the devices whose terminals are all one net. Every wiring capacitor is kept. signoff/pyrtia.toml names the result as the core's extraction (`extracted`), so signoff matches it against the schematic before it is simulated. signoff/tia_input.toml still checks and simulates Magic's own netlist.
 
-The merged core has 12 devices. On the same layout at tt, the ac bench gives 66.405 dBΩ and 1003.3 MHz against 66.405 dBΩ and 1003.7 MHz from Magic's netlist, and the chain bench takes 6.6 minutes instead of about 16, with the same result (no bit error, self-test code 7 and pass).
+The merged core has 12 devices. On the same layout at tt, the ac bench gives 66.409 dBΩ and 1002.7 MHz against 66.409 dBΩ and 1003.1 MHz from Magic's netlist, and the chain bench takes 6.6 minutes instead of about 16, with the same result (no bit error, self-test code 7 and pass).
 
-The kit draws a device's threshold mismatch with a sigma proportional to 1/sqrt(l·w·mult), where w is the total width of all fingers. Ten fingers drawn independently and one device of the summed width therefore have the same distribution of their combined offset, but a merged device takes one draw where the fingers took one each, so the fixed-seed samples differ. At ff_hot the open-loop offset sigma came out at 2.09 µA on the merged core against 2.40 µA on Magic's netlist, and the loop-active offset at 5.29 mV against 4.80 mV (3 sigma of 30 samples each), both inside their limits.
+The kit draws a device's threshold mismatch with a sigma proportional to 1/sqrt(l·w·mult), where w is the total width of all fingers. Ten fingers drawn independently and one device of the summed width therefore have the same distribution of their combined offset, but a merged device takes one draw where the fingers took one each, so the fixed-seed samples differ. At ff_hot the open-loop offset sigma came out at 2.29 µA on the merged core against 2.40 µA on Magic's netlist, and the loop-active offset at 5.30 mV against 4.80 mV (3 sigma of 30 samples each), both inside their limits.

@@ -6,20 +6,20 @@ The architecture budgets at most 3 pA/√Hz per input from the offset sinks, the
 
 ## Cause
 
-With 2.4 kΩ of degeneration the sink noise is close to the resistor's own 4kT/R, about 3.1 pA/√Hz at 85 C and the low resistor corner, so the sinks alone used the whole budget. The loop's share at 100 MHz is replica and mirror noise that the sink-gate filter (9 ns at ss_cold) passes.
+With 2.4 kΩ of degeneration the sink noise is close to the resistor's own 4kT/R, about 3.1 pA/√Hz at 85 C and the low resistor corner, so the sinks alone use the whole budget. The loop's share at 100 MHz is replica and mirror noise that the sink-gate filter passes. Lower resistor noise needs more degeneration, and every volt across the sink resistor appears 1.2 times across the replica's twelve units, under the control copies that hang from vdd.
 
 ## Attempts
 
-Each was run with `signoff sim` at one corner, on the branch that already carries the smaller buffer tail of the note on supply power.
+Each was run with `signoff sim` at one corner, after the buffer tail of the note on supply power had been reduced.
 
-| attempt | change | sink + loop at ff_hot | loop margin at ss_cold (dcshift) |
+| attempt | change | sink + loop at ff_hot | smallest loop margin (dcshift) |
 |---|---|---|---|
-| 1 | gate filter capacitors 12 x 12 µm to 17 x 17 µm | 3.31 pA/√Hz (loop 1.42) | 82 mV |
-| 2 | with 1, degeneration and the replicas' units at l = 13.8 (3.5 kΩ), schematic core | 2.75 pA/√Hz | 15 mV, below the 50 mV rule |
-| 3 | with 1, l = 11.5 (2.9 kΩ), extracted core | 2.99 pA/√Hz | 81 mV |
+| 1 | gate filter capacitors 12 x 12 µm to 17 x 17 µm | 3.31 pA/√Hz (loop 1.42) | 82 mV at ss_cold, 101 mV at ss_hot |
+| 2 | with 1, degeneration and the replicas' units at l = 13.8 (3.5 kΩ), schematic core | 2.75 pA/√Hz | 15 mV at ss_cold |
+| 3 | with 1, l = 11.5 (2.9 kΩ) and the subtractor at 35 kΩ, extracted core | 2.99 pA/√Hz | 81 mV at ss_cold, 3.4 mV at ss_hot |
 
-Attempt 2 meets the budget but takes the replica's diode voltage so high that the control copies above it lose their saturation in the (20, 100) µA case at 1.62 V. Attempt 3 is kept.
+Attempt 3 met the budget and was first kept after runs at ss_cold and ff_hot. The whole sign-off run on commit c5e3747 then showed the control copy xm7 of the offset loop with 3.4 mV of saturation margin at ss_hot in the (20, 100) µA case, against the 50 mV rule. Its drain sits on the subtractor diode, which carries the largest control current there. Attempt 2 fails the same rule at ss_cold.
 
-## Fix
+## Result
 
-The sink degeneration and each of the 24 replica units are drawn at l = 11.5 µm, in spice/tia_input.sp, the layout script and spice/offset_loop.sp, so the 1:10 ratio holds. The gate filter capacitors are 17 x 17 µm. On the extracted core the sinks and loop give 2.99 pA/√Hz at ff_hot, 2.52 at ff_cold and 2.51 at tt. The offset loop's unity-gain frequency at ss_hot falls from 141 to 113 kHz, and acquisition from power-up at ss_cold takes 42.6 µs instead of 38.5 µs (limit 50 µs). With a 10 µA correction in place, the difference of the sink currents settles within 0.1 µA 267 ns after test rises at ss_cold (a scratch deck with 55 and 45 µA on the inputs). Its tail has a time constant of about 55 ns, so the sequencer's 32-cycle wait of 320 ns is six time constants rather than eight, and 0.04 µA (0.02 LSB) of the step is left at the first trial.
+Attempt 1 is kept. The sink and loop noise at 100 MHz is 2.78 pA/√Hz at tt, 2.79 at ff_cold and 3.31 at ff_hot on the extracted core, so the budget is missed at ff_hot alone, by the sinks' own resistor noise (2.99 pA/√Hz), and signoff/pending lists it. The integrated noise row is met there with 0.295 µA against 0.6 µA. A 10 µA correction now settles within 0.1 µA 227 ns after test rises at ss_cold (a scratch deck with 55 and 45 µA on the inputs), with a tail time constant of about 47 ns, so the sequencer's 32-cycle wait of 320 ns is about seven time constants and leaves 0.014 µA at the first trial.
