@@ -18,7 +18,7 @@ Each was run with `signoff sim` at one corner, after the buffer tail of the note
 | 2 | with 1, degeneration and the replicas' units at l = 13.8 (3.5 kΩ), schematic core | 2.75 pA/√Hz | 15 mV at ss_cold |
 | 3 | with 1, l = 11.5 (2.9 kΩ) and the subtractor at 35 kΩ, extracted core | 2.99 pA/√Hz | 81 mV at ss_cold, 3.4 mV at ss_hot |
 
-Attempt 3 met the budget and was first kept after runs at ss_cold and ff_hot. The whole sign-off run on commit c5e3747 then showed the control copy xm7 of the offset loop with 3.4 mV of saturation margin at ss_hot in the (20, 100) µA case, against the 50 mV rule. Its drain sits on the subtractor diode, which carries the largest control current there. Attempt 2 fails the same rule at ss_cold.
+Attempt 3 met the budget and was first kept after runs at ss_cold and ff_hot. The whole sign-off run on commit c5e3747 then showed the control copy xm7 of the offset loop with 3.4 mV of saturation margin at ss_hot in the (20, 100) µA case, against the 50 mV rule. Its drain sits on the subtractor diode, which carries the largest control current there. Attempt 2 fails the same rule at ss_cold. The dcshift bench printed the margin in every run, but no row held it, so the row loop_margin (at least 50 mV at every corner) now does.
 
 ## Result
 
