@@ -84,7 +84,7 @@ offset-split: tools
 CROSSINGS := ss_cold_high ff_hot_low ss_rlow ff_rhigh
 CROSSING_BENCHES := ac dcshift stab startup comparator offset
 
-crossings: tools layout
+crossings: tools layout extract
 	@mkdir -p build/crossings
 	@rm -f build/crossings/summary.txt
 	@status=0; \

@@ -73,7 +73,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 |---|---|---|
 | tia_input | drawn core: nfet_01v8 pair of 100 µm a side at 0.7 mA in a cross-quad, 430 Ω loads, 1.45 kΩ RF drawn 5.73 µm wide, two degenerated offset sinks | 1.4 + 0.2 mA |
 | tia_post | nfet_01v8 pair of 78 µm by 0.5 µm a side, 355 Ω loads of two resistors each, tail from the constant-gm reference | 2.0 mA |
-| tia_buffer | CML pair with 50 Ω back-termination per side, tail from the constant-gm reference | 8.0 mA |
+| tia_buffer | CML pair with 50 Ω back-termination per side, tail from the constant-gm reference | 5.2 mA |
 | offset_loop | five-transistor OTA, 14 pF MIM integrator, PMOS control and reference copies, sink mirrors, RC filter on the sink gates, test-mode switches | 0.05 mA |
 | idac | four binary NMOS current cells from a 1 µA unit, each switched to inp or inn | 15 µA in test mode |
 | comparator | input cross-switch, StrongARM, SR latch, clock gated by test | dynamic |
@@ -100,21 +100,37 @@ The sequencer adds clk, rst_n, start, force_en and force_code[3:0] as inputs and
 
 On a rising start the sequencer raises test, waits for the sink gates to settle, and runs a 4-bit successive approximation with swap low (c1) and swap high (c2). Each trial decision is the majority of three comparator clocks. The reported code is the mean of c1 and c2, rounded up. Pass requires a code within 3 to 12, neither c1 nor c2 at 0 or 15, and a flip of the decision in each order between min(c1, c2) − 1 and max(c1, c2) + 2. While force_en is high the sequencer holds test, dac_en and the DAC at force_code, so a tester can read the gain from the DC output at codes 4 and 11.
 
+## Model
+
+model/rx_model.sv is a real-number SystemVerilog model of the receiver for records too long for transistors. The input current passes through the input-referred noise, the transimpedance, two real poles, a tanh limiter and the offset loop's integrator, which high-passes the chain in receive mode and is held at zero in test mode. The DAC adds its current per raised bit, and the comparator decides on the falling clock edge with its own offset and noise. The model reads its parameters from a file, and the command bench `model` (scripts/model_bench.py) makes that file at each corner from block simulations on the same netlists as the other benches: the three signal-path blocks with their real neighbours for gain and poles, a loop-gain run for the high-pass corner, the DC transfer at ±400 µA for the limiter, .noise of the whole receiver to 20 GHz for the noise shape, and the DAC staircase and comparator decks of scripts/test_params.py. It then runs the model's sine sweep against a transistor .ac of the whole chain made in the same command (row model_bw), and two PRBS15 records of 32769 bits with seeded noise. doc/notes/model-receiver.md gives the equations and the source of every parameter.
+
+The sensitivity is the specification's estimate, 6·σ with σ from .noise to 1 GHz. About half of the chain's output noise power lies above 1 GHz, so the model's record needs 1.3 to 1.6 dB more light for Q = 6. The datasheet states both. The model's memoryless limiter keeps the zero crossings, so overload comes from a transistor amplitude sweep of the overload bench (`make overload-sweep`, recorded in doc/overload.md).
+
+## Sequencer logic and flow
+
+The command bench `logic` runs rtl/selftest_seq.sv unchanged around the model in Icarus, with the DAC and comparator parameters simulated at tt in the same command. 400 dies from fixed seeds carry chain offsets over ±18 µA and comparator offsets over ±4 LSB, so codes beyond both ends of the window and both orders apart by up to eight codes are met. For each die the testbench computes every code and pass flag that the die may give from the documented algorithm, following both branches of each decision that noise can tip, and checks the sequencer's result, and then the forced codes 4 and 11 with the output they must give. A reset test drives every input to a known level, asserts rst_n and counts unknown outputs.
+
+flow/run.sh takes selftest_seq through the stock OpenROAD flow in $FLOW_HOME on sky130_fd_sc_hd at 100 MHz, with CORNERS = slow fast and their Liberty, and then times the routed netlist with its parasitics at each corner alone in OpenSTA with a 5% derate. The command bench `flow` prints the routing, antenna and KLayout DRC violations and the worst of setup and hold slack at each corner. The flow's own LVS target fails as installed and is not used, so the sequencer's layout has no LVS.
+
 ## Use
 
-The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Python module (named by PYTHON_EXE), Python 3 with NumPy and pytest, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Python module (named by PYTHON_EXE), Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, ImageMagick for the datasheet plots (matplotlib is not installed on the build machine), Python 3 with NumPy and pytest, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 | command | what it runs |
 |---|---|
 | `make` | the chain bench at tt: bit errors, eye width, self-test code and pass flag |
-| `make test` | the layout, the measurement and sequencer tests, then `signoff run` on every configuration in signoff/, the check that every receiver run used the extracted core, then prints signoff/pending |
+| `make test` | the layout and its merged extraction, the measurement, model and sequencer tests, then `signoff run` on every configuration in signoff/, the check that every receiver run used the extracted core, then prints signoff/pending |
 | `make layout` | build/layout/tia_input.gds from layout/tia_input.tcl |
+| `make extract` | the core's extraction through `signoff extract`, with its fingers merged and dummies dropped by scripts/merge_fingers.py |
+| `make flow` | the sequencer through the OpenROAD flow alone (flow/run.sh) |
+| `make overload-sweep` | the overload bench over amplitudes at ss_cold and ff_hot (sweeps/overload.toml), outside CI, recorded in doc/overload.md |
+| `make datasheet RUN_COMMIT=... RUN_DATE=...` | doc/datasheet.md and doc/plots/ from the last sign-off run under build/signoff |
 | `make offset-split` | the open-loop offset split by block (sweeps/offset_split.toml, tt and ff_hot), outside CI |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (sweeps/crossings.toml), outside CI, recorded in doc/crossings.md |
 
-A missing PDK_ROOT, kit, ngspice, iverilog, magic, netgen, klayout or signoff stops every command with a message that names it.
+A missing PDK_ROOT, kit or tool stops every command with a message that names it.
 
-What is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list.
+What is not met is listed in signoff/pending with its reason, and CI prints that list.
 
 ## Benches
 
