@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand, and the first complete circuit was reviewed once more after its sign-off run. Every finding below was folded into the design or is listed in signoff/pending. The last column names the run that covers the finding and what that run showed. Unless another run is named, figures come from the sign-off run that ``make test`` makes (``signoff run`` on signoff/pyrtia.toml and signoff/tia_input.toml, five corners, tia_input extracted from its layout in every row), in a clean clone of commit e9a2481, started on 2026-12-20. Figures named as a scratch run come from block simulations outside the configuration, with the bench and corner given.
+The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand, and the first complete circuit was reviewed once more after its sign-off run. Every finding below was folded into the design or is listed in signoff/pending. The last column names the run that covers the finding and what that run showed. Unless another run is named, figures come from the sign-off run that ``make test`` makes (``signoff run`` on signoff/pyrtia.toml and signoff/tia_input.toml, five corners, tia_input extracted from its layout in every row, with its parallel fingers merged), in a clean clone of commit 97edacc on 2026-12-21. Figures named as a scratch run come from block simulations outside the configuration, with the bench and corner given.
 
 First review
 ------------
@@ -19,42 +19,42 @@ First review
      - A comparator offset above one LSB makes the flip check read equal decisions at the codes next to the result, so about a third of good dies fail at tt.
      - serious
      - The flip is checked in each order on either side of both results, and a result of 0 or 15 fails.
-     - Icarus test of the sequencer (``make test``): comparator offsets of +3 and -3 LSB, chain offsets near both ends of the range and clamped dies, 124 checks, no failure. chain bench at every corner: code 7, pass, no bit error.
+     - Icarus test of the sequencer (``make test``): comparator offsets of +3 and -3 LSB, chain offsets near both ends of the range and clamped dies, 124 checks, no failure. chain bench at every corner: code 7, pass, no bit error. logic bench: 400 dies around the model with comparator offsets over ±4 LSB, no failed check.
    * - R2
      - The input pair sized for high gain loads each input with about 420 fF, which takes the bandwidth below 600 MHz at ss_hot.
      - serious
      - 0.7 mA a side, a pair of about 100 um, a 450 ohm load and RF of 1.2 to 1.5 kohm, with C_gs and C_gd across RF in the budget.
-     - ac bench at every corner on the extracted core: 993 MHz at tt, 863 MHz at ss_hot, the lowest.
+     - ac bench at every corner on the extracted core: 1003 MHz at tt, 872 MHz at ss_hot, the lowest.
    * - R3
      - Every gain is gm times R with tails from a fixed reference, so the transimpedance falls about 7 dB from tt to ff_hot.
      - serious
      - tia_post and tia_buffer take their tails from a constant-gm reference on res_high_po, which has a start-up circuit.
-     - ac bench: 66.1 dBohm at ff_hot, the lowest, against 68.1 dBohm at tt. startup bench: 100 percent at every corner.
+     - ac bench: 65.0 dBohm at ff_hot, the lowest, against 66.4 dBohm at tt, with the buffer tail at 5.2 mA (doc/notes/power-corners.md). startup bench: 100 percent at every corner.
    * - R4
      - The OTA output window is referred to vdd and the sink gates to ground, so no control window holds across the corners.
      - serious
      - The integrator drives a PMOS copy of the OTA mirror device, and NMOS mirrors form the two sink currents from I_ctl and I_ref.
-     - dcshift bench at every corner in both orders: shift of 1.52 mV or less, smallest saturation margin of a loop device 100 mV at ff_hot.
+     - dcshift bench at every corner in both orders: shift of 1.54 mV or less, smallest saturation margin of a loop device 81.6 mV at ss_cold, held to 50 mV by the row loop_margin.
    * - R5
      - The integrating capacitor comes out at 185 to 390 pF.
      - serious
      - OTA gm and the control gain are chosen together for about 10 pF of MIM, with a loop gain of at least 30 dB.
-     - stab bench at every corner: f_u from 141 kHz (ss_hot) to 359 kHz (ff_cold), phase margin 83.7 degrees or more, loop gain 43 dB or more at 1 Hz, on 14 pF of MIM.
+     - stab bench at every corner: f_u from 115 kHz (ss_hot) to 308 kHz (ff_cold), phase margin 83.6 degrees or more, loop gain 42 dB or more at 1 Hz, on 14 pF of MIM.
    * - R6
      - An OTA offset of 2.5 mV sigma leaves no room for the 30-sample statistic and the systematic term.
      - serious
      - OTA input pair of about 13 um2 and mirror of about 20 um2 for sigma of 1.8 mV or less, systematic term counted.
-     - offset bench, 30 samples at each corner: 3 sigma about the mean from 4.47 mV (ss_cold) to 4.80 mV (ff_hot).
+     - offset bench, 30 samples at each corner: 3 sigma about the mean from 4.59 mV (ss_cold) to 5.30 mV (ff_hot).
    * - R7
      - A 15 mV comparator offset is 7 LSB at ff_hot, so one order clips at code 0.
      - serious
      - Comparator offset of 6 mV or less at 3 sigma, and the LSB stated per corner.
-     - comparator bench, 30 samples at ff_hot: 3 sigma of 4.69 mV, or 1.47 LSB of 3.2 mV. Scratch runs of the same bench at the other corners gave 4.29 to 5.13 mV.
+     - comparator bench, 30 samples at ff_hot: 3 sigma of 4.68 mV, or 1.46 LSB of the bench's 3.2 mV (the tester gain of 1.87 kohm at ff_hot gives 3.7 mV). Scratch runs of the same bench at the other corners gave 4.29 to 5.13 mV.
    * - R8
      - Noise of the reference diode reaches the sinks unfiltered.
      - minor
      - RC filter on the sink gates.
-     - noise bench: 0.207 to 0.300 uA integrated over the corners, of which the loop and the two sinks, transistors and resistors, give 119 nA (ss_cold) to 176 nA (ff_hot), 31 to 38 percent of the noise power (see T2). Sink and loop noise at 100 MHz is 2.46 to 2.93 pA/rtHz per input at the slow corners, 3.01 at tt, and 3.09 and 3.67 pA/rtHz at ff_cold and ff_hot, above the 3 pA/rtHz budget and listed in signoff/pending.
+     - noise bench: 0.205 to 0.295 uA integrated over the corners, of which the loop and the two sinks, transistors and resistors, give 114 nA (ss_cold) to 166 nA (ff_hot), 29 to 35 percent of the noise power (see T2). With the filter capacitors doubled, sink and loop noise at 100 MHz is 2.30 to 2.79 pA/rtHz per input at every corner but ff_hot, where it is 3.31 pA/rtHz, above the 3 pA/rtHz budget. Three attempts are recorded in doc/notes/sink-noise-budget.md, and the miss is listed in signoff/pending.
    * - R9
      - The DAC current in test mode lowers the input and leaves the input tail 35 mV above saturation at ss_cold.
      - minor
@@ -64,12 +64,12 @@ First review
      - Narrow RF resistors mismatch by about 2 percent, which turns the 100 uA sink bias into 2 uA of input offset.
      - minor
      - RF drawn at w of 5.73 um or more.
-     - offset bench, open-loop run in test mode: one sigma of 2.00 to 2.41 uA against the 2.5 uA budget (see T1).
+     - offset bench, open-loop run in test mode: one sigma of 1.81 to 2.29 uA against the 2.5 uA budget (see T1).
    * - R11
      - The transient benches closed the CPU budget without margin.
      - minor
      - Maximum step of 5 ps while data runs and 20 ps in test mode, only measured nets saved, CPU time recorded.
-     - The CPU time of every bench is recorded in the README. With the extracted core the whole run takes 51 minutes on 8 cores, longer than the 30 minutes CI aims at, which is listed in signoff/pending.
+     - The CPU time of every bench is recorded in the README. With the core's extraction merged to one device a group of fingers (doc/notes/merged-extraction.md) the whole run takes 35 minutes on 8 cores, down from 51 minutes with Magic's netlist, and still longer than the 30 minutes CI aims at, which is listed in signoff/pending.
    * - R12
      - The headroom text placed the RF gap at the wrong input level.
      - minor
@@ -97,17 +97,17 @@ Second review
      - I_ref taken from the OTA's live mirror node adds a path of gain 2.2 around the integrator, which moves the loop's unity gain to about 10 MHz.
      - serious
      - I_ref comes from a separate diode-connected copy that carries a fixed half of the OTA tail current. In test mode the control gate is switched to it and the integrator is held at the OTA's own mirror node.
-     - stab bench: f_u of 202 kHz at tt and 141 to 359 kHz over the corners, held by the row offset_loop_fu.
+     - stab bench: f_u of 168 kHz at tt and 115 to 308 kHz over the corners, held by the row offset_loop_fu.
    * - S3
      - The sequencer gave the tester no way to hold a DAC code, so the gain test at codes 4 and 11 was impossible.
      - serious
      - Inputs force_en and force_code hold test, dac_en and the DAC code while force_en is high.
-     - selftest bench: the staircase is driven through these inputs and gives 2.56 kohm at tt and 2.12 kohm at ff_hot, held by the row tester_gain.
+     - selftest bench: the staircase is driven through these inputs and gives 2.11 kohm at tt and 1.87 kohm at ff_hot, held by the row tester_gain.
    * - S4
      - The self-test started 100 ns after test rose, before the sink gates had settled, so a die with a cancelled chain offset could fail.
      - serious
-     - WAIT is 32 cycles, eight of the sink-gate filter's slow-corner time constants (35.6 ns at ss_cold).
-     - selftest and selftest_low benches start from a loop settled against a chain offset of +5.5 and -5.5 uA. A fixed comparator offset is applied only in the Icarus test, so that part of the case is listed in signoff/pending.
+     - WAIT is 32 cycles. With the sink-gate filter capacitors doubled for noise, a 10 uA correction settles within 0.1 uA 227 ns after test rises at ss_cold, and the 320 ns wait is about seven time constants of its 47 ns tail.
+     - selftest and selftest_low benches start from a loop settled against a chain offset of +5.5 and -5.5 uA: code error 0.49 LSB at most. The logic bench applies fixed comparator offsets over ±4 LSB with chain offsets across and beyond the window to 400 dies around the model: no failed check.
 
 Review of the first circuit
 ---------------------------
@@ -125,49 +125,49 @@ Review of the first circuit
      - The open-loop offset in test mode had a sigma of 4.3 to 5.8 uA against the 2.5 uA budget, so the self-test failed 4 to 8 percent of working dies at wafer sort.
      - serious
      - A split by block (``make offset-split``, doc/notes/open-loop-offset-split.md) showed the 26 um by 0.15 um tia_post pair leading with 4.1 to 4.7 uA. It became 78 um by 0.5 um with two load resistors a side. On the extracted core the row then missed at ff_hot by 0.6 percent, so the sink replicas and the subtractor of the offset loop were enlarged to 32 um2 each (doc/notes/open-loop-offset.md, two recorded attempts).
-     - open_loop_offset at every corner: one sigma of 2.16 uA at tt and 2.00 (ss_cold) to 2.41 uA (ff_hot), on the extracted core. The split of the first circuit and of attempt 1 is in doc/notes/open-loop-offset-split.md.
+     - open_loop_offset at every corner: one sigma of 2.01 uA at tt and 1.81 (ss_cold) to 2.29 uA (ff_hot), on the extracted core. The split of the first circuit and of attempt 1 is in doc/notes/open-loop-offset-split.md. The datasheet gives the wafer-sort yield that follows from it.
    * - T2
      - The noise split read only the MOS lines of the summary and left out every poly resistor, so the loop and sinks seemed to give 13 to 17 percent of the noise power.
      - serious
      - scripts/noise_share.py counts resistor lines too, finds the sinks by their connections in the run's netlist, checks that the items add up to the total, and fails on a missing group.
-     - tests/test_noise_share.py, with logs that hold both kinds of line and a core whose devices are renumbered. noise bench: the loop and the two sinks give 119 nA (ss_cold) to 176 nA (ff_hot), 31 to 38 percent of the noise power, and all resistors 54 to 60 percent. The noise row is met with 0.207 to 0.300 uA.
+     - tests/test_noise_share.py, with logs that hold both kinds of line and a core whose devices are renumbered. noise bench: the loop and the two sinks give 114 nA (ss_cold) to 166 nA (ff_hot), 29 to 35 percent of the noise power, and all resistors 53 to 59 percent. The noise row is met with 0.205 to 0.295 uA.
    * - T3
      - dcshift and the noise split found core devices by instance name, which the flat extraction renumbers.
      - serious
      - dcshift takes the core's margins from reference devices held at the voltages of named nets (tail, sinkp, sinkn, inputs, stage outputs), and the noise split finds the sinks by their connections.
-     - dcshift and noise rows on the extracted core at every corner: shift of 1.52 mV at most, smallest core margin 130 mV (tail in test mode, ss_hot). tests/test_decks.py runs the computations of dcshift, stab and offset on decks with a known answer, each also with a planted error that must miss it.
+     - dcshift and noise rows on the extracted core at every corner: shift of 1.54 mV at most, smallest core margin 131 mV (tail in test mode, ss_hot). tests/test_decks.py runs the computations of dcshift, stab and offset on decks with a known answer, each also with a planted error that must miss it.
    * - T4
      - The logic bench planned without corners could not take model parameters that CI makes.
      - serious
      - The logic bench becomes a command bench at tt that simulates the DAC and comparator and runs the sequencer around the model.
-     - Not built yet. The rows logic_bench and logic_reset are listed in signoff/pending.
+     - logic bench at tt: DAC and comparator decks give z_test 2.09 kohm, bit steps of 1.99 to 15.96 uA and 0.20 mV of comparator noise; 400 dies around the model, 203 passing and 340 near a code edge, no failed check; reset test with no unknown output. The planted fault tests/faults/flip_clamp_wrap.patch gives 3 failed checks.
    * - T5
      - The model's memoryless limiter keeps the zero crossings, so it cannot give an overload figure.
      - serious
      - Overload comes from a transistor amplitude sweep of the overload bench at ss_cold and ff_hot, and the model's limiter is checked against the 400 uA eye.
-     - Not built yet, with the model (model_bw is listed in signoff/pending).
+     - ``make overload-sweep``, recorded in doc/overload.md: overload of 1400 uA (+5.8 dBm) at ss_cold and 1600 uA (+6.4 dBm) at ff_hot, with the eye closed at the next step. At 400 uA the model's limiter gives 91 and 189 mV at ss_cold and ff_hot against 93 and 192 mV of the transistor eye.
    * - T6
      - The core's configuration had no locked limits file.
      - serious
      - signoff/tia_input.toml includes the locked signoff/tia_input.limits.toml, whose one row is the bandwidth of the extracted stage alone.
-     - input_stage_bandwidth at every corner: 1164 MHz at tt, 1006 MHz at ss_hot the lowest. The same configuration passes drc, lvs, pex and its planted layout fault.
+     - input_stage_bandwidth at every corner: 1165 MHz at tt, 1006 MHz at ss_hot the lowest. The same configuration passes drc, lvs, pex and its planted layout fault.
    * - T7
      - Power-up acquisition is slew-limited and had no bench.
      - minor
      - benches/acquisition.sp with the rows acquisition_powerup (at most 50 us) and acquisition_test_exit (at most 20 us).
-     - acquisition bench at every corner: 20.1 to 38.5 us (ss_cold) from power-up and 4.4 to 9.1 us (ss_hot) after test mode.
+     - acquisition bench at every corner: 21.0 to 42.5 us (ss_cold) from power-up and 4.0 to 5.8 us (ss_hot) after test mode.
    * - T8
      - No planned fault could move a model figure, because model_bw compares two figures from the same netlist.
      - minor
      - An own row on an absolute model figure and a circuit fault aimed at it.
-     - Not built yet, with the model. The faults row in signoff/pending names it.
+     - Own row model_bandwidth (the model's bandwidth at least 600 MHz): 894 MHz at ss_hot the lowest. The planted fault tests/faults/buffer_pair_width.patch (buffer pair drawn ten times too wide) takes it to 274 to 354 MHz at every corner while model_bw stays within 3 percent.
    * - T9
      - inp and inn had no wire estimate, although the pad route, the DAC switches and the join of RF lie outside the core.
      - minor
      - 10 fF on each input in rx_top and in the stab bench.
-     - ac bench: bandwidth 863 MHz at ss_hot, the lowest.
+     - ac bench: bandwidth 872 MHz at ss_hot, the lowest.
    * - T10
      - The power at every corner had no source.
      - minor
      - The stretch row power_corners on the power bench at every corner.
-     - power bench: 21.3 mW at tt, 12.9 mW (ss_cold) to 33.6 mW (ff_hot) over the corners. The miss at ff_hot is listed in signoff/pending.
+     - power bench: 16.4 mW at tt, 10.1 mW (ss_cold) to 25.6 mW (ff_hot) over the corners, after the buffer tail was drawn at 5.2 mA (doc/notes/power-corners.md).

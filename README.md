@@ -20,46 +20,54 @@ The two sink currents are formed from one control current and twice a reference 
 
 ## Results
 
-Every figure below comes from one sign-off run, `make test` in a clean clone of commit e9a2481, started on 2026-12-20 (`signoff run` on signoff/pyrtia.toml and signoff/tia_input.toml, five corners, 30 fixed-seed mismatch samples where a row asks for them). tia_input is simulated from its drawn layout, extracted with capacitance only, in every row that holds it, and the other blocks are schematic netlists with estimated wire loads. signoff's own table calls these rows "schematic" because the other blocks are, so `make test` checks each run's netlist for the extracted core (step extracted-runs). The last figure column gives the same row at the same worst corner with tia_input on its schematic, from `signoff sim signoff/pyrtia.toml --schematic` on the same circuits, commit e9a2481 on 2026-12-21 (benches ac, noise, dcshift, stab, startup, power, acquisition, offset, eye and overload at every corner, and input_ac of signoff/tia_input.toml). The co-simulated benches (chain, selftest, selftest_low) were not run on the schematic core, and the comparator bench holds no part of the core. The real-number model is not built, so no figure comes from it yet.
+Every figure below comes from one sign-off run, `make test` by .ci/run in a clean clone of commit 97edacc with an empty HOME, on 2026-12-21 (`signoff run` on signoff/pyrtia.toml and signoff/tia_input.toml, five corners, 30 fixed-seed mismatch samples where a row asks for them). Both configurations gave SIGNOFF PASS. tia_input is simulated from its drawn layout in every row that holds it, extracted with capacitance only, with its parallel fingers merged and its dummies dropped (see Drawn core), and the other blocks are schematic netlists with estimated wire loads. signoff's own table calls these rows "schematic" because the other blocks are, so `make test` checks each run's netlist for the extracted core (step extracted-runs). Rows from the model take its parameters from block simulations made by the same command at the same corner. doc/datasheet.md gives every row at every corner.
 
-| row | limit | tt | worst (corner) | from | schematic core at that corner | status |
-|---|---|---|---|---|---|---|
-| transimpedance | ≥ 60 dBohm | 68.1 | 66.1 (ff_hot) | extracted core | 66.1 | met |
-| bandwidth | ≥ 600 MHz | 993 | 863 (ss_hot) | extracted core | 907 | met |
-| noise | ≤ 0.6 uA | 0.25 | 0.3 (ff_hot) | extracted core | 0.3 | met |
-| vertical_eye | ≥ 50 % | 98.2 | 96.4 (ss_cold) | extracted core | 96.4 | met |
-| offset | ±10 mV (3σ) | -4.47 / 4.63 | 4.8 (ff_hot) | extracted core | 6.19 | met |
-| dc_shift | ≤ 10 mV | 0.857 | 1.52 (ff_hot) | extracted core | 1.52 | met |
-| power | ≤ 27 mW | 21.3 | 21.3 (tt) | extracted core | 21.3 | met |
-| function_tt | ≤ 0 | 0 | 0 (tt) | extracted core | not run | met |
-| function | ≤ 0 | 0 | 0 (every corner) | extracted core | not run | met |
-| stability_input | ≥ 45 deg | 87.1 | 82.2 (ss_cold) | extracted core | 82.1 | met |
-| stability_offset | ≥ 60 deg | 85.5 | 83.7 (ff_cold) | extracted core | 83.8 | met |
-| startup | 90 to 110 % | 100 | 100 (tt) | extracted core | 100 | met |
-| model_bw | ≤ 10 % | | | | | not built, pending |
-| logic_bench | ≤ 0 | | | | | not built, pending |
-| logic_reset | ≤ 0 | | | | | not built, pending |
-| flow_violations | ≤ 0 | | | | | not built, pending |
-| flow_slack_slow | ≥ 0 ns | | | | | not built, pending |
-| flow_slack_fast | ≥ 0 ns | | | | | not built, pending |
-| selftest_accuracy | ≤ 1 LSB | 0.388 | 0.481 (ff_hot) | extracted core | not run | met, stretch |
-| horizontal_eye | ≥ 0.6 UI | 1 | 0.988 (ss_cold) | extracted core | 0.988 | met, stretch |
-| open_loop_offset | ≤ 2.5 uA (σ) | 2.16 | 2.41 (ff_hot) | extracted core | 2.19 | met |
-| offset_loop_fu | 50 to 500 kHz | 202 | 141 (ss_hot) | extracted core | 142 | met |
-| selftest_accuracy_low | ≤ 1 LSB | 0.19 | 0.486 (ff_cold) | extracted core | not run | met, stretch |
-| comparator_offset | ±6 mV (3σ) | – | 4.69 (ff_hot) | schematic | same bench | met |
-| tester_gain | ≥ 1 kohm | 2.56 | 2.12 (ff_hot) | extracted core | not run | met |
-| comparator_measures | ≤ 0 (30 samples) | – | 0 (ff_hot) | schematic | same bench | met |
-| acquisition_powerup | ≤ 50 us | 23.1 | 38.5 (ss_cold) | extracted core | 38.5 | met |
-| acquisition_test_exit | ≤ 20 us | 6.62 | 9.15 (ss_hot) | extracted core | 9.15 | met |
-| power_corners | ≤ 27 mW | 21.3 | 33.6 (ff_hot) | extracted core | 33.6 | missed, stretch |
-| input_stage_bandwidth | ≥ 600 MHz | 1164 | 1006 (ss_hot) | extracted core alone | 1073 | met |
+| row | limit | tt | worst (corner) | from | status |
+|---|---|---|---|---|---|
+| transimpedance | ≥ 60 dBohm | 66.4 | 65 (ff_hot) | extracted core | met |
+| bandwidth | ≥ 600 MHz | 1003 | 872 (ss_hot) | extracted core | met |
+| noise | ≤ 0.6 uA | 0.248 | 0.295 (ff_hot) | extracted core | met |
+| vertical_eye | ≥ 50 % | 97.7 | 94.7 (ss_cold) | extracted core | met |
+| offset | ±10 mV (3σ) | -4.94 / 4.39 | -5.3 (ff_hot) | extracted core, schematic mismatch | met |
+| dc_shift | ≤ 10 mV | 0.88 | 1.54 (ff_hot) | extracted core | met |
+| power | ≤ 27 mW | 16.4 | 16.4 (tt) | extracted core | met |
+| function_tt | ≤ 0 | 0 | 0 (tt) | extracted core | met |
+| function | ≤ 0 | 0 | 0 (every corner) | extracted core | met |
+| stability_input | ≥ 45 deg | 87 | 82 (ss_cold) | extracted core | met |
+| stability_offset | ≥ 60 deg | 85.5 | 83.6 (ff_cold) | extracted core | met |
+| startup | 90 to 110 % | 100 | 100 (tt) | extracted core | met |
+| model_bw | ≤ 10 % | 2.99 | 4.39 (ff_cold) | model against the chain's .ac | met |
+| logic_bench | ≤ 0 | 0 | 0 (tt) | sequencer around the model | met |
+| logic_reset | ≤ 0 | 0 | 0 (tt) | sequencer in Icarus | met |
+| flow_violations | ≤ 0 | 0 | 0 (tt) | routed sequencer | met |
+| flow_slack_slow | ≥ 0 ns | 0.876 | 0.876 (tt) | routed sequencer | met |
+| flow_slack_fast | ≥ 0 ns | 0.199 | 0.199 (tt) | routed sequencer | met |
+| selftest_accuracy | ≤ 1 LSB | 0.388 | 0.481 (ff_hot) | extracted core | met, stretch |
+| horizontal_eye | ≥ 0.6 UI | 1 | 0.988 (ss_hot) | extracted core | met, stretch |
+| open_loop_offset | ≤ 2.5 uA (σ) | 2.01 | 2.29 (ff_hot) | extracted core, schematic mismatch | met |
+| offset_loop_fu | 50 to 500 kHz | 168 | 115 (ss_hot) | extracted core | met |
+| selftest_accuracy_low | ≤ 1 LSB | 0.19 | 0.486 (ff_cold) | extracted core | met, stretch |
+| comparator_offset | ±6 mV (3σ) | – | 4.69 (ff_hot) | schematic | met |
+| tester_gain | ≥ 1 kohm | 2.11 | 1.87 (ff_hot) | extracted core | met |
+| comparator_measures | ≤ 0 (30 samples) | – | 0 (ff_hot) | schematic | met |
+| acquisition_powerup | ≤ 50 us | 24.5 | 42.5 (ss_cold) | extracted core | met |
+| acquisition_test_exit | ≤ 20 us | 4.03 | 5.81 (ss_hot) | extracted core | met |
+| power_corners | ≤ 27 mW | 16.4 | 25.6 (ff_hot) | extracted core | met, stretch |
+| model_bandwidth | ≥ 600 MHz | 1033 | 894 (ss_hot) | model | met |
+| model_noise | ≤ 10 % | 0.891 | 1 (ff_cold) | model against .noise to 20 GHz | met |
+| model_record_check | 5.4 to 6.6 | 5.97 | 5.95 (ff_cold) | model | met |
+| loop_margin | ≥ 50 mV | 293 | 81.6 (ss_cold) | extracted core | met |
+| input_stage_bandwidth | ≥ 600 MHz | 1165 | 1006 (ss_hot) | extracted core alone | met |
 
-The rows open_loop_offset, offset_loop_fu, selftest_accuracy_low, comparator_offset, tester_gain, comparator_measures, acquisition_powerup, acquisition_test_exit and power_corners are the project's own, and input_stage_bandwidth is the one row of the drawn core alone (signoff/tia_input.toml, the stage with the photodiode model at its inputs and tia_post as its load). Rows marked stretch gate nothing. The offset entries at tt are the two ends of the mean ± 3σ. open_loop_offset is the test-mode budget that keeps the self-test result inside its window. comparator_offset is run at ff_hot alone, where the LSB is smallest. The vertical eye is the smallest opening between ones and zeros at the best sampling phase, as a share of 2·X·|Z(10 MHz)| from the same bench. The horizontal eye is the widest range of phases at which every bit lies on its own side of zero. The acquisition rows are the times for the output to settle within 1 mV of its final value from power-up with a discharged integrator and after test mode is left, with 100 and 20 µA on the inputs in the worse order. power_corners is missed at ff_hot, where the constant-gm reference raises the post-amplifier and buffer tails, and is listed in signoff/pending.
+The rows open_loop_offset, offset_loop_fu, loop_margin, selftest_accuracy_low, comparator_offset, tester_gain, comparator_measures, acquisition_powerup, acquisition_test_exit, power_corners, model_bandwidth, model_noise and model_record_check are the project's own, and input_stage_bandwidth is the one row of the drawn core alone (signoff/tia_input.toml, the stage with the photodiode model at its inputs and tia_post as its load). Rows marked stretch gate nothing. The offset entries at tt are the two ends of the mean ± 3σ. open_loop_offset is the test-mode budget that keeps the self-test result inside its window, and loop_margin is the smallest drain-source voltage above saturation of the loop, DAC and core devices in the four dcshift cases. comparator_offset is run at ff_hot alone, where the LSB is smallest. The vertical eye is the smallest opening between ones and zeros at the best sampling phase, as a share of 2·X·|Z(10 MHz)| from the same bench. The horizontal eye is the widest range of phases at which every bit lies on its own side of zero. The acquisition rows are the times for the output to settle within 1 mV of its final value from power-up with a discharged integrator and after test mode is left, with 100 and 20 µA on the inputs in the worse order. model_bandwidth is the model's own bandwidth held to the specification's 600 MHz, so that a circuit slip that slows the chain fails a model row, since model_bw compares two figures of the same netlist. model_noise holds the noise of the model's record to the chain's .noise to 20 GHz, and model_record_check the Q of its second record, on which the record sensitivity rests.
+
+The sink and loop noise budget of the architecture (3 pA/√Hz per input at 100 MHz) is met at every corner but ff_hot, where it is 3.31 pA/√Hz. Three recorded attempts (doc/notes/sink-noise-budget.md) met it only with more sink degeneration, which took a control copy of the loop below the 50 mV saturation rule, so it stays in signoff/pending. The whole run took 35 minutes on 8 cores, which is also listed there against the 30 minutes that CI aims at.
 
 ## Drawn core
 
 tia_input is drawn by layout/tia_input.tcl, one Magic Tcl script that places the kit's generator devices and wires them. `make layout` writes build/layout/tia_input.gds, and no layout file is committed. The input pair is a common-centroid cross-quad of its four halves with dummy devices at each row end and a substrate guard ring. The tail mirror's diode and tail fingers are interleaved in one row below it, with dummies. RF and the loads are drawn as matched columns with dummy resistors outside, and the two sinks sit side by side over their degeneration resistors. Every port is labelled on metal in the top cell, and so are the internal nets tail, sinkp and sinkn, which the benches read once the extracted devices are renumbered. The layout is clean in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen, and measures 5156 µm². Its extracted wiring, summed per net from build/signoff/tia_input/netlists/tia_input.spice of the same sign-off run, is 19.0 fF on inp and 18.9 fF on inn against a budget of 30 fF, and 19.3 fF on o1p and 19.2 fF on o1n against 20 fF.
+
+Magic's extraction holds 130 devices, one for every finger and dummy. `make extract` merges the fingers that share all four nets into one device of their summed width, areas and finger count and drops the 22 devices whose terminals are all on vss (scripts/merge_fingers.py), and signoff/pyrtia.toml names the result as the core's extraction, which signoff matches against the schematic before it is simulated. Every wiring capacitor is kept, so the merge changes the run time and not the circuit: at tt the ac bench gives 66.409 dBΩ and 1002.7 MHz on the merged netlist against 66.409 dBΩ and 1003.1 MHz on Magic's. The kit draws threshold mismatch with a sigma proportional to 1/sqrt(l·w·mult) of the whole device, so a merged device has the distribution of its fingers together but takes one draw where they took one each (doc/notes/merged-extraction.md). signoff/tia_input.toml checks and simulates Magic's own netlist.
 
 ![Layout of tia_input](doc/layout.png)
 
@@ -134,25 +142,30 @@ What is not met is listed in signoff/pending with its reason, and CI prints that
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/. The table gives the CPU time of each bench in the same sign-off run, taken as the span of each single-threaded ngspice run. The whole run took 51 minutes on 8 cores. The extracted core holds 130 devices (fingers and dummies) where the schematic has 11, so the transient benches take three to four times the CPU time they took on the schematic core in the previous sign-off run (chain 81 against 20 minutes). The same chain deck run alone in plain ngspice took 143 s for its first 200 ns with the extracted core and 74 s with the schematic one. The run is therefore longer than the 30 minutes that CI aims at, and this is listed in signoff/pending.
+Each bench is a plain ngspice deck under benches/, except the three command benches model, logic and flow, which are Python scripts that write and run their own decks and testbenches. The table gives the CPU time of each bench in the same sign-off run, taken as the span of each single-threaded run. The benches took 26 minutes on 8 cores and the planted faults 8 more, 35 minutes in all with the tests and the layout, which is longer than the 30 minutes that CI aims at and is listed in signoff/pending. Before the core's fingers were merged, the receiver benches alone took 375 CPU minutes and 51 minutes of wall time, with the chain bench at 81 CPU minutes.
 
 | bench | analysis | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|---|
-| ac | .ac | 5 | 0.3 | 0.1 |
-| noise | .noise and .ac at 10 and 100 MHz | 5 | 0.7 | 0.2 |
-| dcshift | .op, four cases | 5 | 0.6 | 0.1 |
-| offset | .op, mismatch | 150 | 10.2 | 0.1 |
-| power | .tran 200 ns | 5 | 7.8 | 1.7 |
-| startup | .tran from vdd = 0 | 5 | 0.7 | 0.2 |
-| stab | .ac, two injections a loop | 5 | 0.9 | 0.2 |
-| acquisition | two .tran of 125 us from vdd = 0 | 5 | 2.0 | 0.5 |
-| eye | .ac, .tran of 127 bits at 20 uA | 5 | 18.7 | 3.9 |
-| overload | .ac, .tran of 127 bits at 400 uA | 5 | 22.9 | 5.1 |
-| chain | .tran 1.2 us with d_cosim | 5 | 81.3 | 17.5 |
-| selftest | .tran 1.69 us with d_cosim | 5 | 105.4 | 22.1 |
-| selftest_low | .tran 1.69 us with d_cosim | 5 | 106.9 | 21.7 |
-| comparator | .tran search, mismatch | 30 | 16.8 | 0.8 |
+| ac | .ac | 5 | 0.1 | 0.0 |
+| noise | .noise and .ac at 10 and 100 MHz | 5 | 0.3 | 0.1 |
+| dcshift | .op, four cases | 5 | 0.2 | 0.0 |
+| offset | .op, mismatch | 150 | 3.6 | 0.1 |
+| power | .tran 200 ns | 5 | 3.4 | 0.9 |
+| startup | .tran from vdd = 0 | 5 | 0.2 | 0.1 |
+| stab | .ac, two injections a loop | 5 | 0.2 | 0.0 |
+| acquisition | two .tran of 125 us from vdd = 0 | 5 | 1.2 | 0.3 |
+| eye | .ac, .tran of 127 bits at 20 uA | 5 | 5.1 | 1.3 |
+| overload | .ac, .tran of 127 bits at 400 uA | 5 | 7.0 | 1.6 |
+| chain | .tran 1.2 us with d_cosim | 5 | 26.6 | 5.6 |
+| selftest | .tran 1.69 us with d_cosim | 5 | 48.4 | 10.3 |
+| selftest_low | .tran 1.69 us with d_cosim | 5 | 52.4 | 11.4 |
+| comparator | .tran search, mismatch | 30 | 13.5 | 0.7 |
+| model | block decks, chain .ac, .noise to 20 GHz, three model runs in Icarus | 5 | 14.0 | 3.1 |
+| logic | DAC and comparator decks, 400 dies in Icarus, reset test | 1 | 3.4 | 3.4 |
+| flow | OpenROAD flow, KLayout DRC, OpenSTA at two corners | 1 | 6.1 | 6.1 |
 | input_ac | .ac of the extracted stage alone | 5 | 0.1 | 0.0 |
-| all | | 245 | 375 | |
+| all | | 252 | 186 | |
+
+The planted faults reran the model bench at every corner (21.1 CPU minutes), the logic bench (6.5, with its clean reference) and the dcshift bench (0.3).
 
 The transient benches start from the operating point at each input's mean level. The eye and overload benches step at 5 ps at most. The co-simulated benches step at 20 ps at most, because Icarus runs once in an ngspice process and a deck can therefore hold only the one transient, data and test mode together. The selftest decks integrate with Gear, since trapezoidal steps stall at 1.62 V where force raises test again.
