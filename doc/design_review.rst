@@ -160,7 +160,7 @@ Review of the first circuit
      - No planned fault could move a model figure, because model_bw compares two figures from the same netlist.
      - minor
      - An own row on an absolute model figure and a circuit fault aimed at it.
-     - Own row model_bandwidth (the model's bandwidth at least 600 MHz): 894 MHz at ss_hot the lowest. The planted fault tests/faults/buffer_pair_width.patch (buffer pair drawn ten times too wide) takes it to 274 to 354 MHz at every corner while model_bw stays within 3 percent.
+     - Own row model_bandwidth (the model's bandwidth at least 600 MHz): 894 MHz at ss_hot the lowest. The planted fault tests/faults/buffer_pair_width.patch (buffer pair drawn ten times too wide) takes it to 274 to 354 MHz at every corner while model_bw stays within 4.2 percent.
    * - T9
      - inp and inn had no wire estimate, although the pad route, the DAC switches and the join of RF lie outside the core.
      - minor
