@@ -168,7 +168,9 @@ def load_statuses(path, rows):
         raise MeasureError(f"no table {path}")
     found = {}
     for line in path.read_text().splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # a bar inside a cell is written as \|
+        cells = [cell.strip().replace("\x00", "|") for cell in
+                 line.replace("\\|", "\x00").strip().strip("|").split("|")]
         if len(cells) >= 8 and cells[0] not in ("Row", "---"):
             found[cells[0]] = cells[-1].replace(" on the schematic", "")
     statuses = {}

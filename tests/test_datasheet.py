@@ -323,3 +323,15 @@ def test_overload_run_on_the_schematic_core_fails(tmp_path):
     (folder / "cells.spice").write_text(".subckt tia_input inp inn\nxm1a o1p inp tail vss nfet\n.ends\n")
     with pytest.raises(MeasureError, match="schematic core"):
         datasheet.overload_record(sweep, ["ss_cold"], [400], "abc1234", "2026-12-21")
+
+
+def test_status_of_a_row_whose_words_hold_a_bar(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                     "|---|---|---|---|---|---|---|---|\n"
+                     "| noise over \\|Z(10 MHz)\\| | at most 10 | 1 | % | tt | 1 | 1 | met on the schematic |\n"
+                     "| gain | at least 60 | 66 | dB | tt | 66 | 66 | missed on the schematic |\n")
+    rows = [{"name": "noise_row", "about": "noise over |Z(10 MHz)|"}, {"name": "gain_row", "about": "gain"}]
+    assert datasheet.load_statuses(table, rows) == {"noise_row": "met", "gain_row": "missed"}
+    with pytest.raises(MeasureError, match="no status"):
+        datasheet.load_statuses(table, [{"name": "other", "about": "noise over Z"}])
