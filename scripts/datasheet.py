@@ -27,7 +27,7 @@ MODEL_FIGURES = ["sensitivity_ua", "sensitivity_dbm", "bw_mhz", "bw_error_pct", 
                  "sigma_wide_ua", "record_sensitivity_ua", "record_sensitivity_dbm", "prbs_q", "limit_high_mv"]
 
 # a command bench gets the netlist too, so its source is told by its kind
-COMMAND_SOURCES = {"model": "model", "logic": "model", "flow": "routed sequencer"}
+COMMAND_SOURCES = {"model": "model", "logic": "sequencer in Icarus, around the model", "flow": "routed sequencer"}
 
 
 # conversions
