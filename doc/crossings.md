@@ -11,31 +11,31 @@ The five locked corners pair slow transistors with low supply and high passives,
 
 ## Command
 
-`make crossings` runs every bench at every crossing, one bench at one corner at a time on two cores, from the configuration sweeps/crossings.toml (outside signoff/, accepted by `signoff validate`). signoff accepts the crossings as corners of that configuration, so no plain ngspice deck is needed. The configuration's rows hold each figure to the specification's limit, or to the plan's rule where the specification gives none. Its output is collected in build/crossings/summary.txt. The figures below are from the run on 2026-12-21 at commit e9a2481, with the drawn core and the sizes of both open-loop offset attempts (build/crossings/summary.txt of `make crossings`). An earlier run of the same benches with the core on the schematic and the first attempt's sizes gave the same figures within 0.1 dB, 0.1 mV and 0.5 degrees, and 4 to 5% more bandwidth.
+`make crossings` runs every bench at every crossing, one bench at one corner at a time on two cores, from the configuration sweeps/crossings.toml (outside signoff/, accepted by `signoff validate`). signoff accepts the crossings as corners of that configuration, so no plain ngspice deck is needed. The configuration's rows hold each figure to the specification's limit, or to the plan's rule where the specification gives none. Its output is collected in build/crossings/summary.txt. The figures below are from the run on 2026-12-21 at commit 665c4e9, with the core's extraction merged to one device a group of fingers (build/crossings/summary.txt of `make crossings`). An earlier run at commit e9a2481, before the buffer tail was reduced to 5.2 mA and the sink-gate filter doubled, and on Magic's own netlist of the core, gave the same verdicts with 1.4 to 1.8 dB more transimpedance.
 
 ## Results
 
 | block | bench | figure | limit | ss_cold_high | ff_hot_low | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|---|---|
-| signal path | ac | transimpedance (dBΩ) | ≥ 60 | 71.05 | 64.51 | 64.39 | 72.57 |
-| signal path | ac | bandwidth (MHz) | ≥ 600 | 1017 | 980 | 1013 | 1045 |
-| offset loop | dcshift | output shift (mV) | ≤ 10 | 0.90 | 1.70 | 0.90 | 0.84 |
-| offset loop | dcshift | smallest vds − vdsat (mV) | ≥ 50 | 200 | 94 | 245 | 318 |
-| offset loop | stab | phase margin, input stage (deg) | ≥ 45 | 81.0 | 94.9 | 91.8 | 81.2 |
-| offset loop | stab | phase margin, offset loop (deg) | ≥ 60 | 83.4 | 87.2 | 87.2 | 81.8 |
-| offset loop | stab | unity-gain frequency (kHz) | 50 to 500 | 290 | 138 | 127 | 372 |
-| offset loop | stab | loop gain at 1 Hz (dB) | | 50.5 | 41.4 | 44.3 | 52.6 |
+| signal path | ac | transimpedance (dBΩ) | ≥ 60 | 69.29 | 63.16 | 63.03 | 70.81 |
+| signal path | ac | bandwidth (MHz) | ≥ 600 | 1030 | 986 | 1022 | 1058 |
+| offset loop | dcshift | output shift (mV) | ≤ 10 | 0.94 | 1.71 | 0.92 | 0.86 |
+| offset loop | dcshift | smallest vds − vdsat (mV) | ≥ 50 | 147 | 94 | 245 | 266 |
+| offset loop | stab | phase margin, input stage (deg) | ≥ 45 | 80.8 | 94.9 | 91.6 | 81.2 |
+| offset loop | stab | phase margin, offset loop (deg) | ≥ 60 | 83.3 | 87.3 | 87.2 | 81.7 |
+| offset loop | stab | unity-gain frequency (kHz) | 50 to 500 | 238 | 119 | 109 | 306 |
+| offset loop | stab | loop gain at 1 Hz (dB) | | 48.3 | 40.0 | 42.7 | 50.7 |
 | bias | startup | reference current after start-up (%) | 90 to 110 | 100 | 100 | 100 | 100 |
 | comparator | comparator | failed measures | 0 | 0 | 0 | 0 | 0 |
 | comparator | comparator | offset at nominal devices (mV) | | -0.01 | 0.01 | 0.01 | -0.01 |
 | comparator | comparator | delay (ps) | | 1645 | 1938 | 2975 | 1128 |
-| DAC | dcshift | test-mode margin at code 8 (mV) | ≥ 50 | 252 | 145 | 245 | 375 |
-| DAC | offset | test-mode transimpedance, codes 7 and 8 (kΩ) | ≥ 1 | 3.60 | 1.65 | 1.48 | 4.72 |
-| DAC | offset | open-loop offset at nominal devices (µA) | | -0.164 | -0.167 | -0.157 | -0.171 |
+| DAC | dcshift | test-mode margin at code 8 (mV) | ≥ 50 | 199 | 145 | 245 | 323 |
+| DAC | offset | test-mode transimpedance, codes 7 and 8 (kΩ) | ≥ 1 | 2.95 | 1.42 | 1.26 | 3.87 |
+| DAC | offset | open-loop offset at nominal devices (µA) | | -0.164 | -0.167 | -0.158 | -0.171 |
 
-Every block works at every crossing and every row holds, so no failure was met and nothing was mended. The smallest headroom is 94 mV at ff_hot_low, in the case with 100 µA on inp and 20 µA on inn, and the lowest transimpedance is 64.4 dBΩ at ss_rlow. The highest unity-gain frequency of the offset loop is 372 kHz at ff_rhigh, above the 359 kHz of the locked ff_cold corner.
+Every block works at every crossing and every row holds, so no failure was met and nothing was mended. The smallest headroom is 94 mV at ff_hot_low, in the case with 100 µA on inp and 20 µA on inn, and the lowest transimpedance is 63.0 dBΩ at ss_rlow. The highest unity-gain frequency of the offset loop is 306 kHz at ff_rhigh, just below the 308 kHz of the locked ff_cold corner.
 
-The comparator bench takes its LSB from the supply alone (1.6 kΩ of chain transimpedance above 1.9 V, 2.2 kΩ below), so its offset in LSB is not the chain's at a crossing. The chain's own LSB there is 2 µA times the test-mode transimpedance in the table, for example 3.0 mV at ss_rlow.
+The comparator bench takes its LSB from the supply alone (1.6 kΩ of chain transimpedance above 1.9 V, 2.2 kΩ below), so its offset in LSB is not the chain's at a crossing. The chain's own LSB there is 2 µA times the test-mode transimpedance in the table, for example 2.5 mV at ss_rlow.
 
 ## Not run here
 
