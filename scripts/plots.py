@@ -229,7 +229,7 @@ def plot_staircase(spec, out, source):
     for corner, value in levels.items():
         panel.line(codes, value, COLOURS[corner], width=1)
         panel.markers(codes, value, COLOURS[corner])
-    render(out, (640, 350), "DAC staircase in test mode, mean output at each forced code", source,
+    render(out, (640, 350), "DAC staircase in test mode with a +5.5 µA chain offset, mean output at each code", source,
            [(panel, "DAC code (adds 2c − 15 µA to i_d)", "v_od (mV)", None)], [(corner, COLOURS[corner]) for corner in CORNERS])
 
 
