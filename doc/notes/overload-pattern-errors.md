@@ -2,12 +2,12 @@
 
 ## What failed
 
-The overload sweep (doc/overload.md) keeps the horizontal eye at 0.83 UI or more up to 1200 uA at ss_cold and up to 1600 uA at ff_hot, and then closes it completely at the next step, 1600 uA at ss_cold (31 bit errors of 127) and 2000 uA at ff_hot (63 errors). The vertical opening in millivolts stays near 260 to 280 mV at ss_cold until it closes, so the eye does not shrink gradually as a limiter's would.
+The overload sweep (doc/overload.md) keeps the horizontal eye at 0.80 UI or more up to 1400 µA at ss_cold and 0.89 UI up to 1600 µA at ff_hot, and then closes it completely at the next step, 1600 µA at ss_cold (31 bit errors of 127) and 1800 µA at ff_hot (32 errors). The vertical opening in millivolts stays near 170 to 180 mV at ss_cold up to 1200 µA, so the eye does not shrink gradually as a limiter's would.
 
 ## Cause
 
-Not traced yet. The errors of the 1600 uA run at ss_cold all fall on the third or a later bit of a run of equal bits, and none on the first bit after an edge. Along a run of zeros the output goes from −149 mV through zero to about +110 mV within three bits, so the receiver's response to a large step reverses after about 1.5 ns. The input nodes, the stage outputs and the offset loop's sink gates were not saved in these runs, so the stage that gives way is not known.
+At X µA peak-to-peak each photodiode carries X/2 on average, and all of it must leave the input through RF into the stage output, where the pair's branch current of 0.7 mA and the sink's 0.1 mA are all that can take it. Once the mean photocurrent of an input passes about 0.8 mA, the load resistors carry no current, the stage outputs sit at vdd and the input stage has no gain left. A scratch run of the overload bench at 1600 µA and ss_cold, on the circuits of commit e677aba with the inputs, the stage outputs and the sink gates saved, shows o1p and o1n between 1.49 and 1.79 V against a 1.62 V supply, and the inputs driven to 2.7 V on average by the bench's ideal photocurrent sources. The 10 MHz transimpedance at that operating point is 245 Ω instead of about 2.2 kΩ. The sink gates stay at 1.12 V, so the offset loop is not the cause. The errors fall on the third or a later bit of a run of equal bits because the stage leaves its working range only when one input has carried its full current for a few bit times.
 
 ## Fix
 
-None yet. The datasheet states the overload as the sweep finds it, 1200 uA (+5.1 dBm) at ss_cold and 1600 uA (+6.4 dBm) at ff_hot. The stretch row on the horizontal eye at 400 uA is met with margin at both corners. A sweep step of 200 uA between 1200 and 1600 uA, with v(inp), v(inn), v(x1.o1p) and v(x1.o1n) saved, would place the edge and name the stage.
+None, since this is the receiver's overload. The datasheet states it as the sweep finds it, 1400 µA (+5.8 dBm) at ss_cold and 1600 µA (+6.4 dBm) at ff_hot. A real photodiode could not raise its node above its own bias as the bench's current source does, so the figures beyond the edge describe the bench more than the part. The stretch row on the horizontal eye at 400 µA is met with margin at every corner.
