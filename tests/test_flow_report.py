@@ -17,31 +17,31 @@ def case(name):
 
 
 def test_clean_route_has_no_violations():
-    assert flow_report.route_violations(case("route_clean.log"), "") == 0
-    assert flow_report.antenna_violations(case("route_clean.log")) == 0
+    assert flow_report.route_violations(case("route_clean.txt"), "") == 0
+    assert flow_report.antenna_violations(case("route_clean.txt")) == 0
 
 
 def test_last_route_count_is_taken():
-    assert flow_report.route_violations(case("route_dirty.log"), case("route_dirty_drc.rpt")) == 2
+    assert flow_report.route_violations(case("route_dirty.txt"), case("route_dirty_drc.rpt")) == 2
 
 
 def test_antennas_count_nets_and_pins():
-    assert flow_report.antenna_violations(case("route_dirty.log")) == 4
+    assert flow_report.antenna_violations(case("route_dirty.txt")) == 4
 
 
 def test_route_log_and_report_must_agree():
     with pytest.raises(flow_report.ReportError, match="counts 0 violations and its report 2"):
-        flow_report.route_violations(case("route_clean.log"), case("route_dirty_drc.rpt"))
+        flow_report.route_violations(case("route_clean.txt"), case("route_dirty_drc.rpt"))
 
 
 def test_garbled_route_report_fails():
     with pytest.raises(flow_report.ReportError, match="cannot read"):
-        flow_report.route_violations(case("route_dirty.log"), case("route_garbled_drc.rpt"))
+        flow_report.route_violations(case("route_dirty.txt"), case("route_garbled_drc.rpt"))
 
 
 def test_route_log_without_count_fails():
     with pytest.raises(flow_report.ReportError, match="no line"):
-        flow_report.route_violations(case("route_no_count.log"), "")
+        flow_report.route_violations(case("route_no_count.txt"), "")
 
 
 def test_drc_items_are_counted():
@@ -74,7 +74,7 @@ def make_work(tmp_path, sta_slow="sta_setup_worse.rpt", sta_fast="sta_hold_worse
     reports = tmp_path / "reports" / "sky130hd" / "selftest_seq" / "base"
     logs.mkdir(parents=True)
     reports.mkdir(parents=True)
-    shutil.copy(CASES / "route_dirty.log", logs / "5_2_route.log")
+    shutil.copy(CASES / "route_dirty.txt", logs / "5_2_route.log")
     shutil.copy(CASES / "route_dirty_drc.rpt", reports / "5_route_drc.rpt")
     shutil.copy(CASES / "drc_two.lyrdb", reports / "6_drc.lyrdb")
     shutil.copy(CASES / sta_slow, tmp_path / "sta_slow.rpt")
