@@ -368,26 +368,33 @@ def overload_record(sweep, corners, amplitudes, commit, date):
     return "\n".join(lines) + "\n"
 
 
-def read_overload(path):
-    """{corner: (uA, qualifier)} from the overload table of doc/overload.md, and the words that name its run."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no overload record {path}; run make overload-sweep")
-    found, inside = {}, False
-    for line in path.read_text().splitlines():
-        if line.startswith("| corner | overload (uA)"):
+def table_cells(path, header):
+    """Rows of the markdown table whose header line starts with header, as lists of cells."""
+    rows, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(header):
             inside = True
             continue
         if inside:
             if not line.startswith("|"):
                 break
             cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-            if cells[0].startswith("---"):
-                continue
-            match = re.fullmatch(r"(≥ |below )?(\d+(?:\.\d+)?)", cells[1])
-            if not match:
-                raise MeasureError(f"{path}: overload {cells[1]!r} at {cells[0]} is not a figure")
-            found[cells[0]] = (float(match.group(2)), (match.group(1) or "").strip())
+            if not cells[0].startswith("---"):
+                rows.append(cells)
+    return rows
+
+
+def read_overload(path):
+    """{corner: (uA, qualifier)} from the overload table of doc/overload.md, and the words that name its run."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no overload record {path}; run make overload-sweep")
+    found = {}
+    for cells in table_cells(path, "| corner | overload (uA)"):
+        match = re.fullmatch(r"(≥ |below )?(\d+(?:\.\d+)?)", cells[1])
+        if not match:
+            raise MeasureError(f"{path}: overload {cells[1]!r} at {cells[0]} is not a figure")
+        found[cells[0]] = (float(match.group(2)), (match.group(1) or "").strip())
     if not found:
         raise MeasureError(f"{path}: no overload table")
     run = re.search(r"on commit (\S+), run on (\S+)\.", path.read_text())
@@ -398,22 +405,12 @@ def read_overload(path):
 
 def read_overload_levels(path):
     """{corner: mean level of the ones in mV} from the output-level table of doc/overload.md."""
-    path = Path(path)
-    found, inside = {}, False
-    for line in path.read_text().splitlines():
-        if line.startswith("| corner | ones, mean (mV)"):
-            inside = True
-            continue
-        if inside:
-            if not line.startswith("|"):
-                break
-            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-            if cells[0].startswith("---"):
-                continue
-            try:
-                found[cells[0]] = float(cells[1])
-            except ValueError:
-                raise MeasureError(f"{path}: level {cells[1]!r} at {cells[0]} is not a figure") from None
+    found = {}
+    for cells in table_cells(path, "| corner | ones, mean (mV)"):
+        try:
+            found[cells[0]] = float(cells[1])
+        except ValueError:
+            raise MeasureError(f"{path}: level {cells[1]!r} at {cells[0]} is not a figure") from None
     if not found:
         raise MeasureError(f"{path}: no output-level table")
     return found
