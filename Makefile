@@ -38,21 +38,23 @@ build/rx_model_bench.vvp: model/rx_model.sv model/model_bench.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-layout: build/layout/tia_input.gds
+DRAWN := tia_input
 
-# the receiver benches simulate the core's extraction with its fingers merged and its dummies dropped
-extract: build/extracted/tia_input_merged.spice
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/extracted/tia_input_merged.spice: build/layout/tia_input.gds scripts/merge_fingers.py
-	signoff extract signoff/tia_input.toml tia_input
-	python3 scripts/merge_fingers.py build/extracted/tia_input.spice --out $@
+# the receiver benches simulate each drawn block's extraction with its fingers merged and its dummies dropped
+extract: $(DRAWN:%=build/extracted/%_merged.spice)
+
+build/extracted/%_merged.spice: build/layout/%.gds scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice --out $@
 
 # magic keeps reading commands from stdin after a failed script, so stdin is closed and the file checked
-build/layout/tia_input.gds: layout/tia_input.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_input.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { echo "error: magic wrote no $@, see build/layout/magic.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "error: magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # outside CI: one bench at one corner at a time, two cores
 SPLIT_CORNERS ?= tt ff_hot
