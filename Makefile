@@ -14,12 +14,9 @@ test: tools rtl layout extract
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# signoff labels every receiver row schematic, so the runs' own netlists show that the core came from its layout
+# each receiver run's own netlist shows which drawn blocks came from their merged extraction
 extracted-runs:
-	@runs=$$(grep -l '^\.subckt tia_input ' build/signoff/pyrtia/spec/*/*/cells.spice 2>/dev/null | wc -l); \
-	drawn=$$(grep -l '^\.subckt tia_input ' build/signoff/pyrtia/spec/*/*/cells.spice 2>/dev/null | xargs -r grep -L '^xm1a ' | wc -l); \
-	echo "receiver runs with tia_input: $$runs, from its extraction: $$drawn"; \
-	test "$$runs" -gt 0 && test "$$runs" -eq "$$drawn"
+	python3 scripts/extracted_runs.py --runs build/signoff/pyrtia/spec $(foreach cell,$(DRAWN),--cell $(cell)=build/extracted/$(cell)_merged.spice)
 
 tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }

@@ -15,6 +15,10 @@ set_load 0.01 [all_outputs]
 
 set inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_input_delay -clock clk $io_delay $inputs
+
+# q is launched by the comparator's decision at a falling edge and taken at the next falling edge
+set_input_delay -clock clk -clock_fall -max 5.0 [get_ports q]
+set_input_delay -clock clk -clock_fall -min 0.3 [get_ports q]
 set_output_delay -clock clk $io_delay [all_outputs]
 
 set_timing_derate -early 0.95

@@ -170,7 +170,7 @@ module rx_model #(
   endtask
 
   // comparator, clocked only in test mode
-  // it decides on the falling edge, as the transistor comparator does, so q is steady at the sequencer's rising edge
+  // it decides on the falling edge, as the transistor comparator does, and the sequencer takes q at the next falling edge
   always @(negedge clk) begin
     if (ready && test === 1'b1) begin
       real sensed;

@@ -58,10 +58,19 @@ module selftest_seq #(
     return (highest >= 4'd14) ? 4'd15 : highest + 4'd2;
   endfunction
 
-  // majority of the votes, the last one taken straight from q
+  // q is taken at the falling edge that starts the next decision, a whole period after its own,
+  // since a decision within microvolts of the threshold takes over 4 ns at ss_cold; the comparator's
+  // latch holds q until the next decision resolves
+  logic q_held;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) q_held <= 1'b0;
+    else q_held <= q;
+  end
+
+  // majority of the votes, the last one taken straight from q_held
   logic [VOTE_BITS:0] ones_now;
   logic decision;
-  assign ones_now = {1'b0, ones} + {{VOTE_BITS{1'b0}}, q};
+  assign ones_now = {1'b0, ones} + {{VOTE_BITS{1'b0}}, q_held};
   assign decision = (ones_now > (VOTE_BITS + 1)'(VOTES / 2)) ^ swap;
 
   // each search result is the floor of its own threshold, so ties round up
@@ -70,6 +79,20 @@ module selftest_seq #(
 
   logic [3:0] sar_next;
   assign sar_next = decision ? sar : (sar | bit_sel);
+
+  // the check's first code for either outcome of the last trial, registered while the trial runs,
+  // so that q_held, taken half a period before the edge, only selects one
+  logic [3:0] low_if_kept;
+  logic [3:0] low_if_set;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      low_if_kept <= 4'd0;
+      low_if_set <= 4'd0;
+    end else begin
+      low_if_kept <= low_code(c1, sar);
+      low_if_set <= low_code(c1, sar | bit_sel);
+    end
+  end
 
   logic flip_now;
   assign flip_now = flip_ok & (decision == check_index[0]);
@@ -165,7 +188,7 @@ module selftest_seq #(
                   check_index <= 2'd0;
                   flip_ok <= 1'b1;
                   swap <= 1'b0;
-                  dac <= low_code(c1, sar_next);
+                  dac <= decision ? low_if_kept : low_if_set;
                 end
               end else begin
                 sar <= sar_next;
@@ -208,7 +231,7 @@ module selftest_seq #(
             ones <= '0;
           end else begin
             tick <= tick + 1'b1;
-            if (tick > TICK_BITS'(SETTLE)) ones <= ones + q;
+            if (tick > TICK_BITS'(SETTLE)) ones <= ones + q_held;
           end
         end
       end

@@ -1,0 +1,3 @@
+.subckt idac a b
+r1 a b 1k
+.ends
