@@ -14,12 +14,22 @@ test: tools rtl layout extract
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# signoff labels every receiver row schematic, so the runs' own netlists show that the core came from its layout
+# signoff labels every receiver row schematic, so the runs' own netlists show that each drawn block came from its layout
+# a drawn block's subcircuit there holds only Magic's upper-case X devices, the schematic's are lower case
+RUNS ?= build/signoff/pyrtia/spec
+
 extracted-runs:
-	@runs=$$(grep -l '^\.subckt tia_input ' build/signoff/pyrtia/spec/*/*/cells.spice 2>/dev/null | wc -l); \
-	drawn=$$(grep -l '^\.subckt tia_input ' build/signoff/pyrtia/spec/*/*/cells.spice 2>/dev/null | xargs -r grep -L '^xm1a ' | wc -l); \
-	echo "receiver runs with tia_input: $$runs, from its extraction: $$drawn"; \
-	test "$$runs" -gt 0 && test "$$runs" -eq "$$drawn"
+	@status=0; \
+	for block in $(DRAWN); do \
+		runs=$$(grep -l "^\.subckt $$block " $(RUNS)/*/*/cells.spice 2>/dev/null | wc -l); \
+		drawn=0; \
+		for file in $$(grep -l "^\.subckt $$block " $(RUNS)/*/*/cells.spice 2>/dev/null); do \
+			awk -v block=$$block '$$1 == ".subckt" && $$2 == block {inside = 1; next} inside && $$1 == ".ends" {exit} inside && /^x/ {found = 1} END {exit found}' $$file && drawn=$$((drawn + 1)); \
+		done; \
+		echo "receiver runs with $$block: $$runs, from its extraction: $$drawn"; \
+		test "$$runs" -gt 0 && test "$$runs" -eq "$$drawn" || status=1; \
+	done; \
+	exit $$status
 
 tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }

@@ -128,8 +128,8 @@ The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Pytho
 |---|---|
 | `make` | the chain bench at tt: bit errors, eye width, self-test code and pass flag |
 | `make test` | the layout and its merged extraction, the measurement, model and sequencer tests, then `signoff run` on every configuration in signoff/, the check that every receiver run used the extracted core, then prints signoff/pending |
-| `make layout` | build/layout/tia_input.gds from layout/tia_input.tcl |
-| `make extract` | the core's extraction through `signoff extract`, with its fingers merged and dummies dropped by scripts/merge_fingers.py |
+| `make layout` | build/layout/BLOCK.gds from layout/BLOCK.tcl for every drawn block (tia_input, tia_post, tia_buffer) |
+| `make extract` | each drawn block's extraction through `signoff extract`, with its fingers merged and dummies dropped by scripts/merge_fingers.py |
 | `make flow` | the sequencer through the OpenROAD flow alone (flow/run.sh) |
 | `make overload-sweep` | the overload bench over amplitudes at ss_cold and ff_hot (sweeps/overload.toml), outside CI, recorded in doc/overload.md |
 | `make datasheet RUN_COMMIT=... RUN_DATE=...` | doc/datasheet.md and doc/plots/ from the last sign-off run under build/signoff |
