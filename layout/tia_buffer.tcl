@@ -188,7 +188,7 @@ foreach side {-1 1} net {outn outp} {
         rect m1 [expr {min($x1, $vdd_x1)}] [expr {$hy1 + 0.1}] [expr {max($x2, $vdd_x2)}] [expr {$hy2 - 0.1}]
         rect via1 [expr {$vdd_x1 + 0.3}] [expr {$hy1 + 0.3}] [expr {$vdd_x2 - 0.3}] [expr {$hy2 - 0.3}]
     }
-    set vdd_y1([expr {$side}]) [lindex $vdd_heads 0 0]
+    set vdd_y1($side) [lindex $vdd_heads 0 0]
     set strap_x($side) [list $vdd_x1 $vdd_x2]
 }
 set top_y1 [expr {[lindex $box(rd5outp) 3] + 1.0}]
