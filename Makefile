@@ -38,7 +38,7 @@ build/rx_model_bench.vvp: model/rx_model.sv model/model_bench.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-DRAWN := tia_input
+DRAWN := tia_input offset_loop
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

@@ -67,11 +67,24 @@ xr5_12 r5_12 r5_13 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr5_13 r5_13 r5_14 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr5_14 r5_14 s5 vss sky130_fd_pr__res_high_po_0p69 l=28
 * 3.2 pF puts the vref noise pole below the loop crossover, where the loop still suppresses it
-xcv vref vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* four 20 um squares, since the kit draws no mim side over 30 um
+xcv0 vref vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcv1 vref vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcv2 vref vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcv3 vref vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * integrator
 * 14 pF to vdd, so supply steps do not move the control copies
-xci int vdd sky130_fd_pr__cap_mim_m3_1 w=84 l=84
+* nine 28 um squares
+xci0 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xci1 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xci2 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xci3 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xci4 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xci5 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xci6 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xci7 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xci8 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * control and reference copies, each 30 times the mirror device on two resistor units in parallel
 * the control copy feeds the snkn replica, its twin feeds the subtractor
@@ -94,8 +107,15 @@ xr9b vdd s9 vss sky130_fd_pr__res_high_po_0p69 l=28
 * 30 kohm puts its diode at the replica's voltage, so both control copies see the same drain voltage
 xn1 dsub dsub t1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2 repp dsub t2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrt1 t1 vss vss sky130_fd_pr__res_high_po_1p41 l=128
-xrt2 t2 vss vss sky130_fd_pr__res_high_po_1p41 l=128
+* drawn as four segments, their length cut by three contact heads so that the total equals one 128 um resistor
+xrt1_0 t1 rt1_1 vss sky130_fd_pr__res_high_po_1p41 l=31.17
+xrt1_1 rt1_1 rt1_2 vss sky130_fd_pr__res_high_po_1p41 l=31.17
+xrt1_2 rt1_2 rt1_3 vss sky130_fd_pr__res_high_po_1p41 l=31.17
+xrt1_3 rt1_3 vss vss sky130_fd_pr__res_high_po_1p41 l=31.17
+xrt2_0 t2 rt2_1 vss sky130_fd_pr__res_high_po_1p41 l=31.17
+xrt2_1 rt2_1 rt2_2 vss sky130_fd_pr__res_high_po_1p41 l=31.17
+xrt2_2 rt2_2 rt2_3 vss sky130_fd_pr__res_high_po_1p41 l=31.17
+xrt2_3 rt2_3 vss vss sky130_fd_pr__res_high_po_1p41 l=31.17
 
 * sink replicas at a tenth of the sink current
 * 32 um2 rather than a scaled sink finger, for 0.15 uA sigma at each sink
