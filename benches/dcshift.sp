@@ -35,6 +35,48 @@ ezsgn zsgn 0 x1.snkn 0 1
 ezssn zssn 0 x1.xin.sinkn 0 1
 xzsn zmg zsgn zssn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* loop reference devices
+* one finger of each loop device at the loop's terminal voltages, copied from its labelled nets in the same way,
+* since the extracted loop is renumbered as well. Each is named after the device whose margin it stands for.
+elibota libota 0 x1.ibota 0 1
+eltail ltail 0 x1.xloop.tail 0 1
+elvref lvref 0 x1.xloop.vref 0 1
+elmir lmir 0 x1.xloop.mir 0 1
+elint lint 0 x1.xloop.int 0 1
+eloutp loutp 0 outp 0 1
+eloutn loutn 0 outn 0 1
+elctl lctl 0 x1.xloop.ctl 0 1
+elrepn lrepn 0 x1.xloop.repn 0 1
+elrepp lrepp 0 x1.xloop.repp 0 1
+eldsub ldsub 0 x1.xloop.dsub 0 1
+elt1 lt1 0 x1.xloop.t1 0 1
+elt2 lt2 0 x1.xloop.t2 0 1
+elqn0 lqn0 0 x1.xloop.qn0 0 1
+elqp0 lqp0 0 x1.xloop.qp0 0 1
+els3 ls3 0 x1.xloop.s3 0 1
+els4 ls4 0 x1.xloop.s4 0 1
+els5 ls5 0 x1.xloop.s5 0 1
+els6 ls6 0 x1.xloop.s6 0 1
+els7 ls7 0 x1.xloop.s7 0 1
+els8 ls8 0 x1.xloop.s8 0 1
+els9 ls9 0 x1.xloop.s9 0 1
+xloop_xb0 libota libota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloop_xb1 ltail libota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloop_xb2 lvref libota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloop_xm1 lmir loutp ltail 0 sky130_fd_pr__nfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xloop_xm2 lint loutn ltail 0 sky130_fd_pr__nfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xloop_xn1 ldsub ldsub lt1 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloop_xn2 lrepp ldsub lt2 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloop_xrn lrepn lrepn lqn0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloop_xrp lrepp lrepp lqp0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloop_xm3 lmir lmir ls3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xloop_xm4 lint lmir ls4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xloop_xm5 lvref lvref ls5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xloop_xm6 lrepn lctl ls6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xloop_xm7 ldsub lctl ls7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xloop_xm8 lrepp lvref ls8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xloop_xm9 lrepp lvref ls9 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 .control
 set num_threads=1
 * a failed operating point must stop the run, not fall back to a transient
@@ -66,17 +108,19 @@ foreach k 0 1 2 3
   end
   let vod[$k] = v(outp) - v(outn)
 
-  * vds - vdsat of the loop devices, the core through its reference devices, and the dac in test mode
+  * vds - vdsat of the loop and the core through their reference devices, and of the dac in test mode
   let margin_case = 1e9
   set worst_case = none
   foreach dev xb0 xb1 xb2 xm1 xm2 xn1 xn2 xrn xrp
-    let margin = 1000*(abs(@m.x1.xloop.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xloop.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xloop_{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xloop_{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
     set device = xloop.{$dev}
+    echo "loop margin in case $k on $device, mV: $&margin"
 .include smallest_margin.inc
   end
   foreach dev xm3 xm4 xm5 xm6 xm7 xm8 xm9
-    let margin = 1000*(abs(@m.x1.xloop.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xloop.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let margin = 1000*(abs(@m.xloop_{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloop_{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     set device = xloop.{$dev}
+    echo "loop margin in case $k on $device, mV: $&margin"
 .include smallest_margin.inc
   end
   foreach dev xzp xzm xzt xzsp xzsn

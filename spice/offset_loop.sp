@@ -2,7 +2,7 @@
 
 * bias from ibota
 * 30 units of 0.33 uA each, long for low flicker noise at the tail and vref
-xb0 ibota ibota vss vss sky130_fd_pr__nfet_01v8 w=60 l=8 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xb0 ibota ibota vss vss sky130_fd_pr__nfet_01v8 w=60 l=8 nf=30 ad=9.28 as=10.44 pd=73.28 ps=82.44
 * two units, 0.67 uA tail
 xb1 tail ibota vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * one unit, half the tail for the vref diode
@@ -10,13 +10,14 @@ xb2 vref ibota vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4
 
 * ota input pair
 * 24 um2 each for 1 mV sigma, long for a high vgs so that the pair stays saturated at vdd - 0.2 V
-xm1 mir outp tail vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2 int outn tail vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* two fingers each, drawn apart in abba order
+xm1 mir outp tail vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xm2 int outn tail vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
 
 * ota mirror
 * low-threshold, wide and short for a low vsg at ss_cold, 25 um2 against its poor vth matching
-xm3 mir mir s3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm4 int mir s4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm3 mir mir s3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xm4 int mir s4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * 15 resistor units in series, 206 kohm and 70 mV at 0.33 uA, cut the mirror's share of the offset and the loop gain
 xr3_0 vdd r3_1 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr3_1 r3_1 r3_2 vss sky130_fd_pr__res_high_po_0p69 l=28
@@ -50,7 +51,7 @@ xr4_13 r4_13 r4_14 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr4_14 r4_14 s4 vss sky130_fd_pr__res_high_po_0p69 l=28
 
 * vref, a copy of the mirror diode at half the tail
-xm5 vref vref s5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm5 vref vref s5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xr5_0 vdd r5_1 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr5_1 r5_1 r5_2 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr5_2 r5_2 r5_3 vss sky130_fd_pr__res_high_po_0p69 l=28
@@ -88,25 +89,25 @@ xci8 int vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * control and reference copies, each 30 times the mirror device on two resistor units in parallel
 * the control copy feeds the snkn replica, its twin feeds the subtractor
-xm6 repn ctl s6 vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1.25 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
+xm6 repn ctl s6 vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1.25 nf=30 ad=104.4 as=104.4 pd=730.44 ps=730.44
 xr6a vdd s6 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr6b vdd s6 vss sky130_fd_pr__res_high_po_0p69 l=28
-xm7 dsub ctl s7 vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1.25 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
+xm7 dsub ctl s7 vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1.25 nf=30 ad=104.4 as=104.4 pd=730.44 ps=730.44
 xr7a vdd s7 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr7b vdd s7 vss sky130_fd_pr__res_high_po_0p69 l=28
 * two reference copies give 2 I_ref into the snkp replica
-xm8 repp vref s8 vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1.25 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
+xm8 repp vref s8 vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1.25 nf=30 ad=104.4 as=104.4 pd=730.44 ps=730.44
 xr8a vdd s8 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr8b vdd s8 vss sky130_fd_pr__res_high_po_0p69 l=28
-xm9 repp vref s9 vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1.25 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
+xm9 repp vref s9 vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1.25 nf=30 ad=104.4 as=104.4 pd=730.44 ps=730.44
 xr9a vdd s9 vss sky130_fd_pr__res_high_po_0p69 l=28
 xr9b vdd s9 vss sky130_fd_pr__res_high_po_0p69 l=28
 
 * subtractor, pulls I_ctl out of the snkp replica
 * 32 um2 each, like the replicas, since its mismatch reaches snkp ten times over
 * 30 kohm puts its diode at the replica's voltage, so both control copies see the same drain voltage
-xn1 dsub dsub t1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn2 repp dsub t2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn1 dsub dsub t1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xn2 repp dsub t2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * drawn as four segments, their length cut by three contact heads so that the total equals one 128 um resistor
 xrt1_0 t1 rt1_1 vss sky130_fd_pr__res_high_po_1p41 l=31.17
 xrt1_1 rt1_1 rt1_2 vss sky130_fd_pr__res_high_po_1p41 l=31.17
@@ -120,7 +121,7 @@ xrt2_3 rt2_3 vss vss sky130_fd_pr__res_high_po_1p41 l=31.17
 * sink replicas at a tenth of the sink current
 * 32 um2 rather than a scaled sink finger, for 0.15 uA sigma at each sink
 * twelve of the sink's own resistors in series set the 1:10 ratio at every corner
-xrn repn repn qn0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrn repn repn qn0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xqn0 qn0 qn1 vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xqn1 qn1 qn2 vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xqn2 qn2 qn3 vss sky130_fd_pr__res_high_po_1p41 l=9.2
@@ -133,7 +134,7 @@ xqn8 qn8 qn9 vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xqn9 qn9 qn10 vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xqn10 qn10 qn11 vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xqn11 qn11 vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
-xrp repp repp qp0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrp repp repp qp0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xqp0 qp0 qp1 vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xqp1 qp1 qp2 vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xqp2 qp2 qp3 vss sky130_fd_pr__res_high_po_1p41 l=9.2
@@ -159,9 +160,9 @@ xcfp snkp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xi1 testb test vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi2 testb test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * integrator to control gate, wide and with a low-threshold pmos, because its resistance and the copies' gates form a pole near 1 MHz at ss_cold
-xs1n int testb ctl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xs1n int testb ctl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xs1p int test ctl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xs2n vref test ctl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xs2n vref test ctl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xs2p vref testb ctl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xs3n int test mir vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3p int testb mir vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
