@@ -14,12 +14,20 @@ test: tools rtl layout extract
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# signoff labels every receiver row schematic, so the runs' own netlists show that the core came from its layout
+# signoff labels every receiver row schematic, so the runs' own netlists show that each drawn block came from its layout
+# (a schematic device name left in a run's netlist means the schematic was simulated)
+DRAWN_PROBES := tia_input:xm1a offset_loop:xb0
+
 extracted-runs:
-	@runs=$$(grep -l '^\.subckt tia_input ' build/signoff/pyrtia/spec/*/*/cells.spice 2>/dev/null | wc -l); \
-	drawn=$$(grep -l '^\.subckt tia_input ' build/signoff/pyrtia/spec/*/*/cells.spice 2>/dev/null | xargs -r grep -L '^xm1a ' | wc -l); \
-	echo "receiver runs with tia_input: $$runs, from its extraction: $$drawn"; \
-	test "$$runs" -gt 0 && test "$$runs" -eq "$$drawn"
+	@status=0; \
+	for probe in $(DRAWN_PROBES); do \
+		cell=$${probe%%:*}; device=$${probe#*:}; \
+		runs=$$(grep -l "^\.subckt $$cell " build/signoff/pyrtia/spec/*/*/cells.spice 2>/dev/null | wc -l); \
+		drawn=$$(grep -l "^\.subckt $$cell " build/signoff/pyrtia/spec/*/*/cells.spice 2>/dev/null | xargs -r grep -L "^$$device " | wc -l); \
+		echo "receiver runs with $$cell: $$runs, from its extraction: $$drawn"; \
+		test "$$runs" -gt 0 && test "$$runs" -eq "$$drawn" || status=1; \
+	done; \
+	exit $$status
 
 tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }

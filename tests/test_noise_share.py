@@ -56,6 +56,15 @@ def test_known_shares(tmp_path, netlist):
         assert result[name] == pytest.approx(value, rel=1e-4), name
 
 
+def test_renumbered_loop_is_found(tmp_path):
+    # the drawn loop comes from a flat extraction too, with Magic's device names
+    result = run(tmp_path, netlist="extracted",
+                 edit_netlist=lambda text: text.replace("xb2 vref", "X12 vref").replace("xr3 vdd", "X7 vdd"),
+                 edit_summary=lambda text: text.replace("xloop.xb2.", "xloop.x12.").replace("xloop.xr3.", "xloop.x7."))
+    for name in ("loop_noise_na", "loop_share_pct", "loop_density_pa", "loop_sinks_noise_na"):
+        assert result[name] == pytest.approx(EXPECTED[name], rel=1e-4), name
+
+
 def test_resistor_lines_are_counted(tmp_path):
     # dropping the rhead lines of the sink resistor must lower the sinks' share
     result = run(tmp_path, edit_summary=lambda text: text.replace(
