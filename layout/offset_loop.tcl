@@ -75,7 +75,7 @@ proc inner_tap {y1 y2} {
 # diffusion bottom above the cell's lower edge, with no bottom gate contact
 proc bottom_offset {type} {expr {[string match *pfet* $type] ? 0.31 : 0.13}}
 
-# one row of cells between two channels of tracks; returns the band's top
+# one row of cells between two channels of tracks, returning the bottom of the next band
 proc band {y well cells low high} {
     global track margin tap_w cell_gap band_gap terms spans
     # pmos rows get a well tap on each side, so that no p diffusion lies 15 um from an n tap
@@ -279,7 +279,6 @@ set cells [list [dummy $nfet $pair_half vss] [mos xm1a $nfet $pair_half {mir out
 lappend bands [list nmos $cells {tail mir int vss} {outp outn vss}]
 
 # sink replicas and subtractor in one common-centroid row, then the nmos switches and the inverter
-set group {}
 foreach {name nets} {xrn {repn repn qn0} xn1 {dsub dsub t1} xn2 {repp dsub t2} xrp {repp repp qp0}} {
     set half($name) $nets
 }
