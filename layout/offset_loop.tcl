@@ -63,13 +63,26 @@ proc ntap {x1 y1 x2 y2 {metal 1}} {
     rect mcon [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
 }
 
-# well tap on local interconnect along a pmos row, under the stubs, with metal only at the supply column
-proc inner_tap {y1 y2} {
-    set x [spine_x vdd]
-    ntap -0.5 $y1 [expr {$x - 1.0}] $y2 0
-    ntap [expr {$x - 1.0}] $y1 [expr {$x + 0.5}] $y2
+proc ptap_li {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    set inset 0.215
+    rect psc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# tap on local interconnect along a row of transistors, under the stubs, with metal only at the supply column
+proc inner_tap {well y1 y2} {
+    set supply [expr {$well eq "pmos" ? "vdd" : "vss"}]
+    set x [spine_x $supply]
+    if {$well eq "pmos"} {
+        ntap -0.5 $y1 [expr {$x - 1.0}] $y2 0
+        ntap [expr {$x - 1.0}] $y1 [expr {$x + 0.5}] $y2
+    } else {
+        ptap_li -0.5 $y1 [expr {$x - 1.0}] $y2
+        tap [expr {$x - 1.0}] $y1 [expr {$x + 0.5}] $y2
+    }
     stack $x [expr {($y1 + $y2) / 2}]
-    lappend ::spans(vdd) [expr {($y1 + $y2) / 2}]
+    lappend ::spans($supply) [expr {($y1 + $y2) / 2}]
 }
 
 # diffusion bottom above the cell's lower edge, with no bottom gate contact
@@ -78,8 +91,8 @@ proc bottom_offset {type} {expr {[string match *pfet* $type] ? 0.31 : 0.13}}
 # one row of cells between two channels of tracks, returning the bottom of the next band
 proc band {y well cells low high} {
     global track margin tap_w cell_gap band_gap terms spans
-    # pmos rows get a well tap on each side, so that no p diffusion lies 15 um from an n tap
-    set inner [expr {$well eq "pmos" ? 1.4 : 0}]
+    # transistor rows get a tap on each side, so that no diffusion lies 15 um from its tap
+    set inner [expr {$well in {nmos pmos} ? 1.4 : 0}]
     set low_y [expr {$y + $tap_w + $margin}]
     set row_y [expr {$low_y + [llength $low] * $track + $margin + $inner}]
 
@@ -136,8 +149,8 @@ proc band {y well cells low high} {
 
     set high_y [expr {$top + $margin + 0.3 + $inner}]
     if {$inner > 0} {
-        inner_tap [expr {$row_y - 1.2}] [expr {$row_y - 0.6}]
-        inner_tap [expr {$top + 0.3}] [expr {$top + 0.9}]
+        inner_tap $well [expr {$row_y - 1.2}] [expr {$row_y - 0.6}]
+        inner_tap $well [expr {$top + 0.3}] [expr {$top + 0.9}]
     }
     channel $low $low_y low
     channel $high $high_y high
@@ -265,20 +278,19 @@ proc links {name count side} {
 
 set bands {}
 
-# bias mirror, two rows of the 30-finger diode with the tail and vref units in their middle
-set cells [list [dummy $nfet $bias_finger vss] [mos xb0a $nfet $bias_finger {ibota ibota vss} 8] \
-    [mos xb1 $nfet $bias_finger {tail ibota vss} 2] [mos xb0b $nfet $bias_finger {ibota ibota vss} 8] [dummy $nfet $bias_finger vss]]
-lappend bands [list nmos $cells {vss ibota tail} {ibota vss}]
-set cells [list [dummy $nfet $bias_finger vss] [mos xb0c $nfet $bias_finger {ibota ibota vss} 7] \
-    [mos xb2 $nfet $bias_finger {vref ibota vss}] [mos xb0d $nfet $bias_finger {ibota ibota vss} 7] [dummy $nfet $bias_finger vss]]
-lappend bands [list nmos $cells {vss ibota vref} {ibota vss}]
+# bias mirror, three rows of the 30-finger diode around the tail and vref units
+foreach row {0 1 2} unit {xb1a xb2 xb1b} nets {{tail ibota vss} {vref ibota vss} {tail ibota vss}} output {tail vref tail} {
+    set cells [list [dummy $nfet $bias_finger vss] [mos xb0_$row $nfet $bias_finger {ibota ibota vss} 5] \
+        [mos $unit $nfet $bias_finger $nets] [mos xb0_${row}b $nfet $bias_finger {ibota ibota vss} 5] [dummy $nfet $bias_finger vss]]
+    lappend bands [list nmos $cells [list vss ibota $output] {ibota vss}]
+}
 
 # ota input pair, halves in abba order
 set cells [list [dummy $nfet $pair_half vss] [mos xm1a $nfet $pair_half {mir outp tail}] [mos xm2a $nfet $pair_half {int outn tail}] \
     [mos xm2b $nfet $pair_half {int outn tail}] [mos xm1b $nfet $pair_half {mir outp tail}] [dummy $nfet $pair_half vss]]
 lappend bands [list nmos $cells {tail mir int vss} {outp outn vss}]
 
-# sink replicas and subtractor in one common-centroid row, then the nmos switches and the inverter
+# sink replicas and subtractor in one common-centroid row, then the nmos switches, the inverter and the sink gate capacitors
 foreach {name nets} {xrn {repn repn qn0} xn1 {dsub dsub t1} xn2 {repp dsub t2} xrp {repp repp qp0}} {
     set half($name) $nets
 }
@@ -288,8 +300,9 @@ foreach name {xrp xn2 xn1 xrn} {lappend cells [mos ${name}b $nfet $replica_half 
 lappend cells [dummy $nfet $replica_half vss] [gap $group_gap]
 foreach i {0 1 2 3} {lappend cells [mos xs1n$i $nfet {w 5 l 0.15} {int testb ctl}]}
 foreach i {0 1 2 3} {lappend cells [mos xs2n$i $nfet {w 5 l 0.15} {vref test ctl}]}
-lappend cells [mos xs3n $nfet {w 1 l 0.15} {int test mir}] [mos xi1 $nfet {w 0.5 l 0.15} {testb test vss}]
-lappend bands [list nmos $cells {qn0 t1 t2 qp0 repn dsub repp int vref ctl mir testb vss} {repn dsub repp testb test vss}]
+lappend cells [mos xs3n $nfet {w 1 l 0.15} {int test mir}] [mos xi1 $nfet {w 0.5 l 0.15} {testb test vss}] [gap $group_gap] \
+    [capacitor xcfn 17 1 1 snkn vss] [capacitor xcfp 17 1 1 snkp vss]
+lappend bands [list nmos $cells {qn0 t1 t2 qp0 repn dsub repp int vref ctl mir testb vss} {repn dsub repp testb test vss snkn snkp}]
 
 # ota mirror and vref diode, halves mirrored about the centre, then the pmos switches and the inverter
 set cells [list [dummy $plvt $mirror_half vdd]]
@@ -301,20 +314,22 @@ lappend cells [dummy $plvt $mirror_half vdd] [gap $group_gap] \
     [mos xs3p $plvt {w 1 l 0.35} {int testb mir}] [gap 1.0] [mos xi2 $pfet {w 1 l 0.15} {testb test vdd}]
 lappend bands [list pmos $cells {s3 s4 s5 mir int vref ctl testb vdd} {mir vref test testb vdd}]
 
-# control and reference copies, six parts each in abcd dcba order
+# control and reference copies, six parts each, in two rows whose orders make a common centroid
 set copy(a) {xm6 {repn ctl s6}}
 set copy(b) {xm7 {dsub ctl s7}}
 set copy(c) {xm8 {repp vref s8}}
 set copy(d) {xm9 {repp vref s9}}
 set copy_size [dict remove $copy_part nf]
-set cells [list [dummy $plvt $copy_size vdd 2]]
 set part 0
-foreach letter [split [string repeat abcddcba 3] ""] {
-    lassign $copy($letter) name nets
-    lappend cells [mos ${name}_[incr part] $plvt $copy_size $nets [dict get $copy_part nf]]
+foreach order {abcddcbaabcd dcbaabcddcba} {
+    set cells [list [dummy $plvt $copy_size vdd 2]]
+    foreach letter [split $order ""] {
+        lassign $copy($letter) name nets
+        lappend cells [mos ${name}_[incr part] $plvt $copy_size $nets [dict get $copy_part nf]]
+    }
+    lappend cells [dummy $plvt $copy_size vdd 2]
+    lappend bands [list pmos $cells {s6 s7 s8 s9 repn dsub repp vdd} {ctl vref vdd}]
 }
-lappend cells [dummy $plvt $copy_size vdd 2]
-lappend bands [list pmos $cells {s6 s7 s8 s9 repn dsub repp vdd} {ctl vref vdd}]
 
 # mirror and copy degeneration, the three strings interleaved, the copy pairs mirrored about their centre
 set cells [list [resistor rd0 $r069 $unit_l vss vss] [resistor rd1 $r069 $unit_l vss vss]]
@@ -323,7 +338,7 @@ foreach name {xr6a xr7a xr8a xr9a xr9b xr8b xr7b xr6b} {
     lappend cells [resistor $name $r069 $unit_l vdd s[string index $name 2]]
 }
 lappend cells [resistor rd2 $r069 $unit_l vss vss] [resistor rd3 $r069 $unit_l vss vss]
-lappend bands [list nmos $cells [list [links r3 15 low] [links r4 15 low] [links r5 15 low] s3 s4 s5 s6 s7 s8 s9 vss] \
+lappend bands [list res $cells [list [links r3 15 low] [links r4 15 low] [links r5 15 low] s3 s4 s5 s6 s7 s8 s9 vss] \
     [list vdd [links r3 15 high] [links r4 15 high] [links r5 15 high] vss]]
 
 # replica strings interleaved, the subtractor resistors as four segments each, and the sink gate filters
@@ -333,14 +348,13 @@ lappend cells [resistor rd5 $r141 $string_l vss vss] [gap $group_gap] [resistor 
 lappend cells {*}[interleave [string_units rt1 $r141 $rt_l t1 vss 4] [string_units rt2 $r141 $rt_l t2 vss 4]]
 lappend cells [resistor rd7 $r141 $rt_l vss vss] [gap $group_gap] \
     [resistor xfn $r035 $filter_l repn snkn] [resistor xfp $r035 $filter_l repp snkp]
-lappend bands [list nmos $cells \
+lappend bands [list res $cells \
     [list [concat [links qn 12 low] [links rt1 4 low]] [concat [links qp 12 low] [links rt2 4 low]] snkn snkp vss] \
     [list qn0 qp0 t1 t2 repn repp vss [concat [links qn 12 high] [links rt1 4 high]] [concat [links qp 12 high] [links rt2 4 high]]]]
 
-# integrator, vref and filter capacitors
-set cells [list [capacitor xci 28 3 3 int vdd] [capacitor xcv 20 2 2 vref vdd] \
-    [capacitor xcfn 17 1 1 snkn vss] [capacitor xcfp 17 1 1 snkp vss]]
-lappend bands [list cap $cells {vdd vss} {int vref snkn snkp}]
+# integrator and vref capacitors
+set cells [list [capacitor xci 28 3 3 int vdd] [capacitor xcv 20 1 4 vref vdd]]
+lappend bands [list cap $cells {vdd} {int vref}]
 
 # the widest band sets the right spine
 set band_right 0
