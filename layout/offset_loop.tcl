@@ -36,7 +36,7 @@ set mim  sky130_fd_pr__cap_mim_m3_1
 
 # spine columns, outward from the bands
 set left_spine  {tail ibota outp outn s3 s4 s5 s6 s7 s8 s9 dsub qn0 qp0}
-set right_spine {vss vdd int vref mir ctl test testb repn repp t1 t2 snkn snkp}
+set right_spine {vdd int vref mir ctl test testb repn repp t1 t2 snkn snkp vss}
 
 # cell entries: name kind type params nets
 # fets take nets {drain gate source} and get every stripe on the low side and the gate on the high side
