@@ -73,6 +73,12 @@ Magic's extraction holds 130 devices, one for every finger and dummy. `make extr
 
 doc/layout.png is drawn from build/layout/tia_input.gds by scripts/layout_png.py. The pair halves are contacted on 35% of each source and drain stripe to keep drain-to-source coupling off the stage outputs, which leaves an estimated 4 to 7 Ω of li resistance in each half's source that a capacitance-only extraction does not show.
 
+## Drawn offset loop
+
+offset_loop is drawn by layout/offset_loop.tcl with the primitives of layout/draw.tcl. Its devices stand in rows, each between a channel of metal2 tracks for its sources and drains and one for its gates, and every net that leaves a row runs on its own metal3 column at the left or right edge, where it is labelled. The bias mirror fills three rows around its tail and vref units. The OTA pair and its mirror with the vref diode are each one row of halves in mirrored order with dummies. The two sink replicas and the subtractor share one common-centroid row with dummies, beside the test switches, the inverter and the two sink gate capacitors. The four control and reference copies are split into six parts each over two rows of opposite order with dummies, so all four share one centroid. The mirror strings interleave unit by unit, as do the two replica strings and the two subtractor strings, with dummy resistors at the row ends, and the integrator and vref capacitors sit in the top row. Every transistor row has a tap on each side.
+
+In the sign-off run of signoff/offset_loop.toml on commit c19dccb the layout is clean in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen and measures 65381 µm². Its extracted wiring, summed per net from build/signoff/offset_loop/netlists/offset_loop.spice of that run, is 71.6 fF on snkp and 73.1 fF on snkn, and 13.0 fF on outp and 13.7 fF on outn. loop_phase_margin, the phase margin of the offset loop around the whole chain with the extracted loop, is 81.8 to 84.6 degrees over the five corners (limit 60). Magic's extraction holds 211 transistors, 95 resistors and 15 capacitors, and the merged netlist 24 transistors, 87 resistors and 15 capacitors, as the schematic does, after 28 shorted dummies are dropped. The benches read the loop's saturation margins through reference devices at its labelled nets (doc/notes/dcshift-loop-margins.md).
+
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit under spice/, with the reason for each size beside the device. rx_top (spice/rx_top.sp) connects them and is included by the testbenches. The currents in the table are the sizing targets. The measured total is the power row above.
@@ -128,8 +134,8 @@ The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Pytho
 |---|---|
 | `make` | the chain bench at tt: bit errors, eye width, self-test code and pass flag |
 | `make test` | the layout and its merged extraction, the measurement, model and sequencer tests, then `signoff run` on every configuration in signoff/, the check that every receiver run used the extracted core, then prints signoff/pending |
-| `make layout` | build/layout/tia_input.gds from layout/tia_input.tcl |
-| `make extract` | the core's extraction through `signoff extract`, with its fingers merged and dummies dropped by scripts/merge_fingers.py |
+| `make layout` | build/layout/BLOCK.gds of every drawn block (tia_input, offset_loop) from layout/BLOCK.tcl |
+| `make extract` | each drawn block's extraction through `signoff extract`, with its fingers merged and dummies dropped by scripts/merge_fingers.py |
 | `make flow` | the sequencer through the OpenROAD flow alone (flow/run.sh) |
 | `make overload-sweep` | the overload bench over amplitudes at ss_cold and ff_hot (sweeps/overload.toml), outside CI, recorded in doc/overload.md |
 | `make datasheet RUN_COMMIT=... RUN_DATE=...` | doc/datasheet.md and doc/plots/ from the last sign-off run under build/signoff |
