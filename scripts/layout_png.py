@@ -1,4 +1,4 @@
-"""Picture of the drawn input stage for the documents (doc/layout.png).
+"""Picture of a drawn block for the documents (doc/layout.png for tia_input, doc/layout_BLOCK.png for the others).
 
 Run with the Python that carries KLayout's module ($PYTHON_EXE), after `make layout`.
 """
@@ -14,8 +14,8 @@ import klayout.lay as lay
 CAPTION_LAYER = (255, 0)
 
 
-def caption_lines(gds):
-    return ["tia_input, drawn layout", f"from {gds}", "made by scripts/layout_png.py"]
+def caption_lines(cell, gds):
+    return [f"{cell}, drawn layout", f"from {gds}", "made by scripts/layout_png.py"]
 
 
 def render(gds, out, width, height):
@@ -39,7 +39,7 @@ def render(gds, out, width, height):
     box = top.dbbox()
     size = box.width() / 36
     caption = layout.layer(*CAPTION_LAYER)
-    for number, line in enumerate(caption_lines(gds), 1):
+    for number, line in enumerate(caption_lines(top.name, gds), 1):
         text = db.DText(line, db.DTrans(box.left, box.bottom - 1.6 * number * size))
         text.size = size
         top.shapes(caption).insert(text)
@@ -58,7 +58,7 @@ def render(gds, out, width, height):
     properties.visible = True
     view.insert_layer(view.end_layers(), properties)
     view.max_hier()
-    lines = len(caption_lines(gds))
+    lines = len(caption_lines(top.name, gds))
     view.zoom_box(db.DBox(box.left, box.bottom - 1.6 * (lines + 0.5) * size, box.right, box.top).enlarged(size, size))
     view.save_image(str(out), width, height)
 
