@@ -117,12 +117,13 @@ proc tie {bbox y1 y2} {
 proc centre {bbox} {expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}}
 
 # metal on the outer part of each stripe only, and a narrow bar, to keep drain and source metal apart
-proc strap {xs y1 y2 x1 x2 end} {
+proc strap {xs y1 y2 x1 x2 end {width 0.23} {cuts 1}} {
     set b1 [expr {$end eq "low" ? $y1 : $y2 - 0.5}]
+    set half [expr {0.13 + 0.16 * ($cuts - 1)}]
     foreach x $xs {
         rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
-        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-        rect via1 [expr {$x - 0.13}] [expr {$b1 + 0.09}] [expr {$x + 0.13}] [expr {$b1 + 0.41}]
+        rect m1 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+        rect via1 [expr {$x - $half}] [expr {$b1 + 0.09}] [expr {$x + $half}] [expr {$b1 + 0.41}]
     }
     rect m2 $x1 $b1 $x2 [expr {$b1 + 0.5}]
     list $b1 [expr {$b1 + 0.5}]

@@ -14,6 +14,12 @@ set tap_w    0.6
 set rail_w   2.0
 set reach    0.4
 
+# a stripe carries 0.36 mA with the whole ff_hot tail in one side, through two via1 cuts in its bar
+set stripe_w 0.4
+
+# the drains stop shorter than the sources, where the li costs no gain
+set drain_reach 0.3
+
 source [file join [file dirname [info script]] draw.tcl]
 
 load tia_post
@@ -80,8 +86,8 @@ foreach name {xm1a xm2a xm2b xm1b} {
     set xs [columns $box($name) $part_nf]
     set parity [expr {$c < 0 ? 0 : 1}]
     set span [expr {$reach * $pair_finger}]
-    set source($name) [strap [pick $xs $parity] [expr {$bottom + 0.05}] [expr {$bottom + $span}] $x1 $x2 low]
-    set drain($name) [strap [pick $xs [expr {1 - $parity}]] [expr {$top - $span}] [expr {$top - 0.05}] $x1 $x2 high]
+    set source($name) [strap [pick $xs $parity] [expr {$bottom + 0.05}] [expr {$bottom + $span}] $x1 $x2 low $stripe_w 2]
+    set drain($name) [strap [pick $xs [expr {1 - $parity}]] [expr {$top - $drain_reach * $pair_finger}] [expr {$top - 0.05}] $x1 $x2 high $stripe_w 2]
     rect m1 $x1 [expr {$bottom - 0.405}] $x2 [expr {$bottom - 0.145}]
 
     # gate stub down to its line
@@ -92,7 +98,8 @@ foreach name {xm1a xm2a xm2b xm1b} {
 
     # source down to the tail rail
     lassign $source($name) s1 s2
-    rect via2 [expr {$c - 0.5}] [expr {$s1 + 0.05}] [expr {$c + 0.5}] [expr {$s2 - 0.05}]
+    rect via2 [expr {$c - 1.0}] [expr {$s1 + 0.05}] [expr {$c + 1.0}] [expr {$s1 + 0.45}]
+    rect m3 [expr {$c - 1.1}] $s1 [expr {$c + 1.1}] [expr {$s1 + 0.5}]
     rect m3 [expr {$c - 0.6}] [expr {$rail_y1 + 0.2}] [expr {$c + 0.6}] $s2
     rect via2 [expr {$c - 0.5}] [expr {$rail_y1 + 0.3}] [expr {$c + 0.5}] [expr {$rail_y2 - 0.3}]
 }
@@ -116,10 +123,15 @@ foreach {name part} {xrn1 xm1a xrp1 xm2a xrp2 xm2b xrn2 xm1b} {
     set net [expr {[string match xrn* $name] ? "o2n" : "o2p"}]
     lassign $drain($part) d1 d2
     set head [expr {$res_y + 1.05}]
-    rect via2 [expr {$c - 0.5}] [expr {$d1 + 0.05}] [expr {$c + 0.5}] [expr {$d2 - 0.05}]
-    rect m3 [expr {$c - 0.6}] $d1 [expr {$c + 0.6}] [expr {$head + 0.3}]
+    rect via2 [expr {$c - 1.0}] [expr {$d2 - 0.45}] [expr {$c + 1.0}] [expr {$d2 - 0.05}]
+    rect m3 [expr {$c - 1.1}] [expr {$d2 - 0.5}] [expr {$c + 1.1}] $d2
+    rect m3 [expr {$c - 0.6}] $d1 [expr {$c + 0.6}] [expr {$head + 0.7}]
     rect via2 [expr {$c - 0.3}] [expr {$out_line($net) - 0.15}] [expr {$c + 0.3}] [expr {$out_line($net) + 0.15}]
-    stack $c $head
+
+    # the whole part current enters its load head, so the head takes cut arrays
+    rect via1 [expr {$c - 0.5}] [expr {$head - 0.6}] [expr {$c + 0.5}] [expr {$head + 0.6}]
+    rect m2 [expr {$c - 0.6}] [expr {$head - 0.7}] [expr {$c + 0.6}] [expr {$head + 0.7}]
+    rect via2 [expr {$c - 0.5}] [expr {$head - 0.6}] [expr {$c + 0.5}] [expr {$head + 0.6}]
 }
 foreach net {o2n o2p} reach {1.5 0.5} {
     set x [expr {$reach * $pitch + 0.5}]
