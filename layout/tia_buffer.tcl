@@ -15,6 +15,13 @@ set res_gap  1.0
 set tap_w    0.6
 set contact  0.5
 
+# the li beyond each contacted span feeds over half a stripe's 0.81 mA into the end of its metal1
+set stripe_w 0.5
+set edge_w   0.26
+
+# each plate meets its riser along the outer end only, which keeps the metal3 of drain and source apart
+set band     1.0
+
 # the ff_hot tail of 7.8 mA may flow in one side, at 1 mA per um of metal
 set strap_w  8.0
 set half_w   4.0
@@ -32,6 +39,18 @@ set rterm sky130_fd_pr__res_high_po_5p73
 proc collect {xs y1 y2 x1 x2} {
     foreach x $xs {rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.09}] [expr {$x + 0.13}] [expr {$y2 - 0.09}]}
     rect m2 $x1 $y1 $x2 $y2
+    list $y1 $y2
+}
+
+# via1 along the whole stripe metal up to a metal2 plate, so neither a finger nor one cut carries a whole stripe
+proc plate {xs y1 y2 width} {
+    foreach x $xs {
+        rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+        rect m1 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+        rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.09}] [expr {$x + 0.13}] [expr {$y2 - 0.09}]
+    }
+    set half [expr {max($width, 0.26) / 2}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - $half}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + $half}] $y2
     list $y1 $y2
 }
 
@@ -104,8 +123,15 @@ foreach name {xm1a xm2a xm2b xm1b} {
     set c [centre $box($name)]
     set xs [columns $box($name) $part_nf]
     set span [expr {$contact * $pair_finger}]
-    set source($name) [strap [pick $xs 0] [expr {$bottom + 0.05}] [expr {$bottom + $span}] $x1 $x2 low]
-    set drain($name) [strap [pick $xs 1] [expr {$top - $span}] [expr {$top - 0.45}] $x1 $x2 high]
+    set sources [pick $xs 0]
+    set s1 [expr {$bottom + 0.05}]
+    set s2 [expr {$bottom + $span - 0.45}]
+    plate [list [lindex $sources 0] [lindex $sources end]] $s1 $s2 $edge_w
+    plate [lrange $sources 1 end-1] $s1 $s2 $stripe_w
+    set d2 [expr {$top - 0.45}]
+    plate [pick $xs 1] [expr {$top - $span + 0.25}] $d2 $stripe_w
+    set source($name) [list $s1 [expr {$s1 + $band}]]
+    set drain($name) [list [expr {$d2 - $band}] $d2]
     # at l 0.15 the gate contacts alternate between the ends, so both bars are joined by a link on the left
     set link [expr {$x1 - 0.3}]
     gate_bar $box($name) $pair_finger top [expr {$link - 0.15}] $x2
