@@ -12,6 +12,19 @@ class NetlistError(Exception):
     pass
 
 
+# spice scale suffixes, which Magic writes on large areas and perimeters (ps=1.08616k)
+SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+          ("p", 1e-12), ("f", 1e-15))
+
+
+def value_of(text):
+    lowered = text.lower()
+    for suffix, scale in SCALES:
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * scale
+    return float(lowered)
+
+
 def parameters(words, where):
     values = {}
     for word in words:
@@ -19,7 +32,7 @@ def parameters(words, where):
         if not equals or not name or not value:
             raise NetlistError(f"{where}: not a parameter: {word!r}")
         try:
-            values[name.lower()] = float(value)
+            values[name.lower()] = value_of(value)
         except ValueError:
             raise NetlistError(f"{where}: not a number: {word!r}") from None
     return values

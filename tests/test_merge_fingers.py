@@ -70,3 +70,16 @@ def test_garbled_and_missing_input_fail(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), str(tmp_path / "none.spice"),
                              "--out", str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode != 0 and "no netlist" in result.stderr
+
+
+def test_scale_suffixes_are_read():
+    found = devices(merge((CASES / "suffixes.spice").read_text())[0])
+    nets, values = found["X0"]
+    assert float(values["w"]) == pytest.approx(1000)
+    assert float(values["pd"]) == pytest.approx(2172.32)
+    assert float(values["ps"]) == pytest.approx(2400)
+
+
+def test_unknown_suffix_fails():
+    with pytest.raises(NetlistError, match="not a number"):
+        merge(".subckt x a b c d\nX0 a b c d sky130_fd_pr__nfet_01v8 w=5 l=0.15 pd=3q\n.ends\n")
