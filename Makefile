@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test tools rtl prbs layout extract clean offset-split crossings extracted-runs flow overload-sweep datasheet
+.PHONY: all test tools rtl prbs layout layout-png extract clean offset-split crossings extracted-runs flow overload-sweep datasheet
 
 all: tools rtl
 	signoff sim signoff/pyrtia.toml chain --corner $(CORNER) --out build/main
@@ -38,6 +38,13 @@ build/rx_model_bench.vvp: model/rx_model.sv model/model_bench.sv
 DRAWN := tia_input tia_post tia_buffer offset_loop
 
 layout: $(DRAWN:%=build/layout/%.gds)
+
+# pictures of the drawn blocks for the documents, from scripts/layout_png.py
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py --gds build/layout/tia_input.gds --out doc/layout.png
+	for cell in $(filter-out tia_input,$(DRAWN)); do \
+		$(PYTHON_EXE) scripts/layout_png.py --gds build/layout/$$cell.gds --out doc/layout_$$cell.png || exit 1; \
+	done
 
 # the receiver benches simulate each drawn block's extraction with its fingers merged and its dummies dropped
 extract: $(DRAWN:%=build/extracted/%_merged.spice)

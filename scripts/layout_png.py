@@ -59,7 +59,10 @@ def render(gds, out, width, height):
     view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     lines = len(caption_lines(top.name, gds))
-    view.zoom_box(db.DBox(box.left, box.bottom - 1.6 * (lines + 0.5) * size, box.right, box.top).enlarged(size, size))
+    frame = db.DBox(box.left, box.bottom - 1.6 * (lines + 0.5) * size, box.right, box.top).enlarged(size, size)
+    if height is None:
+        height = max(1, round(width * frame.height() / frame.width()))
+    view.zoom_box(frame)
     view.save_image(str(out), width, height)
 
 
@@ -68,7 +71,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/layout/tia_input.gds")
     parser.add_argument("--out", default="doc/layout.png")
     parser.add_argument("--width", type=int, default=700)
-    parser.add_argument("--height", type=int, default=1100)
+    parser.add_argument("--height", type=int, help="default: the cell's own aspect ratio")
     args = parser.parse_args(argv)
     render(args.gds, args.out, args.width, args.height)
     if not Path(args.out).is_file():
