@@ -30,7 +30,8 @@ vfc3 fc3 0 pulse(0 {vdd} 1445n 100p 100p 239.9n 480n)
 save outp outn done pass code3 code2 code1 code0
 
 * icarus runs once a process, so the transient is the only analysis
-tran 20p 1.69u 0 20p
+* no data record here, so the step limit only has to resolve the 100 ps clock edges and the comparator's decisions
+tran 50p 1.69u 0 50p
 wrdata stair.dat v(outp)-v(outn)
 meas tran done_end find v(done) at=0.99u
 meas tran pass_end find v(pass) at=0.99u
