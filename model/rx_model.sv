@@ -38,6 +38,10 @@ module rx_model #(
   real flicker_drive[FLICKER_SOURCES];
   logic ready = 1'b0;
 
+  // a run in receive mode without noise reads neither the noise shape nor the test-mode parameters
+  string params_path;
+  bit have_noise, have_test;
+
   initial begin
     v_od = 0.0;
     q = 1'b0;
@@ -56,21 +60,21 @@ module rx_model #(
 
   // parameter file
   task read_parameters;
-    string path, line, name, extra;
+    string line, name, extra;
     real value;
     integer file, count, number;
     bit [19:0] found;
     found = '0;
     number = 0;
-    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "rx_model: no +model_params=PATH");
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "rx_model: cannot open %0s", path);
+    if (!$value$plusargs("model_params=%s", params_path)) $fatal(1, "rx_model: no +model_params=PATH");
+    file = $fopen(params_path, "r");
+    if (file == 0) $fatal(1, "rx_model: cannot open %0s", params_path);
     while ($fgets(line, file) > 0) begin
       number = number + 1;
       name = "";
       count = $sscanf(line, "%s %f %s", name, value, extra);
       if (count <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
-      if (count != 2) $fatal(1, "rx_model: %0s:%0d: not a name and a number: %0s", path, number, line);
+      if (count != 2) $fatal(1, "rx_model: %0s:%0d: not a name and a number: %0s", params_path, number, line);
       if (name == "z_ohm") begin z_ohm = value; found[0] = 1'b1; end
       else if (name == "f1_hz") begin f1_hz = value; found[1] = 1'b1; end
       else if (name == "f2_hz") begin f2_hz = value; found[2] = 1'b1; end
@@ -93,12 +97,19 @@ module rx_model #(
     end
     $fclose(file);
     found[19] = 1'b1;
-    if (found != '1) $fatal(1, "rx_model: %0s lacks parameters (found mask %b, bit 0 is z_ohm)", path, found);
-    if (z_ohm <= 0 || z_test_ohm <= 0 || f1_hz <= 0 || f2_hz <= 0 || fu_hz <= 0 || vlim_v <= 0)
+
+    // the receive path always, the noise shape and the test-mode group each whole or not at all
+    have_noise = &found[8:5];
+    have_test = &found[18:9];
+    if (!(&found[4:0]) || (|found[8:5] && !have_noise) || (|found[18:9] && !have_test))
+      $fatal(1, "rx_model: %0s lacks parameters (found mask %b, bit 0 is z_ohm)", params_path, found);
+    if (z_ohm <= 0 || f1_hz <= 0 || f2_hz <= 0 || fu_hz <= 0 || vlim_v <= 0)
       $fatal(1, "rx_model: gain, poles, corner and limit must be positive");
-    if (noise_white_a_rthz < 0 || noise_flicker_hz < 0 || noise_corner_hz <= 0 || comparator_noise_v < 0)
+    if (have_noise && (noise_white_a_rthz < 0 || noise_flicker_hz < 0 || noise_corner_hz <= 0))
       $fatal(1, "rx_model: noise parameters out of range");
-    if (comparator_delay_s <= 0 || comparator_delay_s >= 5e-9)
+    if (have_test && (z_test_ohm <= 0 || comparator_noise_v < 0))
+      $fatal(1, "rx_model: test-mode gain or comparator noise out of range");
+    if (have_test && (comparator_delay_s <= 0 || comparator_delay_s >= 5e-9))
       $fatal(1, "rx_model: comparator delay %g s must lie between 0 and 5 ns", comparator_delay_s);
   endtask
 
@@ -115,7 +126,7 @@ module rx_model #(
 
     // white samples of density S0, a differenced copy for the f-squared part, one filtered source a decade for 1/f
     white_sigma = noise_white_a_rthz / $sqrt(2.0 * STEP);
-    rising_gain = 1.0 / (2.0 * PI * noise_corner_hz * STEP);
+    rising_gain = have_noise ? 1.0 / (2.0 * PI * noise_corner_hz * STEP) : 0.0;
     rising_last = 0.0;
     flicker_0 = 0.0;
     flicker_1 = 0.0;
@@ -137,6 +148,10 @@ module rx_model #(
 
   task step;
     real gain, fresh, total;
+    if (!have_test && (test !== 1'b0 || dac_en === 1'b1))
+      $fatal(1, "rx_model: test mode or the DAC is on, but %0s holds no test-mode parameters", params_path);
+    if (!have_noise && noise_scale != 0.0)
+      $fatal(1, "rx_model: noise is on, but %0s holds no noise shape", params_path);
     gain = (test === 1'b1) ? z_test_ohm : z_ohm;
 
     // test current

@@ -23,11 +23,15 @@ LSB_UA = 2.0
 FULL_SCALE_CODE = 15
 PASS_CODES = (3, 12)
 TESTER_CODES = (4, 11)
-MODEL_FIGURES = ["sensitivity_ua", "sensitivity_dbm", "bw_mhz", "bw_error_pct", "chain_bw_mhz", "sigma_ua",
-                 "sigma_wide_ua", "record_sensitivity_ua", "record_sensitivity_dbm", "prbs_q", "limit_high_mv"]
+MODEL_FIGURES = {
+    "model": ["bw_mhz", "bw_error_pct", "chain_bw_mhz"],
+    "model_records": ["sensitivity_ua", "sensitivity_dbm", "sigma_ua", "sigma_wide_ua", "record_sensitivity_ua",
+                      "record_sensitivity_dbm", "prbs_q", "limit_high_mv"],
+}
 
 # a command bench gets the netlist too, so its source is told by its kind
-COMMAND_SOURCES = {"model": "model", "logic": "sequencer in Icarus, around the model", "flow": "routed sequencer"}
+COMMAND_SOURCES = {"model": "model", "model_records": "model", "logic": "sequencer in Icarus, around the model",
+                   "flow": "routed sequencer"}
 
 
 # conversions
@@ -448,15 +452,18 @@ PLOTS = [
 
 
 def model_figures(spec, corners, pending_model):
-    """Sensitivity and bandwidth of the model at every corner, from what the model bench printed."""
+    """Sensitivity and bandwidth of the model at every corner, from what the two model benches printed."""
     figures = {}
     for corner in corners:
-        folder = Path(spec) / "model" / corner
-        if not folder.is_dir():
-            if pending_model:
-                return None
-            raise MeasureError(f"no run folder {folder} of the model bench")
-        figures[corner] = read_figures(folder / "command.log", MODEL_FIGURES)
+        figures[corner] = {}
+        for bench, names in MODEL_FIGURES.items():
+            folder = Path(spec) / bench / corner
+            if not folder.is_dir():
+                if pending_model:
+                    return None
+                raise MeasureError(f"no run folder {folder} of the {bench} bench")
+            figures[corner].update(read_figures(folder / "command.log", names))
+        folder = Path(spec) / "model_records" / corner
         for name in ("sensitivity", "record_sensitivity"):
             printed, computed = figures[corner][f"{name}_dbm"], optical_dbm(figures[corner][f"{name}_ua"])
             if abs(printed - computed) > 0.05:
@@ -484,7 +491,7 @@ def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, 
     if not Path(layout).is_file():
         raise MeasureError(f"no layout picture {layout}")
     pending_rows = {row["name"] for row in rows if f"pyrtia:spec:{row['name']}" in pending}
-    pending_model = any(row["figure"].startswith("model.") and row["name"] in pending_rows for row in rows)
+    pending_model = any(row["figure"].split(".")[0] in MODEL_FIGURES and row["name"] in pending_rows for row in rows)
     model = model_figures(spec, corners, pending_model)
     run = run_name or f"the sign-off run of commit {commit} on {date}"
 
@@ -548,7 +555,7 @@ def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, 
         "",
         "Optical power is X / 0.37 A/W for X µA peak-to-peak of photocurrent, since DPSK has a constant envelope. "
         "The sensitivity is the specification's estimate, X = Q·σ for Q = 6, with σ the transistor chain's output "
-        "noise from .noise integrated from 1 kHz to 1 GHz over |Z(10 MHz)|. The model bench computes it at each "
+        "noise from .noise integrated from 1 kHz to 1 GHz over |Z(10 MHz)|. The model_records bench computes it at each "
         "corner from its own .noise run. Overload is the largest X at which the horizontal eye of the transistor "
         f"overload bench is still 0.6 UI, from the amplitude sweep of the overload record ({overload_run}, outside CI). "
         "The dynamic range is the difference of the two in dB of optical power.",
@@ -576,14 +583,14 @@ def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, 
     lines += table(["corner", "σ to 1 GHz (µA)", "sensitivity (µA)", "sensitivity (dBm)",
                     "overload (µA)", "overload (dBm)", "dynamic range (dB)"], body)
     if model is None:
-        lines += ["", "The model bench is not built yet, so sensitivity and the model's figures are pending "
+        lines += ["", "The model benches are not built yet, so sensitivity and the model's figures are pending "
                   "(signoff/pending lists it)."]
     else:
         lines += [
             "",
             "The chain's output noise does not stop at 1 GHz. Integrated to 20 GHz, σ is larger, and a long record "
             "of the model, whose noise follows the transistor output density to 20 GHz, needs more light for Q = 6. "
-            "The model bench runs a PRBS15 record with seeded noise at the estimate above, reads Q from the levels and "
+            "The model_records bench runs a PRBS15 record with seeded noise at the estimate above, reads Q from the levels and "
             "spread of the eye at its best sampling phase, and finds the amplitude for Q = 6, which a second record "
             "confirms. σ to 20 GHz comes from transistors, the record figures from the model.",
             "",

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """The real-number model against the transistor chain at the corner in the environment.
 
-Names that start with chain_ are transistor figures; the others come from a run of the model.
+The bandwidth part runs the model's sine sweep against a transistor .ac of the chain; the records part fits the
+model's noise and runs its PRBS records. Names that start with chain_ are transistor figures; the others come from
+a run of the model or from its parameters.
 """
 
 import argparse
@@ -67,23 +69,16 @@ def run(command, log, cwd):
     return Path(log).read_text(errors="replace")
 
 
-def parameters(env, test_params):
-    """Receive-mode parameters from the blocks, test-mode ones from the test script, in one file."""
+def parameters(env, noise):
+    """Receive-mode parameters from block simulations, with the noise shape where the part runs noise.
+
+    The model stays in receive mode in both parts, so neither simulates the test-mode parameters.
+    """
     folder = env["dir"]
-    script = ROOT / "scripts" / "test_params.py"
-    if test_params is None and not script.is_file():
-        raise MeasureError("scripts/test_params.py not found, so the test-mode parameters have no source")
-    receive = folder / "receive_params.txt"
-    run(["python3", "scripts/model_params.py", "--out", str(receive)], folder / "model_params.log", ROOT)
-    if test_params is None:
-        test_params = folder / "test_params.txt"
-        run(["python3", str(script), "--out", str(test_params)], folder / "test_params.log", ROOT)
-    test_params = Path(test_params)
-    if not test_params.is_file():
-        raise MeasureError(f"no test-mode parameter file {test_params}")
-    merged = folder / "model_params.txt"
-    merged.write_text(receive.read_text() + test_params.read_text())
-    return merged, read_parameters(merged)
+    path = folder / "model_params.txt"
+    command = ["python3", "scripts/model_params.py", "--out", str(path)] + ([] if noise else ["--no-noise"])
+    run(command, folder / "model_params.log", ROOT)
+    return path, read_parameters(path)
 
 
 def read_parameters(path):
@@ -145,34 +140,35 @@ def parse_record(text):
     return model_fit.eye_at_best_phase(phases)
 
 
-def measure(env, test_params, seed):
-    folder = env["dir"]
-    params_file, params = parameters(env, test_params)
-    missing = [name for name in ("noise_a_rms", "noise_wide_a_rms", "z_ohm") if name not in params]
-    if missing:
-        raise MeasureError(f"{params_file} lacks {', '.join(missing)}")
-    sigma = params["noise_a_rms"]
-    sensitivity = Q_TARGET * sigma
-
-    # model image and its runs
+def build(folder):
     image = folder / "model_bench.vvp"
     run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], folder / "iverilog.log", folder)
+    return image
+
+
+def model_run(image, params_file, seed, name, folder, *plusargs):
+    """One run of the model, each after the one before, so a bench takes one core."""
+    log = folder / f"model_{name}.log"
+    command = ["vvp", "-n", str(image), f"+model_params={params_file}", f"+seed={seed}", *plusargs]
+    with open(log, "w") as output:
+        code = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if code != 0 or "FATAL" in text or "ERROR" in text:
+        raise MeasureError(f"the model's {name} run failed, see {log}")
+    return text
+
+
+def measure_bandwidth(env, seed):
+    folder = env["dir"]
+    params_file, _ = parameters(env, noise=False)
+
+    # the model's sine sweep
     sweep_file = folder / "sweep_hz.txt"
     sweep_file.write_text("".join(f"{f:.9e}\n" for f in SWEEP_HZ))
-    common = ["vvp", "-n", str(image), f"+model_params={params_file}", f"+seed={seed}"]
-    jobs = {
-        "sweep": common + [f"+sweep={sweep_file}"],
-        "record": common + ["+prbs=15", f"+bits={PRBS_BITS}", f"+amplitude={sensitivity:.9g}", "+noise=1"],
-        "limit": common + ["+prbs=7", "+bits=1334", f"+amplitude={LIMIT_CURRENT:.9g}", "+noise=0"],
-    }
-    outputs = {name: finish(start(command, folder / f"model_{name}.log", folder), name, folder)
-               for name, command in jobs.items()}
-    eye = parse_record(outputs["record"])
-
-    # amplitude for Q = 6 from the first eye, then a record at that amplitude to check it
-    needed = model_fit.record_sensitivity(sensitivity, eye)
-    check_command = common + ["+prbs=15", f"+bits={PRBS_BITS}", f"+amplitude={needed:.9g}", "+noise=1"]
-    check = parse_record(finish(start(check_command, folder / "model_check.log", folder), "check", folder))
+    sweep = model_run(build(folder), params_file, seed, "sweep", folder, f"+sweep={sweep_file}")
+    freq, gain = parse_sweep(sweep)
+    model_bw = model_fit.bandwidth(freq, gain)
+    model_z = model_fit.value_at(freq, gain, model_fit.REFERENCE_HZ)
 
     # transistor chain
     run_decks(env, {"chain": deck_head("transimpedance of the whole receiver on transistors, photodiode model and "
@@ -181,20 +177,37 @@ def measure(env, test_params, seed):
     chain_bw = model_fit.bandwidth(chain[:, 0], chain[:, 1])
     chain_z = model_fit.value_at(chain[:, 0], chain[:, 1], model_fit.REFERENCE_HZ)
 
-    # model figures
-    freq, gain = parse_sweep(outputs["sweep"])
-    model_bw = model_fit.bandwidth(freq, gain)
-    model_z = model_fit.value_at(freq, gain, model_fit.REFERENCE_HZ)
-    limit = parse_record(outputs["limit"])
-    wide = params["noise_wide_a_rms"]
-    record_sigma = (eye["sigma1"] + eye["sigma0"]) / 2 / params["z_ohm"]
-
     return {
         "bw_error_pct": model_fit.bw_error_pct(model_bw, chain_bw),
         "bw_mhz": model_bw / 1e6,
         "z_dbohm": 20 * math.log10(model_z),
         "chain_bw_mhz": chain_bw / 1e6,
         "chain_z_dbohm": 20 * math.log10(chain_z),
+    }
+
+
+def measure_records(env, seed):
+    folder = env["dir"]
+    params_file, params = parameters(env, noise=True)
+    missing = [name for name in ("noise_a_rms", "noise_wide_a_rms", "z_ohm") if name not in params]
+    if missing:
+        raise MeasureError(f"{params_file} lacks {', '.join(missing)}")
+    sigma = params["noise_a_rms"]
+    sensitivity = Q_TARGET * sigma
+    image = build(folder)
+
+    # a record at the specification's estimate, then one at the amplitude it gives for Q = 6, then the limiter
+    eye = parse_record(model_run(image, params_file, seed, "record", folder, "+prbs=15", f"+bits={PRBS_BITS}",
+                                 f"+amplitude={sensitivity:.9g}", "+noise=1"))
+    needed = model_fit.record_sensitivity(sensitivity, eye)
+    check = parse_record(model_run(image, params_file, seed, "check", folder, "+prbs=15", f"+bits={PRBS_BITS}",
+                                   f"+amplitude={needed:.9g}", "+noise=1"))
+    limit = parse_record(model_run(image, params_file, seed, "limit", folder, "+prbs=7", "+bits=1334",
+                                   f"+amplitude={LIMIT_CURRENT:.9g}", "+noise=0"))
+    wide = params["noise_wide_a_rms"]
+    record_sigma = (eye["sigma1"] + eye["sigma0"]) / 2 / params["z_ohm"]
+
+    return {
         "sigma_ua": sigma * 1e6,
         "sigma_wide_ua": wide * 1e6,
         "noise_above_1g_pct": 100 * (wide ** 2 - sigma ** 2) / wide ** 2,
@@ -228,29 +241,16 @@ def check_figures(result):
     return failed
 
 
-def start(command, log_path, folder):
-    log = open(log_path, "w")
-    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log, log_path
-
-
-def finish(job, name, folder):
-    process, log, log_path = job
-    code = process.wait()
-    log.close()
-    text = Path(log_path).read_text(errors="replace")
-    if code != 0 or "FATAL" in text or "ERROR" in text:
-        raise MeasureError(f"the model's {name} run failed, see {log_path}")
-    return text
-
-
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--test-params", type=Path, help="test-mode parameter file in place of scripts/test_params.py")
-    args = parser.parse_args()
+    parser.add_argument("part", choices=["bandwidth", "records"],
+                        help="the sine sweep against the chain's .ac, or the noise fit and the PRBS records")
+    args = parser.parse_args(argv)
     try:
         env = environment()
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        result = measure(env, args.test_params, seed)
+        measure = measure_bandwidth if args.part == "bandwidth" else measure_records
+        result = measure(env, seed)
     except MeasureError as error:
         print(f"error: {error}")
         return 1
@@ -258,8 +258,9 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # the rows model_noise and model_record_check judge these, so a miss keeps every other figure
-    for message in check_figures(result):
-        print(f"miss: {message}")
+    if args.part == "records":
+        for message in check_figures(result):
+            print(f"miss: {message}")
     return 0
 
 

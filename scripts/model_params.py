@@ -341,9 +341,11 @@ def noise_figures(folder, log, f1, f2, fu):
     return {"sigma": sigma, "wide": wide, "z_ohm": z10, **noise}
 
 
-def measure(env):
-    logs = run_decks(env, {"blocks": blocks_deck(env), "loop": loop_deck(env),
-                           "noise": noise_deck(env), "limit": limit_deck(env)})
+def measure(env, noise=True):
+    decks = {"blocks": blocks_deck(env), "loop": loop_deck(env), "limit": limit_deck(env)}
+    if noise:
+        decks["noise"] = noise_deck(env)
+    logs = run_decks(env, decks)
     folder = env["dir"]
 
     # gain and poles, composed from the blocks
@@ -356,26 +358,31 @@ def measure(env):
     if not 1e3 < fu < 10e6:
         raise MeasureError(f"offset loop unity-gain frequency {fu:g} Hz is outside 1 kHz to 10 MHz")
 
-    # noise level and shape
-    noise = noise_figures(folder, logs["noise"], f1, f2, fu)
-
     # limiting
     vlim, slope = limiter(read_figures(logs["limit"], ["vod_zero", "vod_up", "vod_down", "vod_high", "vod_low"]))
+    values = {"z_ohm": z_ohm, "f1_hz": f1, "f2_hz": f2, "fu_hz": fu, "vlim_v": vlim}
+    checks = {"limit_slope_ohm": slope}
+    if not noise:
+        return values, checks
 
-    return {
-        "z_ohm": z_ohm, "f1_hz": f1, "f2_hz": f2, "fu_hz": fu, "vlim_v": vlim,
-        "noise_a_rms": noise["sigma"], "noise_wide_a_rms": noise["wide"], "noise_white_a_rthz": noise["white"],
-        "noise_flicker_hz": noise["flicker"], "noise_corner_hz": noise["corner"],
-    }, {"limit_slope_ohm": slope, "noise_z_ohm": noise["z_ohm"], "noise_fit_error_pct": noise["error_pct"]}
+    # noise level and shape
+    fitted = noise_figures(folder, logs["noise"], f1, f2, fu)
+    values.update({"noise_a_rms": fitted["sigma"], "noise_wide_a_rms": fitted["wide"],
+                   "noise_white_a_rthz": fitted["white"], "noise_flicker_hz": fitted["flicker"],
+                   "noise_corner_hz": fitted["corner"]})
+    checks.update({"noise_z_ohm": fitted["z_ohm"], "noise_fit_error_pct": fitted["error_pct"]})
+    return values, checks
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, type=Path, help="parameter file to write")
+    parser.add_argument("--no-noise", action="store_true",
+                        help="gain, poles, high-pass corner and limiter only, without the noise deck and its fit")
     args = parser.parse_args()
     try:
         env = environment()
-        values, checks = measure(env)
+        values, checks = measure(env, noise=not args.no_noise)
     except MeasureError as error:
         print(f"error: {error}")
         return 1

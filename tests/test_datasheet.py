@@ -87,10 +87,10 @@ def test_empty_sweep_fails():
 # datasheet from the test case
 
 def case_spec(tmp_path):
-    """A copy of the case's run folders; the model bench's logs are kept as .txt, since the repository ignores *.log."""
+    """A copy of the case's run folders; the model benches' logs are kept as .txt, since the repository ignores *.log."""
     spec = tmp_path / "spec"
     shutil.copytree(CASE / "spec", spec)
-    for text in spec.glob("model/*/command.txt"):
+    for text in spec.glob("model*/*/command.txt"):
         text.rename(text.with_suffix(".log"))
     return spec
 
@@ -129,6 +129,7 @@ def test_sheet_rows_at_every_corner(tmp_path):
     assert table_row(text, "offset")[2:5] == ["-4.50 / 4.60", "-4.80 / 4.90", "extracted core, schematic mismatch"]
     assert table_row(text, "comparator_measures")[2:5] == ["–", "1.00 (2 samples)", "schematic, no core"]
     assert table_row(text, "model_bw")[2:5] == ["3.50", "6.25", "model"]
+    assert table_row(text, "model_record_check")[2:5] == ["5.97", "5.95", "model"]
     assert table_row(text, "open_loop_offset")[-1] == "missed"
     assert table_row(text, "power_corners")[-1] == "missed (stretch)"
 
@@ -154,10 +155,11 @@ def test_sheet_yield(tmp_path):
     assert lines == ["| tt | 4.50 | 96.9996 | 30004 |"]
 
 
-def test_missing_model_run_fails(tmp_path):
+@pytest.mark.parametrize("bench", ["model", "model_records"])
+def test_missing_model_run_fails(tmp_path, bench):
     spec = case_spec(tmp_path)
-    shutil.rmtree(spec / "model" / "ff_hot")
-    with pytest.raises(MeasureError, match="model"):
+    shutil.rmtree(spec / bench / "ff_hot")
+    with pytest.raises(MeasureError, match=f"{bench} bench"):
         sheet(tmp_path, spec=spec)
 
 
@@ -191,7 +193,7 @@ def test_garbled_values_fail(tmp_path):
 
 def test_wrong_sensitivity_conversion_fails(tmp_path):
     spec = case_spec(tmp_path)
-    log = spec / "model" / "tt" / "command.log"
+    log = spec / "model_records" / "tt" / "command.log"
     good = log.read_text()
     log.write_text(good.replace("sensitivity_dbm = -23.1293", "sensitivity_dbm = -20.1"))
     with pytest.raises(MeasureError, match="sensitivity_dbm"):

@@ -186,3 +186,49 @@ def bench_result(record_sigma, wide, check_q):
     (0.50, 0.337, 4.0, 2)])
 def test_bench_checks_noise_and_the_checked_record(record_sigma, wide, check_q, failures):
     assert len(model_bench.check_figures(bench_result(record_sigma, wide, check_q))) == failures
+
+
+def fake_decks(folder, ran):
+    """Stands in for ngspice: two poles at 1 and 2 GHz from 1 kohm times 2.5, fu of 200 kHz, a tanh limiter."""
+    def run_decks(env, decks):
+        ran.extend(decks)
+        freq = np.logspace(6, math.log10(20e9), 200)
+        z1 = 1000 / ((1 + 1j * freq / 1e9) * (1 + 1j * freq / 2e9))
+        rows = [[f, z.real, z.imag, 2.5, 0.0, 1.0, 0.0] for f, z in zip(freq, z1)]
+        write_data(folder / "blocks.dat", ["z1_re", "z1_im", "a2_re", "a2_im", "a3_re", "a3_im"], rows)
+        logs = {"loop": folder / "loop.log", "limit": folder / "limit.log"}
+        logs["loop"].write_text("fu_hz = 2e5\n")
+        logs["limit"].write_text("".join(f"{name} = {value!r}\n" for name, value in transfer(2500, 0.2).items()))
+        if "noise" in decks:
+            logs["noise"] = write_noise(folder)
+        return logs
+    return run_decks
+
+
+@pytest.mark.parametrize("noise", [False, True])
+def test_noise_deck_only_where_asked(tmp_path, monkeypatch, noise):
+    ran = []
+    monkeypatch.setattr(model_params, "run_decks", fake_decks(tmp_path, ran))
+    env = {"dir": tmp_path, "header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
+    values, _ = model_params.measure(env, noise=noise)
+    receive = {"z_ohm", "f1_hz", "f2_hz", "fu_hz", "vlim_v"}
+    noise_names = {"noise_a_rms", "noise_wide_a_rms", "noise_white_a_rthz", "noise_flicker_hz", "noise_corner_hz"}
+    assert set(ran) == {"blocks", "loop", "limit"} | ({"noise"} if noise else set())
+    assert set(values) == receive | (noise_names if noise else set())
+    assert values["z_ohm"] == pytest.approx(2500, rel=1e-3)
+    assert values["fu_hz"] == 2e5
+    if noise:
+        assert values["noise_a_rms"] == pytest.approx(0.24e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("part", ["bandwidth", "records"])
+def test_bench_outside_signoff_fails(monkeypatch, capsys, part):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main([part]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().out
+
+
+def test_unknown_bench_part_fails():
+    with pytest.raises(SystemExit):
+        model_bench.main(["sweep"])

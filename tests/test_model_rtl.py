@@ -68,6 +68,7 @@ def test_offset_outside_the_window_fails(selftest_image):
 
 
 @pytest.mark.parametrize("case, message", [("missing.txt", "lacks parameters"),
+                                           ("partial_test.txt", "lacks parameters"),
                                            ("garbled.txt", "not a name and a number"),
                                            ("absent.txt", "cannot open")])
 def test_bad_parameter_file_is_fatal(bench_image, case, message):
@@ -131,6 +132,43 @@ def test_noise_level_matches_its_density(bench_image):
     variance = np.trapezoid(shape * 49e-24 * (1 + (freq / 1e9) ** 2), freq)
     expected = 2500 * math.sqrt(variance)
     assert (eye["sigma1"] + eye["sigma0"]) / 2 == pytest.approx(expected, rel=0.08)
+
+
+def sine_lines(image, case, sweep):
+    done = simulate(image, f"+model_params={CASES / case}", f"+sweep={sweep}", folder=image.parent)
+    assert done.returncode == 0 and "model_bench_done" in done.stdout, done.stdout + done.stderr
+    return [line for line in done.stdout.splitlines() if line.startswith("sine ")]
+
+
+def test_sweep_needs_the_receive_path_alone(bench_image, tmp_path):
+    sweep = tmp_path / "sweep.txt"
+    sweep.write_text("1e7\n6e8\n2e9\n")
+    lines = sine_lines(bench_image, "receive.txt", sweep)
+    assert len(lines) == 3
+    assert lines == sine_lines(bench_image, "params.txt", sweep)
+
+
+def test_record_needs_no_test_mode_group(bench_image):
+    full = record(bench_image, "noisy.txt", 1e-6, bits=300, noise=1)
+    assert record(bench_image, "noisy_receive.txt", 1e-6, bits=300, noise=1) == full
+    # receive mode starts with the open-loop offset cancelled, so it moves nothing
+    shifted = record(bench_image, "noisy_offset.txt", 1e-6, bits=300, noise=1)
+    assert shifted["q"] == pytest.approx(full["q"], rel=1e-9)
+    assert shifted["high"] == pytest.approx(full["high"], rel=1e-9)
+
+
+def test_noise_without_its_shape_is_fatal(bench_image):
+    done = simulate(bench_image, f"+model_params={CASES / 'receive.txt'}", "+prbs=7", "+bits=200", "+amplitude=1e-6",
+                    "+noise=1", folder=bench_image.parent)
+    assert "FATAL" in done.stdout + done.stderr and "no noise shape" in done.stdout + done.stderr
+    assert "model_bench_done" not in done.stdout
+
+
+def test_test_mode_without_its_parameters_is_fatal(tmp_path):
+    image = build(tmp_path, MODEL, CASES / "comparator_edge_tb.sv")
+    done = simulate(image, f"+model_params={CASES / 'noisy_receive.txt'}", folder=tmp_path)
+    assert "FATAL" in done.stdout + done.stderr and "no test-mode parameters" in done.stdout + done.stderr
+    assert "edge_done" not in done.stdout
 
 
 def test_garbled_record_fails():

@@ -17,6 +17,11 @@ name = "model"
 command = "true"
 cell = "tia_input"
 
+[[bench]]
+name = "model_records"
+command = "true"
+cell = "tia_input"
+
 [[spec]]
 name = "transimpedance"
 figure = "ac.z_dbohm"
@@ -54,6 +59,13 @@ figure = "model.bw_error_pct"
 min = 0
 max = 10
 unit = "%"
+
+[[spec]]
+name = "model_record_check"
+figure = "model_records.record_check_q"
+min = 5.4
+max = 6.6
+unit = ""
 
 [[spec]]
 name = "tester_gain"

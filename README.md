@@ -110,7 +110,7 @@ On a rising start the sequencer raises test, waits for the sink gates to settle,
 
 ## Model
 
-model/rx_model.sv is a real-number SystemVerilog model of the receiver for records too long for transistors. The input current passes through the input-referred noise, the transimpedance, two real poles, a tanh limiter and the offset loop's integrator, which high-passes the chain in receive mode and is held at zero in test mode. The DAC adds its current per raised bit, and the comparator decides on the falling clock edge with its own offset and noise. The model reads its parameters from a file, and the command bench `model` (scripts/model_bench.py) makes that file at each corner from block simulations on the same netlists as the other benches: the three signal-path blocks with their real neighbours for gain and poles, a loop-gain run for the high-pass corner, the DC transfer at ±400 µA for the limiter, .noise of the whole receiver to 20 GHz for the noise shape, and the DAC staircase and comparator decks of scripts/test_params.py. It then runs the model's sine sweep against a transistor .ac of the whole chain made in the same command (row model_bw), and two PRBS15 records of 32769 bits with seeded noise. doc/notes/model-receiver.md gives the equations and the source of every parameter.
+model/rx_model.sv is a real-number SystemVerilog model of the receiver for records too long for transistors. The input current passes through the input-referred noise, the transimpedance, two real poles, a tanh limiter and the offset loop's integrator, which high-passes the chain in receive mode and is held at zero in test mode. The DAC adds its current per raised bit, and the comparator decides on the falling clock edge with its own offset and noise. The model reads its parameters from a file, which is made at each corner from block simulations on the same netlists as the other benches: the three signal-path blocks with their real neighbours for gain and poles, a loop-gain run for the high-pass corner, the DC transfer at ±400 µA for the limiter, .noise of the whole receiver to 20 GHz for the noise shape, and for test mode the DAC staircase and comparator decks of scripts/test_params.py. Two command benches of scripts/model_bench.py run the model in receive mode, each from its own parameter runs. The bench `model` runs the model's sine sweep without the noise shape against a transistor .ac of the whole chain made in the same command (rows model_bw and model_bandwidth). The bench `model_records` adds the noise deck and fit and runs two PRBS15 records of 32769 bits with seeded noise (rows model_noise and model_record_check). doc/notes/model-receiver.md gives the equations and the source of every parameter.
 
 The sensitivity is the specification's estimate, 6·σ with σ from .noise to 1 GHz. About half of the chain's output noise power lies above 1 GHz, so the model's record needs 1.3 to 1.6 dB more light for Q = 6. The datasheet states both. The model's memoryless limiter keeps the zero crossings, so overload comes from a transistor amplitude sweep of the overload bench (`make overload-sweep`, recorded in doc/overload.md).
 

@@ -31,7 +31,7 @@ Z is z_ohm in receive mode and z_test_ohm in test mode. Receive mode starts from
 
 ## Parameters
 
-The model reads `name value` lines, in SI units, from the file named by +model_params=PATH at time 0. A missing file, a missing name or a line that is not a name and a number ends the run with $fatal, and names it does not know are skipped. scripts/model_params.py writes the receive-mode parameters, and scripts/test_params.py the test-mode ones (z_test_ohm, dac_zero_a, dac_bit_a_0 to dac_bit_a_3, open_offset_a, comparator_offset_v, comparator_noise_v, comparator_delay_s).
+The model reads `name value` lines, in SI units, from the file named by +model_params=PATH at time 0. scripts/model_params.py writes the receive-mode parameters, and scripts/test_params.py the test-mode ones (z_test_ohm, dac_zero_a, dac_bit_a_0 to dac_bit_a_3, open_offset_a, comparator_offset_v, comparator_noise_v, comparator_delay_s). The receive path (z_ohm, f1_hz, f2_hz, fu_hz, vlim_v) must always be given. The noise shape (noise_a_rms and the three shape parameters) and the test-mode group may each be left out, but only whole, so a run in receive mode with noise off reads five parameters. A missing file, a missing name of the receive path, a group given in part, or a line that is not a name and a number ends the run with $fatal, and names it does not know are skipped. A run that switches on noise without the noise shape, or raises test or dac_en without the test-mode group, stops with $fatal at the next step. Without the test-mode group open_offset_a is zero, which receive mode cancels from its first step in any case.
 
 | parameter | source, at the corner of the run |
 |---|---|
@@ -57,7 +57,14 @@ The shape is fitted so that the model's output density follows the transistor ou
 
 ## Bench
 
-The command bench `model` (scripts/model_bench.py) runs both parameter scripts, compiles the model, runs it three times and makes a transistor .ac of the whole receiver, all at the corner of the run. Figures whose names begin with chain_ come from transistors, and the others from the model or from its parameters.
+scripts/model_bench.py holds two command benches, and each simulates its own parameters at the corner of the run, since benches share no results. Both keep the model in receive mode, so neither runs scripts/test_params.py.
+
+| bench | command | runs |
+|---|---|---|
+| model | `model_bench.py bandwidth` | scripts/model_params.py without the noise deck, the model's sine sweep, and a transistor .ac of the whole receiver |
+| model_records | `model_bench.py records` | scripts/model_params.py with the noise deck and its fit, then the PRBS15 record, the check record and the PRBS7 record at 400 µA, one after another |
+
+The model bench is the short one (about 21 s of CPU at tt against 3 minutes for model_records), so the planted fault that must move a model figure reruns only the gain, the poles and the sweep. Figures whose names begin with chain_ come from transistors, and the others from the model or from its parameters. The model bench prints the first five figures below, and model_records the rest.
 
 | figure | source |
 |---|---|
@@ -74,11 +81,11 @@ The command bench `model` (scripts/model_bench.py) runs both parameter scripts, 
 | record_check_q, record_check_errors | model, a second PRBS15 record at record_sensitivity_ua |
 | limit_high_mv, limit_low_mv | model, mean levels of ones and zeros at the best phase of a PRBS7 record at 400 µA peak-to-peak, noise off |
 
-The eye's Q is (mean of ones − mean of zeros) / (σ of ones + σ of zeros), so it holds both noise and intersymbol interference. prbs_sigma_ua is the mean of the two level spreads referred to the input through z_ohm. record_sensitivity_ua is the record's amplitude scaled by 6·(σ of ones + σ of zeros) / (mean of ones − mean of zeros) at the best phase, so the levels scale with the amplitude and the spread is held. The bench prints every figure, and the rows model_noise (noise_error_pct at most 10%) and model_record_check (record_check_q within 10% of 6) judge the two checks of the record. A miss of either is printed as a line that starts with miss: and leaves the other figures standing. The bandwidth is judged against the transistor .ac, which is not used to make any parameter, so the model is not fitted to the figure it is judged on.
+The eye's Q is (mean of ones − mean of zeros) / (σ of ones + σ of zeros), so it holds both noise and intersymbol interference. prbs_sigma_ua is the mean of the two level spreads referred to the input through z_ohm. record_sensitivity_ua is the record's amplitude scaled by 6·(σ of ones + σ of zeros) / (mean of ones − mean of zeros) at the best phase, so the levels scale with the amplitude and the spread is held. Each bench prints every figure of its own, and the rows model_noise (noise_error_pct at most 10%) and model_record_check (record_check_q within 10% of 6) judge the two checks of the record. A miss of either is printed as a line that starts with miss: and leaves the other figures standing. The bandwidth is judged against the transistor .ac, which is not used to make any parameter, so the model is not fitted to the figure it is judged on.
 
 ## Results
 
-The bench was run once at each corner below with `signoff sim ... model --corner C -j 1`, with the extracted tia_input and the test-mode parameters from scripts/test_params.py. ss_cold and ff_cold were not run. Every record counted 32769 bits.
+The bench was run once at each corner below with `signoff sim ... model --corner C -j 1`, with the extracted tia_input and the test-mode parameters from scripts/test_params.py, before it was split in two. ss_cold and ff_cold were not run. Every record counted 32769 bits. The split benches give the same figures to the printed digit at tt, as the note on the CI time of the sign-off run records.
 
 | figure | source | tt | ss_hot | ff_hot |
 |---|---|---|---|---|

@@ -5,6 +5,7 @@
 | input-referred offset in test mode with the loop open | at most 2.5 | 4.5 | uA | tt, sigma of 30 samples | 2.41 | 4.5 | missed on the schematic |
 | comparator_measures | at most 0 | 1 |  | ff_hot sample 2 | 0 | 1 | missed on the schematic |
 | model_bw | at least 0, at most 10 | 6.25 | % | ff_hot | 3.5 | 6.25 | met on the schematic |
+| model_record_check | at least 5.4, at most 6.6 | 5.95 |  | ff_hot | 5.95 | 5.97 | met on the schematic |
 | tester_gain | at least 1 | 2.1202 | kohm | ff_hot | 2.1202 | 2.5571 | met on the schematic |
 | acquisition_powerup | at most 50 | 23.07 | us | tt | 21.188 | 23.07 | met on the schematic |
 | acquisition_test_exit | at most 20 | 6.6218 | us | tt | 5.9255 | 6.6218 | met on the schematic |
