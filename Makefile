@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test tools rtl prbs layout extract clean offset-split crossings extracted-runs flow overload-sweep datasheet
+.PHONY: all test tools rtl prbs layout extract clean offset-split crossings extracted-runs flow overload-sweep selftest-low datasheet
 
 all: tools rtl
 	signoff sim signoff/pyrtia.toml chain --corner $(CORNER) --out build/main
@@ -122,6 +122,19 @@ overload-sweep: tools layout extract
 	done; \
 	python3 scripts/datasheet.py overload --sweep build/overload --corners "$(OVERLOAD_CORNERS)" --amplitudes "$(OVERLOAD_AMPLITUDES)" \
 		--commit $$(cat build/overload/commit) --date $$(date -u +%F) --out doc/overload.md || status=1; \
+	exit $$status
+
+# outside CI: the self-test with the chain offset of the other sign at the five locked corners, three runs at a time
+SELFTEST_LOW_JOBS ?= 3
+
+selftest-low: tools rtl layout extract
+	@mkdir -p build
+	@git rev-parse --short HEAD > build/selftest_low.commit
+	@date -u +%F > build/selftest_low.date
+	@status=0; \
+	signoff sim sweeps/selftest_low.toml selftest_low -j $(SELFTEST_LOW_JOBS) --out build/selftest_low > build/selftest_low.out 2>&1 || status=1; \
+	grep -v "^Not a sign-off" build/selftest_low.out; \
+	echo "commit $$(cat build/selftest_low.commit), $$(cat build/selftest_low.date)"; \
 	exit $$status
 
 # the run folder holds neither its commit nor its date, so both are given
