@@ -143,15 +143,23 @@ module rx_model #(
     pole2 = 0.0;
     correction = (test === 1'b1) ? 0.0 : offset_a;
     ready = 1'b1;
+    #(STEP_NS) check_groups();
+    step();
     forever #(STEP_NS) step();
   end
 
-  task step;
-    real gain, fresh, total;
+  // at the first step and then on each change, which keeps the check out of the step itself
+  task check_groups;
     if (!have_test && (test !== 1'b0 || dac_en === 1'b1))
       $fatal(1, "rx_model: test mode or the DAC is on, but %0s holds no test-mode parameters", params_path);
     if (!have_noise && noise_scale != 0.0)
       $fatal(1, "rx_model: noise is on, but %0s holds no noise shape", params_path);
+  endtask
+
+  always @(test, dac_en, noise_scale) if (ready && $realtime >= STEP_NS) check_groups();
+
+  task step;
+    real gain, fresh, total;
     gain = (test === 1'b1) ? z_test_ohm : z_ohm;
 
     // test current
