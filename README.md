@@ -168,4 +168,4 @@ Each bench is a plain ngspice deck under benches/, except the three command benc
 
 The planted faults reran the model bench at every corner (21.1 CPU minutes), the logic bench (6.5, with its clean reference) and the dcshift bench (0.3).
 
-The transient benches start from the operating point at each input's mean level. The eye and overload benches step at 5 ps at most. The co-simulated benches step at 20 ps at most, because Icarus runs once in an ngspice process and a deck can therefore hold only the one transient, data and test mode together. The selftest decks integrate with Gear, since trapezoidal steps stall at 1.62 V where force raises test again.
+The transient benches start from the operating point at each input's mean level. The eye and overload benches step at 5 ps at most. The chain bench steps at 20 ps at most, because Icarus runs once in an ngspice process and its one transient holds the data record and the self-test together. The selftest decks hold test mode alone and step at 50 ps at most, which resolves the 100 ps clock edges and the comparator's decisions. The selftest decks integrate with Gear, since trapezoidal steps stall at 1.62 V where force raises test again.
