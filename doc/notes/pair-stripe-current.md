@@ -56,4 +56,29 @@ On the buffer most of the rise is coupling to tail (8.27 to 9.39 fF on outp). Wi
 
 ## Open
 
-The mcon at the end of each contacted span takes nearly all of the li current fed from beyond the span, because 0.36 µm of li (27 Ω) is three times the resistance of one mcon. By the ladder it carries 0.40 mA on a buffer drain stripe and 0.46 mA on an inner buffer source stripe, above the kit's 0.36 mA. The first drawn buffer, with longer spans, carried about 0.37 mA there, so the plates traded 0.03 to 0.09 mA at these cuts for output wiring. The post-amplifier's end mcons carry 0.22 mA. With 5 µm fingers the buffer's end mcons stay above 0.36 mA unless each span covers more than half its stripe, which the two plates of a part cannot both do, and contacts along the whole stripe cost about 10 fF on each output (doc/notes/buffer-output-wiring.md). Meeting the mcon figure needs less current a stripe, for example 40 fingers of 2.5 µm in place of 20 of 5 µm, which has not been tried.
+The mcon at the end of each contacted span takes nearly all of the li current fed from beyond the span, because 0.36 µm of li (27 Ω) is three times the resistance of one mcon. By the ladder it carries 0.40 mA on a buffer drain stripe and 0.46 mA on an inner buffer source stripe, above the kit's 0.36 mA. The first drawn buffer, with longer spans, carried about 0.37 mA there, so the plates traded 0.03 to 0.09 mA at these cuts for output wiring. The post-amplifier's end mcons carry 0.22 mA. With 5 µm fingers the buffer's end mcons stay above 0.36 mA unless each span covers more than half its stripe, which the two plates of a part cannot both do, and contacts along the whole stripe cost about 10 fF on each output (doc/notes/buffer-output-wiring.md). Meeting the mcon figure needs less current a stripe, and the attempt below shows what that costs.
+
+## Attempt with shorter fingers
+
+Each device was drawn as 40 fingers of 2.5 µm (two parts of 20), with the schematic's nf and junctions to match, which halves each stripe's current. Each source span covered the lower 0.8 µm of its stripe and each drain span the 0.8 µm that ends 0.25 µm below the top, 0.6 µm apart, with two mcon and two via1 cuts each. Every plate met its riser through 18 via2 cuts over its whole height, and the stripes were 0.3 µm of metal1 (0.26 µm at the edges). The wider row raised outp to 44.4 fF in `signoff extract`. To win it back, the tap strip over the pair, whose metal1 alone put 3 fF on outp, was moved below the pair and joined on li, and the outp bus was ended 1.5 µm inside its column's strap. The ladder gives, at 8.1 mA in one side:
+
+| part | current | end mcon | metal1 | via1 or via2 |
+|---|---|---|---|---|
+| inner source stripe (two fingers) | 0.41 mA | 0.28 mA | 0.93 mA/µm | 0.20 mA per via1 |
+| edge source stripe (one finger) | 0.20 mA | 0.14 mA | 0.54 mA/µm | 0.10 mA per via1 |
+| drain stripe (two fingers) | 0.41 mA | 0.26 mA | 0.87 mA/µm | 0.20 mA per via1 |
+| plate of a part | 4.05 mA | | | 0.23 mA per via2 |
+
+In `signoff run signoff/tia_buffer.toml` on this layout, DRC, LVS and the column strap fault passed, and the extracted netlist carried 39.99 fF on outp and 39.20 fF on outn. The receiver's ac bench with the drawn blocks extracted and bias, idac and comparator as schematics (`signoff sim signoff/pyrtia.toml ac` after `make layout extract`) gave 830.8 MHz at ss_hot against 835.0 MHz, and 64.66 dBΩ at ff_hot against 65.0 dBΩ.
+
+The run failed buffer_stage_bandwidth at ss_cold, where the gain never fell 3 dB below its value at 10 MHz. The kit's model gives a 2.5 µm finger less transconductance than a 5 µm one at the same total width, so the buffer lost 0.3 to 1.3 dB of gain, while the plateau that the gate-drain feedthrough sets above the output pole hardly moved. At ss_cold it lay 2.98 dB below the gain at 10 MHz, against 3.20 dB for the drawn pair. The schematic shows the same loss (-4.60 dB with 20 fingers, -5.11 dB with 40, in the same deck at ss_cold). The table compares the extracted layouts in the decks of that run.
+
+| corner | gain at 10 MHz, 20 fingers | 40 fingers | -3 dB, 20 fingers | 40 fingers |
+|---|---|---|---|---|
+| tt | -3.51 dB | -4.05 dB | 124 GHz | 175 GHz |
+| ss_cold | -4.75 dB | -5.28 dB | 341 GHz | no edge |
+| ss_hot | -4.46 dB | -5.24 dB | 139 GHz | 608 GHz |
+| ff_cold | -1.49 dB | -2.81 dB | 98 GHz | 140 GHz |
+| ff_hot | -2.77 dB | -3.09 dB | 124 GHz | 142 GHz |
+
+28 fingers of 3.57 µm, with 1.4 µm source spans, gave 0.33 mA at the end mcon by the ladder and 38.3 fF on outp and 37.6 fF on outn from `signoff extract`, but at ss_cold its gain was -5.11 dB and its plateau again lay above the edge. The pair therefore keeps 20 fingers of 5 µm, and its end mcons stay above the kit's figure.
