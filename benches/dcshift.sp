@@ -30,10 +30,10 @@ eztg ztg 0 x1.ibin 0 1
 xzt zps ztg 0 0 sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 ezsgp zsgp 0 x1.snkp 0 1
 ezssp zssp 0 x1.xin.sinkp 0 1
-xzsp zpg zsgp zssp 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzsp zpg zsgp zssp 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 ezsgn zsgn 0 x1.snkn 0 1
 ezssn zssn 0 x1.xin.sinkn 0 1
-xzsn zmg zsgn zssn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzsn zmg zsgn zssn 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * loop reference devices
 * one finger of each loop device at the loop's terminal voltages, copied from its labelled nets in the same way,

@@ -2,7 +2,7 @@
 set half   {w 50 l 0.15 nf 10}
 set tail   {w 252 l 0.5 nf 56}
 set diode  {w 9 l 0.5 nf 2}
-set sink   {w 10 l 0.5 nf 2}
+set sink   {w 20 l 1 nf 2}
 set load_l  6.3
 set rf_l    24.3
 set degen_l 9.2

@@ -25,8 +25,9 @@ xrfn fbn o1p vss sky130_fd_pr__res_high_po_5p73 l=24.3
 
 * offset sinks
 * ten times the loop's replica, 2.4 kohm of degeneration needs l 9.2 on the 1.41 um resistor
-xmsp inp snkp sinkp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmsn inn snkn sinkn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 20 um2 each at the replica's W/L times ten, since their mismatch in test mode is open-loop offset at the input
+xmsp inp snkp sinkp vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmsn inn snkn sinkn vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrsp sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
 xrsn sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
 .ends
