@@ -24,13 +24,20 @@ foreach k 1 2 3 4
     set resistors = ( xrfp xrfn )
   end
   if $k = 4
-    set resistors = ( xrsp xrsn )
+    set resistors = ( xrsp0 xrsp1 xrsp2 xrsp3 xrsn0 xrsn1 xrsn2 xrsn3 )
   end
   if $k > 1
     foreach part rbody rhead
-      let mean = (@r.xin.x1.$resistors[1].x0.{$part}[resistance] + @r.xin.x1.$resistors[2].x0.{$part}[resistance])/2
-      alter @r.xin.x1.$resistors[1].x0.{$part}[resistance] = $&mean
-      alter @r.xin.x1.$resistors[2].x0.{$part}[resistance] = $&mean
+      let total = 0
+      let count = 0
+      foreach res $resistors
+        let total = total + @r.xin.x1.{$res}.x0.{$part}[resistance]
+        let count = count + 1
+      end
+      let mean = total / count
+      foreach res $resistors
+        alter @r.xin.x1.{$res}.x0.{$part}[resistance] = $&mean
+      end
     end
   end
 

@@ -5,11 +5,12 @@ set diode  {w 9 l 0.5 nf 2}
 set sink   {w 20 l 1 nf 2}
 set load_l  6.3
 set rf_l    24.3
-set degen_l 9.2
+set degen_l 40.4
 
 # drawn split
 set tail_parts  4
 set diode_parts 2
+set degen_parts 4
 set dummy_nf    2
 
 # spacing
@@ -33,26 +34,37 @@ set nfet sky130_fd_pr__nfet_01v8
 set rload sky130_fd_pr__res_high_po_5p73
 set rdegen sky130_fd_pr__res_high_po_1p41
 
-# degeneration resistors
+# degeneration resistors, four in parallel a side under each sink, a dummy at each end
 set degen_params [res $degen_l]
 set sink_params [fet $sink 1 botc 0]
 lassign [size $nfet $sink_params] sink_w sink_h
-set sink_cx [expr {$pair_gap / 2 + $sink_w / 2}]
-set sink_dx [expr {$sink_cx + $sink_w + $row_gap}]
 lassign [size $rdegen $degen_params] degen_w degen_h
+set degen_pitch [expr {$degen_w + $res_gap}]
+set sink_cx [expr {$pair_gap / 2 + ($degen_parts * $degen_pitch - $res_gap) / 2}]
+set sink_dx [expr {$pair_gap / 2 + $degen_parts * $degen_pitch + $degen_w / 2}]
 set y [expr {$tap_w + 1.0}]
-foreach {name cx} [list xrsn $sink_cx xrsp [expr {-$sink_cx}] rsdr $sink_dx rsdl [expr {-$sink_dx}]] {
-    set box($name) [device $rdegen $name [expr {$cx - $degen_w / 2}] $y $degen_params]
+foreach side {1 -1} net {n p} {
+    for {set i 0} {$i <= $degen_parts} {incr i} {
+        set cx [expr {$side * ($pair_gap / 2 + $i * $degen_pitch + $degen_w / 2)}]
+        set name [expr {$i < $degen_parts ? "xrs$net$i" : "rsd$net"}]
+        set box($name) [device $rdegen $name [expr {$cx - $degen_w / 2}] $y $degen_params]
+    }
 }
 tap [expr {-$sink_dx - $sink_w}] 0 [expr {$sink_dx + $sink_w}] $tap_w
-foreach name {rsdl rsdr} {cover $box($name) m1 $tap_w}
-foreach name {xrsp xrsn} {
-    lassign $box($name) x1 y1 x2 y2
-    rect m1 [expr {$x1 + 0.1}] $tap_w [expr {$x2 - 0.1}] [expr {$y1 + 1.0}]
+foreach name {rsdp rsdn} {cover $box($name) m1 $tap_w}
+foreach net {p n} {
+    for {set i 0} {$i < $degen_parts} {incr i} {
+        lassign $box(xrs$net$i) x1 y1 x2 y2
+        rect m1 [expr {$x1 + 0.1}] $tap_w [expr {$x2 - 0.1}] [expr {$y1 + 1.0}]
+    }
+    lassign $box(xrs${net}0) ax1 - ax2 top_y
+    lassign $box(xrs$net[expr {$degen_parts - 1}]) bx1 - bx2
+    set group($net) [list [expr {min($ax1, $bx1) + 0.1}] [expr {max($ax2, $bx2) - 0.1}] $top_y]
+    rect m1 [lindex $group($net) 0] [expr {$top_y - 1.0}] [lindex $group($net) 1] [expr {$top_y - 0.1}]
 }
 
 # offset sinks
-set y [expr {[lindex $box(xrsn) 3] + 1.6}]
+set y [expr {[lindex $box(xrsn0) 3] + 1.6}]
 foreach {name cx} [list xmsn $sink_cx xmsp [expr {-$sink_cx}] msdr $sink_dx msdl [expr {-$sink_dx}]] {
     set box($name) [device $nfet $name [expr {$cx - $sink_w / 2}] $y $sink_params]
 }
@@ -64,8 +76,8 @@ foreach name {xmsp xmsn} net {sinkp sinkn} {
     foreach x [pick $xs 0] {rect m1 [expr {$x - 0.115}] [expr {$bottom - 0.6}] [expr {$x + 0.115}] $bottom}
     lassign $box($name) x1 y1 x2 y2
     rect m1 $x1 [expr {$bottom - 0.6}] $x2 [expr {$bottom - 0.25}]
-    lassign $box([string map {xms xrs} $name]) rx1 ry1 rx2 ry2
-    rect m1 [expr {$rx1 + 0.1}] [expr {$ry2 - 1.0}] [expr {$rx2 - 0.1}] [expr {$bottom - 0.25}]
+    lassign $group([string index $name end]) - - ry2
+    rect m1 $x1 [expr {$ry2 - 1.0}] $x2 [expr {$bottom - 0.25}]
     pin $net m1 [centre $box($name)] [expr {$bottom - 0.45}]
     set mid [expr {($bottom + $top) / 2}]
     foreach x [pick $xs 1] {
@@ -106,7 +118,7 @@ foreach side {1 -1} {
 set tail_x1 [expr {-$edge + $row_gap}]
 set tail_x2 [expr {$edge - $row_gap}]
 tap $tail_x1 $y $tail_x2 [expr {$y + $tap_w}]
-foreach name {msdl msdr} resistor {rsdl rsdr} {
+foreach name {msdl msdr} resistor {rsdp rsdn} {
     cover $box($name) m1 [expr {[lindex $box($resistor) 3] - 1.0}] $y
 }
 foreach name $group(dummy) {cover $box($name) m1 $y}

@@ -24,10 +24,17 @@ xrfp fbp o1n vss sky130_fd_pr__res_high_po_5p73 l=24.3
 xrfn fbn o1p vss sky130_fd_pr__res_high_po_5p73 l=24.3
 
 * offset sinks
-* ten times the loop's replica, 2.4 kohm of degeneration needs l 9.2 on the 1.41 um resistor
-* 20 um2 each at the replica's W/L times ten, since their mismatch in test mode is open-loop offset at the input
+* ten times the loop's replica at its W/L, 20 um2 each, since their mismatch in test mode is open-loop offset at the input
 xmsp inp snkp sinkp vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmsn inn snkn sinkn vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xrsp sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
-xrsn sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=9.2
+* 2.4 kohm of degeneration as four 1.41 um resistors of l 40.4 in parallel, 17 times the area of one at l 9.2,
+* since their mismatch led the sinks' share of the open-loop offset
+xrsp0 sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=40.4
+xrsp1 sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=40.4
+xrsp2 sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=40.4
+xrsp3 sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=40.4
+xrsn0 sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=40.4
+xrsn1 sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=40.4
+xrsn2 sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=40.4
+xrsn3 sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=40.4
 .ends
