@@ -49,3 +49,23 @@ The first sign-off run with tia_input extracted from its layout (clean clone of 
 Attempt 2 stays out of the core, whose layout is drawn. The offset loop gave about 1.0 uA in the split, mostly from the two sink replicas and the subtractor pair, 8 um² each, whose mismatch reaches the sinks ten times over. Each is now 8 um by 4 um (32 um²), at the same W/L, so the bias and the headroom do not move. Their added gate capacitance sits on nodes with about 30 kohm of impedance, which puts the new pole near 10 MHz, far above the loop's unity-gain frequency. The stab bench gives 141 kHz and 86.1 degrees at ss_hot and 359 kHz and 83.7 degrees at ff_cold, against 141 kHz, 86.3 degrees and 361 kHz, 84.1 degrees before. The figures in the table come from `signoff sim signoff/pyrtia.toml offset` at all five corners with 30 samples.
 
 The row is met at every corner, with 3.6% of margin at ff_hot. A further step must go into the core, where the two sinks (10 um by 0.5 um each) and the input pair give about 1.1 uA each. A sink of four times the area halves its share but adds drain capacitance on each input, and the layout would have to be redrawn.
+
+## Attempt 3, with every signal-path block and the loop drawn
+
+With tia_post, tia_buffer and offset_loop drawn and simulated from their merged extractions, the row missed at ff_hot with 2.69 uA. Every change of a netlist draws a new set of 30 samples, so the same design was run again with 150 samples (`signoff sim signoff/pyrtia.toml offset --corner ff_hot --samples 150`). That gave 2.51 uA on the drawn blocks and 2.49 uA with every block on its schematic, so the design sat at the limit and the 2.29 to 2.41 uA of the earlier sign-off runs came from a favourable draw.
+
+A split with 150 samples at ff_hot (`signoff sim sweeps/offset_split.toml split_* --samples 150`, schematic) gave tia_input 1.84 uA (pair 1.39, loads 0.47, RF 0.39, sinks 1.03), tia_post 1.16 (pair 1.05, loads 0.51), tia_buffer 0.75 and offset_loop 0.96 uA. A scratch split of the sinks by group gave 0.97 uA to their degeneration resistors and 0.30 uA to the sink devices, so the first change of this attempt, the sinks drawn at 20 um by 1 um (four times the area at the same W/L), did not move the row. A scratch split of the loop gave 0.55 uA to the control and reference copies, 0.52 uA to their degeneration resistors, 0.43 uA to the replica and subtractor resistor strings and 0.30 uA to the replicas and the subtractor.
+
+Each sink's 2.4 kohm of degeneration is now four res_high_po_1p41 resistors of l = 40.4 um in parallel (2.396 kohm at tt against 2.397 kohm for one of l = 9.2 um), 17 times the area. The sinks' share fell to 0.43 uA (30 samples at ff_hot).
+
+| corner | 30 samples, signoff's seeds (uA) |
+|---|---|
+| tt | 2.24 |
+| ss_cold | 2.02 |
+| ss_hot | 2.19 |
+| ff_cold | 2.29 |
+| ff_hot | 2.59 |
+
+These come from `signoff sim signoff/pyrtia.toml offset` at the five corners on the drawn blocks before the sign-off run. With 150 samples at ff_hot the sigma is 2.34 uA, down from 2.51 uA. The bandwidth at ss_hot fell from 835 to 824 MHz with the larger sinks, and loop_margin is 84 mV at ss_cold.
+
+The three pairs alone give 1.90 uA at ff_hot (input pair 1.39, post-amplifier pair 1.05, buffer 0.75). The input pair's area is set by the bandwidth, since its gate capacitance sits on the inputs, and the post-amplifier and buffer are drawn at 14.9 of 15 fF on o2 and 39.6 of 40 fF on the line, so a larger pair or more load resistors in either breaks its wiring budget. The copies of the loop are 30 times the OTA's mirror device, whose size sets the control window. The row therefore stays in signoff/pending with these three recorded attempts.
