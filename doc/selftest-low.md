@@ -10,14 +10,16 @@ The row selftest_accuracy_low holds the code error to 1 LSB. It is a stretch row
 
 ## Results
 
-The figures below are from `make selftest-low` on commit df30f80 on 2026-12-21, with tia_input from its merged extraction and the other blocks on the schematic with their estimated wire loads, at the 50 ps step limit of the test-mode decks. Every run finished and both rows were met at every corner. No run failed.
+The figures below are from `make selftest-low` on commit 25900c8 on 2026-12-21, with tia_input, tia_post, tia_buffer and offset_loop from their merged extractions and bias, idac and comparator on the schematic with estimated wire loads between blocks, at the 50 ps step limit of the test-mode decks and with the sequencer taking q at the falling edge after each decision. Every run finished and both rows were met at every corner. No run failed.
 
 | corner | code | pass | zero crossing of the staircase (code) | code error (LSB) | tester gain (kΩ) | staircase steps down |
 |---|---|---|---|---|---|---|
-| tt | 10 | set | 10.310 | 0.190 | 2.106 | 0 |
-| ss_cold | 10 | set | 10.394 | 0.106 | 2.099 | 0 |
-| ss_hot | 10 | set | 10.613 | 0.113 | 1.959 | 0 |
-| ff_cold | 9 | set | 9.986 | 0.486 | 2.696 | 0 |
-| ff_hot | 10 | set | 10.212 | 0.288 | 1.867 | 0 |
+| tt | 10 | set | 10.318 | 0.182 | 2.105 | 0 |
+| ss_cold | 10 | set | 10.404 | 0.096 | 2.095 | 0 |
+| ss_hot | 10 | set | 10.620 | 0.120 | 1.954 | 0 |
+| ff_cold | 9 | set | 9.996 | 0.496 | 2.697 | 0 |
+| ff_hot | 10 | set | 10.219 | 0.281 | 1.868 | 0 |
 
-The sign-off run of 97edacc, at the earlier 20 ps step, gave a code error of 0.19 LSB at tt and 0.486 LSB at ff_cold. The five runs took 22.3 CPU minutes together (user and system time of the command) and 10.7 minutes of wall time, on a machine shared with other work.
+An earlier run on commit df30f80, with only tia_input drawn, gave the same codes and pass flags with code errors of 0.106 to 0.486 LSB.
+
+The sign-off run of 97edacc, at the earlier 20 ps step, gave a code error of 0.19 LSB at tt and 0.486 LSB at ff_cold. The five runs of df30f80 took 22.3 CPU minutes together (user and system time of the command).
