@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -99,12 +100,12 @@ def fmt(value):
 
 # sign-off output
 
-def load_config(path):
-    """Corners, benches and spec rows of a configuration and the files it includes."""
+def read_tables(path):
+    """Each file of a configuration as parsed TOML, the configuration first and then what it includes."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no configuration {path}")
-    corners, benches, rows, seen = [], {}, [], set()
+    tables, seen = [], set()
 
     def read(file):
         if file in seen:
@@ -119,15 +120,35 @@ def load_config(path):
         include = data.get("include", [])
         for name in [include] if isinstance(include, str) else include:
             read(ROOT / name if not Path(name).is_absolute() else Path(name))
+        tables.append(data)
+
+    read(path.resolve())
+    return tables
+
+
+def load_config(path):
+    """Corners, benches and spec rows of a configuration and the files it includes."""
+    corners, benches, rows = [], {}, []
+    for data in read_tables(path):
         corners.extend(corner["name"] for corner in data.get("corner", []))
         for bench in data.get("bench", []):
             benches[bench["name"]] = bench
         rows.extend(data.get("spec", []))
-
-    read(path.resolve())
     if not corners or not rows:
         raise MeasureError(f"{path}: no corners or no spec rows")
     return corners, benches, rows
+
+
+def load_blocks(path):
+    """The drawn blocks of a configuration (a [[cell]] with a layout key) and all its cells, in library order."""
+    library, drawn = [], []
+    for data in read_tables(path):
+        library.extend(data.get("library", {}).get("cells", []))
+        drawn.extend(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
+    for block in drawn:
+        if block not in library:
+            raise MeasureError(f"{path}: drawn block {block} is not in the library's cells")
+    return [cell for cell in library if cell in drawn], library
 
 
 def load_values(path):
@@ -245,8 +266,87 @@ def run_folder(spec, bench, corner):
     return None
 
 
-def netlist_source(spec, bench, corner, benches, sampled):
-    """What the core was in the run: read from the run's own netlist, since signoff labels every row schematic."""
+def spice_lines(path):
+    """Statements of a netlist, with continuation lines joined and comments dropped."""
+    if not Path(path).is_file():
+        raise MeasureError(f"no netlist {path}, so the source of its run's figures is unknown")
+    lines = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(lines, source):
+    """{name: instance lines} of every subcircuit of a netlist."""
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None or len(words) < 2:
+                raise MeasureError(f"{source}: unreadable subcircuit line {line[:60]!r}")
+            name = words[1].lower()
+            if name in found:
+                raise MeasureError(f"{source}: {name} is defined twice")
+            found[name] = []
+        elif keyword.startswith(".ends"):
+            if name is None:
+                raise MeasureError(f"{source}: .ends outside a subcircuit")
+            name = None
+        elif name is not None and keyword.startswith("x"):
+            found[name].append(words)
+    if name is not None:
+        raise MeasureError(f"{source}: {name} has no .ends")
+    return found
+
+
+def called(lines):
+    """Names of the subcircuits that the instance lines of a netlist call."""
+    names = set()
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        nodes = []
+        for word in words[1:]:
+            if "=" in word or word.lower() == "params:":
+                break
+            nodes.append(word)
+        if nodes:
+            names.add(nodes[-1].lower())
+    return names
+
+
+def is_extracted(instances, block, source):
+    """Magic renumbers the devices of an extraction (X0, X12), while a schematic keeps its own names (xm1a, xb0)."""
+    if not instances:
+        raise MeasureError(f"{source}: {block} holds no instance, so its source is unknown")
+    numbered = sum(bool(re.fullmatch(r"x\d+", words[0].lower())) for words in instances)
+    if numbered == len(instances):
+        return True
+    if numbered == 0:
+        return False
+    raise MeasureError(f"{source}: {block} holds {numbered} renumbered and {len(instances) - numbered} named "
+                       "instances, so it is neither its extraction nor its schematic")
+
+
+def joined(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def netlist_source(spec, bench, corner, benches, sampled, drawn):
+    """Which drawn blocks the run simulated from their extraction, read from its own netlist.
+
+    signoff labels a row schematic while any block of it is, so its table cannot tell. The subcircuits come from
+    cells.spice, which signoff writes, and from the deck's own copies in run.sp (a block's own configuration keeps
+    its neighbours there). A drawn block that the run calls must be defined in one of the two.
+    """
     folder = run_folder(spec, bench, corner)
     if folder is None:
         raise MeasureError(f"no run folder for bench {bench} at {corner} in {spec}")
@@ -254,14 +354,22 @@ def netlist_source(spec, bench, corner, benches, sampled):
         if bench not in COMMAND_SOURCES:
             raise MeasureError(f"command bench {bench} has no known source")
         return COMMAND_SOURCES[bench]
-    cells = folder / "cells.spice"
-    if not cells.is_file():
-        raise MeasureError(f"{folder}: no cells.spice, so the source of its figures is unknown")
-    text = cells.read_text(errors="replace")
-    if not re.search(r"(?m)^\.subckt tia_input ", text):
-        return "schematic, no core"
-    core = "schematic core" if re.search(r"(?m)^xm1a ", text) else "extracted core"
-    return f"{core}, schematic mismatch" if sampled else core
+    cells, deck = spice_lines(folder / "cells.spice"), spice_lines(folder / "run.sp")
+    defined = subcircuits(cells, folder / "cells.spice")
+    for name, instances in subcircuits(deck, folder / "run.sp").items():
+        if name in defined:
+            raise MeasureError(f"{folder}: {name} is defined in both cells.spice and run.sp")
+        defined[name] = instances
+    calls = called(cells + deck)
+    held = [block for block in drawn if block.lower() in defined or block.lower() in calls]
+    for block in held:
+        if block.lower() not in defined:
+            raise MeasureError(f"{folder}: the run calls {block} but its netlist holds no subcircuit of it")
+    extracted = [block for block in held if is_extracted(defined[block.lower()], block, folder)]
+    if not extracted:
+        return "schematic"
+    source = "drawn blocks extracted" if len(extracted) == len(drawn) else f"{joined(extracted)} extracted"
+    return f"{source}, schematic mismatch" if sampled else source
 
 
 # overload record
@@ -285,7 +393,7 @@ def overload_levels(wave, log):
     }
 
 
-def sweep_run(sweep, corner, amplitude):
+def sweep_run(sweep, corner, amplitude, drawn):
     """One run of the sweep: its figures, or the reason it has none."""
     name = f"{corner}_{amplitude}ua"
     folder = Path(sweep) / name / "spec" / "overload" / name
@@ -294,9 +402,9 @@ def sweep_run(sweep, corner, amplitude):
         if closed.is_file() and int(closed.read_text().split()[0]) < amplitude:
             return {"status": f"not run, the corner stopped at {closed.read_text().split()[0]} uA"}
         raise MeasureError(f"no run {folder}, and no lower amplitude closed the eye at {corner}")
-    core = netlist_source(Path(sweep) / name / "spec", "overload", name, {}, False)
-    if core != "extracted core":
-        raise MeasureError(f"{folder} ran on the {core}, not the extracted core")
+    source = netlist_source(Path(sweep) / name / "spec", "overload", name, {}, False, drawn)
+    if source != "drawn blocks extracted":
+        raise MeasureError(f"{folder} ran with {source}, not with every drawn block extracted")
     try:
         figures = read_figures(folder / "post.log", ["width_ui", "vertical_pct", "bit_errors"])
         figures.update(read_figures(folder / "run.log", ["z_ohm", "x_ua"]))
@@ -310,8 +418,9 @@ def sweep_run(sweep, corner, amplitude):
     return figures
 
 
-def overload_record(sweep, corners, amplitudes, commit, date):
-    runs = {(corner, amplitude): sweep_run(sweep, corner, amplitude) for corner in corners for amplitude in amplitudes}
+def overload_record(sweep, corners, amplitudes, commit, date, drawn):
+    runs = {(corner, amplitude): sweep_run(sweep, corner, amplitude, drawn)
+            for corner in corners for amplitude in amplitudes}
     lines = [
         "# Overload sweep",
         "",
@@ -319,8 +428,9 @@ def overload_record(sweep, corners, amplitudes, commit, date):
         "Do not edit by hand.",
         "",
         "The overload bench sends the 127-bit PRBS7 record at 1.25 Gb/s in receive mode, with each photodiode current "
-        "swinging between 0 and X in antiphase, through the whole receiver on transistors with tia_input from its "
-        "extraction. The sweep raises X at ss_cold and at ff_hot, one run at a time, and stops a corner after the first "
+        f"swinging between 0 and X in antiphase, through the whole receiver on transistors with {joined(drawn)} "
+        f"from {'its extraction' if len(drawn) == 1 else 'their extractions'}. The sweep raises X at ss_cold and at "
+        "ff_hot, one run at a time, and stops a corner after the first "
         f"amplitude whose horizontal eye is below {HORIZONTAL_EYE_MIN_UI} UI or whose run failed. The overload is the largest X "
         "whose horizontal eye and every smaller amplitude's are at least 0.6 UI. Optical power is X / 0.37 A/W. "
         "The vertical eye is the best opening as a share of the ideal swing 2·X·|Z(10 MHz)| of the same run, so it falls "
@@ -472,15 +582,126 @@ def model_figures(spec, corners, pending_model):
     return figures
 
 
+def layout_picture(folder, block):
+    """The picture of a drawn block: layout.png for tia_input, layout_BLOCK.png for the others."""
+    return Path(folder) / ("layout.png" if block == "tia_input" else f"layout_{block}.png")
+
+
+def report_figures(path, names):
+    """Named figures of a sign-off report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no sign-off report {path}")
+    try:
+        figures = json.loads(path.read_text()).get("figures")
+    except (json.JSONDecodeError, AttributeError):
+        raise MeasureError(f"{path}: not a sign-off report") from None
+    if not isinstance(figures, dict):
+        raise MeasureError(f"{path}: the report holds no figures")
+    found = {}
+    for name in names:
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{path}: no figure {name}")
+        found[name] = float(value)
+    return found
+
+
+def drawn_block(block, config, runs, pictures, drawn):
+    """Rows, area, wiring and picture of a drawn block, from the run of its own configuration."""
+    run = Path(runs) / block
+    if not run.is_dir():
+        raise MeasureError(f"no sign-off run folder {run} of drawn block {block}")
+    corners, benches, rows = load_config(config)
+    values = load_values(run / "spec" / "values.csv")
+    statuses = load_statuses(run / "spec" / "table.md", rows)
+    found = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        sources = {netlist_source(run / "spec", bench, corner, benches, bool(row.get("samples")), drawn)
+                   for corner in row_corners(row, corners)}
+        if len(sources) != 1:
+            raise MeasureError(f"row {row['name']} of {block} has mixed sources {sorted(sources)}")
+        found.append((row, row_cells(row, values, corners), sources.pop(), statuses[row["name"]]))
+    figures = report_figures(run / "report.json", [f"{block}.area_um2", f"{block}.wiring_fF"])
+    picture = layout_picture(pictures, block)
+    if not picture.is_file():
+        raise MeasureError(f"no layout picture {picture} of {block}; run make layout-png")
+    return {"rows": found, "area": figures[f"{block}.area_um2"], "wiring": figures[f"{block}.wiring_fF"],
+            "picture": picture}
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     return lines
 
 
-def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, date, run_name=None):
+def blocks_text(drawn, schematic):
+    """What the receiver benches simulate, in words."""
+    if not drawn:
+        return "Every block is a schematic netlist with estimated wire loads."
+    text = (f"{joined(drawn)} {'is' if len(drawn) == 1 else 'are'} drawn, and the receiver benches simulate "
+            f"{'it' if len(drawn) == 1 else 'each'} from its extraction with capacitance only, with parallel fingers "
+            "merged and dummies dropped (see Drawn blocks).")
+    if schematic:
+        text += (f" {joined(schematic)} {'is a schematic netlist' if len(schematic) == 1 else 'are schematic netlists'}"
+                 ", and the wires between blocks keep their estimated loads. signoff calls a row schematic while "
+                 "any block of it is, so its words \"on the schematic\" are left out of the status column.")
+    return text + (" The rows over mismatch samples draw schematic mismatch on the extracted blocks, where a merged "
+                   "device takes one draw for all its fingers.")
+
+
+def drawn_section(blocks, corners, run, runs):
+    """The section on the drawn blocks: each one's own row, area, wiring and picture."""
+    names = list(blocks)
+    columns = list(corners)
+    for block in blocks.values():
+        for _, cells, _, _ in block["rows"]:
+            columns += [corner for corner in cells if corner not in columns]
+    lines = [
+        "",
+        "## Drawn blocks",
+        "",
+        f"{joined(names)} {'is' if len(names) == 1 else 'are'} drawn in Magic from the kit's generators, each by its "
+        "own script (layout/BLOCK.tcl). Each is signed off in a configuration of its own, which checks the layout in "
+        "the kit's KLayout deck and in Magic's full rules, matches it against the schematic in netgen, extracts it "
+        "with capacitance only and holds one row on the block alone. The row simulates Magic's own extraction of "
+        "the block with its neighbours as schematic netlists, and the source column gives the drawn blocks that its "
+        f"runs took from an extraction, as read from their netlists. The figures come from {run}, in the run folder "
+        f"of each block's configuration ({Path(runs) / 'BLOCK'}).",
+        "",
+    ]
+    body = []
+    for name, block in blocks.items():
+        for row, cells, source, status in block["rows"]:
+            body.append([name, row["name"], limit_text(row)] + [cells.get(corner, "–") for corner in columns]
+                        + [source, status + (", stretch" if row.get("stretch") and "stretch" not in status else "")])
+    lines += table(["block", "row", "limit"] + columns + ["source", "status"], body)
+    lines += [
+        "",
+        "The area is that of the layout as signoff reports it, and the wiring is the extracted wiring capacitance "
+        "summed over the whole block.",
+        "",
+    ]
+    lines += table(["block", "area (µm²)", "wiring (fF)"],
+                   [[name, fmt(block["area"]), fmt(block["wiring"])] for name, block in blocks.items()])
+    lines += ["", "The pictures are drawn from each block's GDS by scripts/layout_png.py (make layout-png).", ""]
+    for name, block in blocks.items():
+        lines += [f"![Layout of {name}]({block['picture'].name})", ""]
+    return lines[:-1]
+
+
+def datasheet(spec, config, pending_path, overload_path, plots, commit, date, run_name=None, *, runs, pictures,
+              selftest_low, drawn=None):
     spec = Path(spec)
     corners, benches, rows = load_config(config)
+    configured, library = load_blocks(config)
+    drawn = configured if drawn is None else drawn
+    for block in drawn:
+        if block not in configured:
+            raise MeasureError(f"{block} is not a drawn block of {config}")
+    schematic = [cell for cell in library if cell not in drawn]
     values = load_values(spec / "values.csv")
     statuses = load_statuses(spec / "table.md", rows)
     pending = load_pending(pending_path)
@@ -488,8 +709,10 @@ def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, 
     for name, _ in PLOTS:
         if not (Path(plots) / name).is_file():
             raise MeasureError(f"no plot {Path(plots) / name}; run scripts/plots.py")
-    if not Path(layout).is_file():
-        raise MeasureError(f"no layout picture {layout}")
+    if not Path(selftest_low).is_file():
+        raise MeasureError(f"no self-test record {selftest_low}; run make selftest-low")
+    blocks = {block: drawn_block(block, Path(config).parent / f"{block}.toml", runs, pictures, drawn)
+              for block in drawn}
     pending_rows = {row["name"] for row in rows if f"pyrtia:spec:{row['name']}" in pending}
     pending_model = any(row["figure"].split(".")[0] in MODEL_FIGURES and row["name"] in pending_rows for row in rows)
     model = model_figures(spec, corners, pending_model)
@@ -520,10 +743,9 @@ def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, 
         "",
         "## Specification rows",
         "",
-        f"Every figure in this table comes from {run}. The source column says what was simulated. tia_input is "
-        "simulated from its extraction (capacitance only) in every receiver bench, and the other blocks are schematic "
-        "netlists with estimated wire loads. The offset rows draw schematic mismatch on the extracted core. Rows marked "
-        "stretch gate nothing. Where a row runs at fewer corners, the others are marked with a dash.",
+        f"Every figure in this table comes from {run}. The source column says what each row simulated, as read "
+        f"from the netlists of its own runs. {blocks_text(drawn, schematic)} Rows marked stretch gate nothing. "
+        "Where a row runs at fewer corners, the others are marked with a dash.",
         "",
     ]
     body = []
@@ -537,7 +759,8 @@ def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, 
         else:
             cells = row_cells(row, values, corners)
             bench = row["figure"].split(".")[0]
-            sources = {netlist_source(spec, bench, corner, benches, bool(row.get("samples"))) for corner in row_corners(row, corners)}
+            sources = {netlist_source(spec, bench, corner, benches, bool(row.get("samples")), drawn)
+                       for corner in row_corners(row, corners)}
             if len(sources) != 1:
                 raise MeasureError(f"row {name} has mixed sources {sorted(sources)}")
             source = sources.pop()
@@ -667,16 +890,24 @@ def datasheet(spec, config, pending_path, overload_path, plots, layout, commit, 
         body.append([corner, fmt(gain), f"{20 * math.log10(gain * 1e3):.1f}",
                      fmt(corner_figure(values, "transimpedance", corner))])
     lines += table(["corner", "tester gain (kΩ)", "tester gain (dBΩ)", "transimpedance at 10 MHz (dBΩ)"], body)
+    lines += [
+        "",
+        "The self-test with a chain offset of the other sign runs outside CI (make selftest-low). Its record, "
+        f"{Path(selftest_low).name}, gives the code error (stretch row selftest_accuracy_low) and the tester's gain "
+        "at every corner and names its run.",
+    ]
+
+    # drawn blocks
+    if blocks:
+        lines += drawn_section(blocks, corners, run, runs)
 
     # plots
     lines += ["", "## Plots", "",
-              "The plots are drawn by scripts/plots.py from the curves of the transistor simulation with the extracted "
-              "core, and each names its run.", ""]
+              "The plots are drawn by scripts/plots.py from the curves of the transistor simulation with every drawn "
+              "block from its extraction, and each names its run.", ""]
     for name, title in PLOTS:
         lines += [f"![{title}](plots/{name})", ""]
-    lines += ["![Layout of tia_input](layout.png)", "",
-              "The layout of tia_input is drawn from its Magic script by scripts/layout_png.py."]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def main(argv=None):
@@ -689,7 +920,10 @@ def main(argv=None):
     sheet.add_argument("--pending", default="signoff/pending")
     sheet.add_argument("--overload", default="doc/overload.md")
     sheet.add_argument("--plots", default="doc/plots")
-    sheet.add_argument("--layout", default="doc/layout.png")
+    sheet.add_argument("--runs", default="build/signoff", help="folder of the sign-off runs of the drawn blocks' own configurations")
+    sheet.add_argument("--pictures", default="doc", help="folder of the layout pictures, beside the datasheet")
+    sheet.add_argument("--selftest-low", default="doc/selftest-low.md")
+    sheet.add_argument("--drawn", help="drawn blocks, separated by spaces (default: every [[cell]] with a layout)")
     sheet.add_argument("--commit", required=True)
     sheet.add_argument("--date", required=True)
     sheet.add_argument("--run", help="words that name the run, in place of the commit and date")
@@ -699,6 +933,7 @@ def main(argv=None):
     overload.add_argument("--sweep", default="build/overload")
     overload.add_argument("--corners", required=True, help="corner names, separated by spaces")
     overload.add_argument("--amplitudes", required=True, help="amplitudes in uA, separated by spaces")
+    overload.add_argument("--config", default="sweeps/overload.toml")
     overload.add_argument("--commit", required=True)
     overload.add_argument("--date", required=True)
     overload.add_argument("--out", default="doc/overload.md")
@@ -706,10 +941,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "sheet":
-            text = datasheet(args.spec, args.config, args.pending, args.overload, args.plots, args.layout, args.commit, args.date, args.run)
+            text = datasheet(args.spec, args.config, args.pending, args.overload, args.plots, args.commit, args.date,
+                             args.run, runs=args.runs, pictures=args.pictures, selftest_low=args.selftest_low,
+                             drawn=None if args.drawn is None else args.drawn.split())
         else:
             amplitudes = [int(word) for word in args.amplitudes.split()]
-            text = overload_record(args.sweep, args.corners.split(), amplitudes, args.commit, args.date)
+            drawn, _ = load_blocks(args.config)
+            if not drawn:
+                raise MeasureError(f"{args.config} has no drawn block")
+            text = overload_record(args.sweep, args.corners.split(), amplitudes, args.commit, args.date, drawn)
     except (MeasureError, ValueError) as error:
         print(f"error: {error}")
         return 1

@@ -233,12 +233,12 @@ def plot_staircase(spec, out, source):
            [(panel, "DAC code (adds 2c − 15 µA to i_d)", "v_od (mV)", None)], [(corner, COLOURS[corner]) for corner in CORNERS])
 
 
-def check_extracted(spec, bench, corners):
-    """Every plotted run must hold the extracted core."""
+def check_extracted(spec, bench, corners, drawn):
+    """Every plotted run must hold each drawn block from its extraction."""
     for corner in corners:
-        source = datasheet.netlist_source(spec, bench, corner, {}, False)
-        if source != "extracted core":
-            raise MeasureError(f"bench {bench} at {corner} ran on the {source}, not the extracted core")
+        source = datasheet.netlist_source(spec, bench, corner, {}, False, drawn)
+        if source != "drawn blocks extracted":
+            raise MeasureError(f"bench {bench} at {corner} ran with {source}, not with every drawn block extracted")
 
 
 def main(argv=None):
@@ -248,18 +248,23 @@ def main(argv=None):
     parser.add_argument("--bench-run", nargs=2, action="append", default=[], metavar=("BENCH", "WORDS"),
                         help="names a different run for one bench's curves")
     parser.add_argument("--eye-corners", default="tt ss_cold", help="corners of the eye plot")
+    parser.add_argument("--config", default="signoff/pyrtia.toml", help="configuration whose [[cell]] entries name the drawn blocks")
+    parser.add_argument("--drawn", help="drawn blocks, separated by spaces, in place of the configuration's")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     names = dict(args.bench_run)
     out = Path(args.out)
 
     def source(bench):
-        return f"extracted core, transistor simulation; {names.get(bench, args.run)}"
+        return f"drawn blocks extracted, transistor simulation; {names.get(bench, args.run)}"
 
     try:
+        drawn = datasheet.load_blocks(args.config)[0] if args.drawn is None else args.drawn.split()
+        if not drawn:
+            raise MeasureError(f"{args.config} has no drawn block")
         eye_corners = args.eye_corners.split()
         for bench, corners in (("ac", CORNERS), ("noise", CORNERS), ("eye", eye_corners), ("selftest", CORNERS)):
-            check_extracted(args.spec, bench, corners)
+            check_extracted(args.spec, bench, corners, drawn)
         plot_transimpedance(args.spec, out / "transimpedance.png", source("ac"))
         plot_noise(args.spec, out / "noise.png", source("noise"))
         plot_eye(args.spec, out / "eye.png", source("eye"), eye_corners)

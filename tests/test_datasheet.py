@@ -1,3 +1,4 @@
+import json
 import shutil
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ import prbs  # noqa: E402
 from figures import MeasureError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "datasheet"
+DRAWN = ["tia_input", "tia_post", "tia_buffer", "offset_loop"]
 UI = prbs.UI_PS * 1e-12
 
 
@@ -95,16 +97,25 @@ def case_spec(tmp_path):
     return spec
 
 
-def sheet(tmp_path, spec=None, overload=CASE / "overload.md", pending=CASE / "pending", plots=True):
+def pictures(tmp_path, blocks=DRAWN):
+    folder = tmp_path / "pictures"
+    folder.mkdir(exist_ok=True)
+    for block in blocks:
+        datasheet.layout_picture(folder, block).write_bytes(b"png")
+    return folder
+
+
+def sheet(tmp_path, spec=None, overload=CASE / "overload.md", pending=CASE / "pending", plots=True, runs=CASE / "blocks",
+          pictures_folder=None, selftest_low=CASE / "selftest-low.md", drawn=None):
     spec = case_spec(tmp_path) if spec is None else spec
     folder = tmp_path / "plots"
     folder.mkdir(exist_ok=True)
     if plots:
         for name, _ in datasheet.PLOTS:
             (folder / name).write_bytes(b"png")
-    layout = tmp_path / "layout.png"
-    layout.write_bytes(b"png")
-    return datasheet.datasheet(spec, CASE / "config.toml", pending, overload, folder, layout, "abc1234", "2026-12-21")
+    pictures_folder = pictures(tmp_path) if pictures_folder is None else pictures_folder
+    return datasheet.datasheet(spec, CASE / "config.toml", pending, overload, folder, "abc1234", "2026-12-21",
+                               runs=runs, pictures=pictures_folder, selftest_low=selftest_low, drawn=drawn)
 
 
 def table_row(text, first, section=None):
@@ -125,9 +136,9 @@ def test_sheet_names_its_generator_and_run(tmp_path):
 
 def test_sheet_rows_at_every_corner(tmp_path):
     text = sheet(tmp_path)
-    assert table_row(text, "transimpedance")[2:5] == ["68.1", "66.1", "extracted core"]
-    assert table_row(text, "offset")[2:5] == ["-4.50 / 4.60", "-4.80 / 4.90", "extracted core, schematic mismatch"]
-    assert table_row(text, "comparator_measures")[2:5] == ["–", "1.00 (2 samples)", "schematic, no core"]
+    assert table_row(text, "transimpedance")[2:5] == ["68.1", "66.1", "drawn blocks extracted"]
+    assert table_row(text, "offset")[2:5] == ["-4.50 / 4.60", "-4.80 / 4.90", "drawn blocks extracted, schematic mismatch"]
+    assert table_row(text, "comparator_measures")[2:5] == ["–", "1.00 (2 samples)", "schematic"]
     assert table_row(text, "model_bw")[2:5] == ["3.50", "6.25", "model"]
     assert table_row(text, "model_record_check")[2:5] == ["5.97", "5.95", "model"]
     assert table_row(text, "open_loop_offset")[-1] == "missed"
@@ -231,19 +242,182 @@ def test_garbled_overload_record_fails(tmp_path):
         sheet(tmp_path, overload=record)
 
 
-def test_schematic_core_is_named(tmp_path):
-    spec = case_spec(tmp_path)
-    for corner in ("tt", "ff_hot"):
-        cells = spec / "ac" / corner / "cells.spice"
-        cells.write_text(cells.read_text().replace("X0 ", "xm1a "))
-    assert table_row(sheet(tmp_path, spec=spec), "transimpedance")[4] == "schematic core"
+def use_netlists(spec, case, runs=(("ac", "tt"), ("ac", "ff_hot"))):
+    for bench, corner in runs:
+        for name in ("cells.spice", "run.sp"):
+            shutil.copy(CASE / "netlists" / case / name, spec / bench / corner / name)
 
 
-def test_run_without_netlist_fails(tmp_path):
+def test_schematic_block_is_named(tmp_path):
     spec = case_spec(tmp_path)
-    (spec / "power" / "tt" / "cells.spice").unlink()
-    with pytest.raises(MeasureError, match="cells.spice"):
+    use_netlists(spec, "post_schematic")
+    assert table_row(sheet(tmp_path, spec=spec), "transimpedance")[4] == "tia_input, tia_buffer and offset_loop extracted"
+
+
+def test_every_block_on_its_schematic(tmp_path):
+    spec = case_spec(tmp_path)
+    use_netlists(spec, "schematic")
+    assert table_row(sheet(tmp_path, spec=spec), "transimpedance")[4] == "schematic"
+
+
+def test_one_run_on_a_schematic_block_fails(tmp_path):
+    spec = case_spec(tmp_path)
+    use_netlists(spec, "post_schematic", [("ac", "ff_hot")])
+    with pytest.raises(MeasureError, match="mixed sources"):
         sheet(tmp_path, spec=spec)
+
+
+def test_missing_subcircuit_of_a_drawn_block_fails(tmp_path):
+    spec = case_spec(tmp_path)
+    use_netlists(spec, "post_missing")
+    with pytest.raises(MeasureError, match="calls tia_post but its netlist holds no subcircuit"):
+        sheet(tmp_path, spec=spec)
+
+
+@pytest.mark.parametrize("name", ["cells.spice", "run.sp"])
+def test_run_without_netlist_fails(tmp_path, name):
+    spec = case_spec(tmp_path)
+    (spec / "power" / "tt" / name).unlink()
+    with pytest.raises(MeasureError, match=name):
+        sheet(tmp_path, spec=spec)
+
+
+def source_of(tmp_path, cells, drawn=DRAWN, deck=None):
+    folder = tmp_path / "spec" / "ac" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text(deck or (CASE / "netlists" / "schematic" / "run.sp").read_text())
+    return datasheet.netlist_source(tmp_path / "spec", "ac", "tt", {}, False, drawn)
+
+
+def test_source_of_a_given_block_list(tmp_path):
+    cells = (CASE / "netlists" / "post_schematic" / "cells.spice").read_text()
+    assert source_of(tmp_path, cells, drawn=["tia_input", "offset_loop"]) == "drawn blocks extracted"
+    assert source_of(tmp_path / "other", cells, drawn=["tia_post"]) == "schematic"
+
+
+def test_continued_instance_lines_are_read(tmp_path):
+    cells = ".subckt offset_loop outp outn\nX12 nd outp\n+ tail vss nfet w=1\nX40 a b\n+ c mim\n.ends\n"
+    deck = "title\n.include cells.spice\nxloop outp outn\n+ offset_loop\n.end\n"
+    assert source_of(tmp_path, cells, drawn=["offset_loop", "tia_post"], deck=deck) == "offset_loop extracted"
+
+
+def test_block_of_renumbered_and_named_instances_fails(tmp_path):
+    cells = ".subckt tia_post inp inn\nX0 outn inp tail vss nfet\nxm1 outp inn tail vss nfet\n.ends\n"
+    with pytest.raises(MeasureError, match="neither its extraction nor its schematic"):
+        source_of(tmp_path, cells, drawn=["tia_post"])
+
+
+def test_block_without_instances_fails(tmp_path):
+    with pytest.raises(MeasureError, match="holds no instance"):
+        source_of(tmp_path, ".subckt tia_post inp inn\nCw0 inp inn 1e-15\n.ends\n", drawn=["tia_post"])
+
+
+def test_block_defined_twice_fails(tmp_path):
+    cells = ".subckt tia_post inp inn\nX0 outn inp tail vss nfet\n.ends\n"
+    deck = "title\n.include cells.spice\n.subckt tia_post inp inn\nxm1 outp inn tail vss nfet\n.ends\nx1 a b tia_post\n.end\n"
+    with pytest.raises(MeasureError, match="both cells.spice and run.sp"):
+        source_of(tmp_path, cells, drawn=["tia_post"], deck=deck)
+
+
+def test_unterminated_subcircuit_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no .ends"):
+        source_of(tmp_path, ".subckt tia_post inp inn\nX0 outn inp tail vss nfet\n", drawn=["tia_post"])
+
+
+# the text and the drawn blocks
+
+def test_sheet_says_which_blocks_are_drawn(tmp_path):
+    text = " ".join(sheet(tmp_path).split("## Specification rows", 1)[1].split("|", 1)[0].split())
+    assert "tia_input, tia_post, tia_buffer and offset_loop are drawn" in text
+    assert "bias, idac and comparator are schematic netlists" in text
+    assert "tia_input is simulated" not in text and "extracted core" not in text
+
+
+def test_drawn_block_rows_at_every_corner(tmp_path):
+    text = sheet(tmp_path)
+    section = text.split("## Drawn blocks\n", 1)[1]
+    assert table_row(section, "tia_post") == ["tia_post", "post_stage_bandwidth", "≥ 600 MHz", "2221", "2592",
+                                              "tia_post extracted", "met"]
+    assert table_row(section, "offset_loop")[1:7] == ["loop_phase_margin", "≥ 60 deg", "84.6", "81.8",
+                                                      "offset_loop extracted", "met"]
+    assert "commit abc1234 on 2026-12-21" in section
+
+
+def test_drawn_block_area_wiring_and_picture(tmp_path):
+    section = sheet(tmp_path).split("## Drawn blocks\n", 1)[1]
+    rows = [line for line in section.splitlines() if line.startswith("| tia_post | 1783")]
+    assert rows == ["| tia_post | 1783 | 101 |"]
+    assert "| offset_loop | 65381 | 413 |" in section
+    assert "![Layout of tia_input](layout.png)" in section
+    assert "![Layout of tia_buffer](layout_tia_buffer.png)" in section
+
+
+def test_given_block_list(tmp_path):
+    text = sheet(tmp_path, drawn=["tia_input", "tia_post"])
+    assert "tia_input and tia_post are drawn" in text
+    assert "bias, tia_buffer, offset_loop, idac and comparator are schematic netlists" in text
+    assert "layout_tia_buffer.png" not in text
+    with pytest.raises(MeasureError, match="idac is not a drawn block"):
+        sheet(tmp_path / "other", drawn=["tia_input", "idac"])
+
+
+def block_runs(tmp_path):
+    runs = tmp_path / "blocks"
+    shutil.copytree(CASE / "blocks", runs)
+    return runs
+
+
+def test_missing_drawn_block_folder_fails(tmp_path):
+    runs = block_runs(tmp_path)
+    shutil.rmtree(runs / "tia_buffer")
+    with pytest.raises(MeasureError, match="no sign-off run folder .*tia_buffer"):
+        sheet(tmp_path, runs=runs)
+
+
+@pytest.mark.parametrize("name", ["spec/values.csv", "spec/table.md", "report.json"])
+def test_missing_drawn_block_file_fails(tmp_path, name):
+    runs = block_runs(tmp_path)
+    (runs / "offset_loop" / name).unlink()
+    with pytest.raises(MeasureError, match="offset_loop"):
+        sheet(tmp_path, runs=runs)
+
+
+@pytest.mark.parametrize("figure", ["tia_post.area_um2", "tia_post.wiring_fF"])
+def test_missing_drawn_block_figure_fails(tmp_path, figure):
+    runs = block_runs(tmp_path)
+    report = runs / "tia_post" / "report.json"
+    data = json.loads(report.read_text())
+    del data["figures"][figure]
+    report.write_text(json.dumps(data))
+    with pytest.raises(MeasureError, match=f"no figure {figure}"):
+        sheet(tmp_path, runs=runs)
+
+
+def test_garbled_report_fails(tmp_path):
+    runs = block_runs(tmp_path)
+    (runs / "tia_post" / "report.json").write_text('{"figures": {"tia_post.area_um2": 1783,')
+    with pytest.raises(MeasureError, match="not a sign-off report"):
+        sheet(tmp_path, runs=runs)
+
+
+def test_drawn_block_row_missing_at_a_corner_fails(tmp_path):
+    runs = block_runs(tmp_path)
+    values = runs / "tia_input" / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if ",ff_hot," not in line) + "\n")
+    with pytest.raises(MeasureError, match="input_stage_bandwidth has no figure at ff_hot"):
+        sheet(tmp_path, runs=runs)
+
+
+def test_missing_layout_picture_fails(tmp_path):
+    folder = pictures(tmp_path, ["tia_input", "tia_post", "offset_loop"])
+    with pytest.raises(MeasureError, match="layout_tia_buffer.png"):
+        sheet(tmp_path, pictures_folder=folder)
+
+
+def test_missing_selftest_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="make selftest-low"):
+        sheet(tmp_path, selftest_low=tmp_path / "none.md")
 
 
 # overload record
@@ -253,7 +427,8 @@ def write_run(sweep, corner, amplitude, width=None, z_ohm=2760.0, level_mv=140.0
     name = f"{corner}_{amplitude}ua"
     folder = sweep / name / "spec" / "overload" / name
     folder.mkdir(parents=True)
-    shutil.copy(CASE / "spec" / "ac" / "tt" / "cells.spice", folder / "cells.spice")
+    for netlist in ("cells.spice", "run.sp"):
+        shutil.copy(CASE / "spec" / "ac" / "tt" / netlist, folder / netlist)
     (folder / "run.log").write_text(f"z_ohm = {z_ohm}\nx_ua = {amplitude}\n")
     if width is None:
         return folder
@@ -271,7 +446,7 @@ def test_overload_record(tmp_path):
     for corner, widths in (("ss_cold", [0.99, 0.7, 0.4]), ("ff_hot", [1.0, 0.9, 0.8])):
         for amplitude, width in zip((400, 800, 1200), widths):
             write_run(sweep, corner, amplitude, width)
-    text = datasheet.overload_record(sweep, ["ss_cold", "ff_hot"], [400, 800, 1200], "abc1234", "2026-12-21")
+    text = datasheet.overload_record(sweep, ["ss_cold", "ff_hot"], [400, 800, 1200], "abc1234", "2026-12-21", DRAWN)
     assert table_row(text, "ss_cold", "Overload")[1:3] == ["800", "+3.3"]
     assert table_row(text, "ff_hot", "Overload")[1:3] == ["≥ 1200", "≥ +5.1"]
     levels = [line for line in text.splitlines() if line.startswith("| ss_cold | 140 |")]
@@ -286,7 +461,7 @@ def test_overload_record_keeps_failures(tmp_path):
     write_run(sweep, "ss_cold", 400, 0.99)
     write_run(sweep, "ss_cold", 800)
     (sweep / "ss_cold.closed").write_text("800\n")
-    text = datasheet.overload_record(sweep, ["ss_cold"], [400, 800, 1200], "abc1234", "2026-12-21")
+    text = datasheet.overload_record(sweep, ["ss_cold"], [400, 800, 1200], "abc1234", "2026-12-21", DRAWN)
     assert "| ss_cold | 800 | +3.3 | | | | | failed: " in text
     assert "| ss_cold | 1200 | +5.1 | | | | | not run, the corner stopped at 800 uA |" in text
     assert table_row(text, "ss_cold", "Overload")[1] == "400"
@@ -296,7 +471,7 @@ def test_overload_run_missing_without_reason_fails(tmp_path):
     sweep = tmp_path / "overload"
     write_run(sweep, "ss_cold", 400, 0.99)
     with pytest.raises(MeasureError, match="no run"):
-        datasheet.overload_record(sweep, ["ss_cold"], [400, 800], "abc1234", "2026-12-21")
+        datasheet.overload_record(sweep, ["ss_cold"], [400, 800], "abc1234", "2026-12-21", DRAWN)
 
 
 def test_overload_run_at_another_amplitude_fails(tmp_path):
@@ -304,7 +479,7 @@ def test_overload_run_at_another_amplitude_fails(tmp_path):
     folder = write_run(sweep, "ss_cold", 400, 0.99)
     (folder / "run.log").write_text("z_ohm = 2760\nx_ua = 800\n")
     with pytest.raises(MeasureError, match="not 400"):
-        datasheet.overload_record(sweep, ["ss_cold"], [400], "abc1234", "2026-12-21")
+        datasheet.overload_record(sweep, ["ss_cold"], [400], "abc1234", "2026-12-21", DRAWN)
 
 
 def test_make_datasheet_needs_the_run():
@@ -319,12 +494,12 @@ def test_figures_keep_three_significant_digits():
         ["0.300", "100", "993", "1233", "4.50", "-4.47", "0"]
 
 
-def test_overload_run_on_the_schematic_core_fails(tmp_path):
+def test_overload_run_on_a_schematic_block_fails(tmp_path):
     sweep = tmp_path / "overload"
     folder = write_run(sweep, "ss_cold", 400, 0.99)
-    (folder / "cells.spice").write_text(".subckt tia_input inp inn\nxm1a o1p inp tail vss nfet\n.ends\n")
-    with pytest.raises(MeasureError, match="schematic core"):
-        datasheet.overload_record(sweep, ["ss_cold"], [400], "abc1234", "2026-12-21")
+    shutil.copy(CASE / "netlists" / "post_schematic" / "cells.spice", folder / "cells.spice")
+    with pytest.raises(MeasureError, match="tia_input, tia_buffer and offset_loop extracted"):
+        datasheet.overload_record(sweep, ["ss_cold"], [400], "abc1234", "2026-12-21", DRAWN)
 
 
 def test_status_of_a_row_whose_words_hold_a_bar(tmp_path):

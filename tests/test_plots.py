@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -103,15 +105,39 @@ def test_curve_out_of_range_fails():
         panel.line([-1, 0], [60, 60], "#000000")
 
 
-def test_schematic_core_is_refused(tmp_path):
-    for corner in ("tt", "ff_hot"):
+def test_schematic_block_is_refused(tmp_path):
+    netlists = ROOT / "tests" / "cases" / "datasheet" / "netlists"
+    drawn = ["tia_input", "tia_post", "tia_buffer", "offset_loop"]
+    for corner, case in (("tt", ROOT / "tests" / "cases" / "datasheet" / "spec" / "ac" / "tt"), ("ff_hot", netlists / "post_schematic")):
         folder = tmp_path / "ac" / corner
         folder.mkdir(parents=True)
-        body = "xm1a o1p inp tail vss sky130_fd_pr__nfet_01v8\n" if corner == "ff_hot" else "X0 o1p inp tail vss sky130_fd_pr__nfet_01v8\n"
-        (folder / "cells.spice").write_text(".subckt tia_input inp inn\n" + body + ".ends\n")
-    plots.check_extracted(tmp_path, "ac", ["tt"])
-    with pytest.raises(MeasureError, match="ff_hot"):
-        plots.check_extracted(tmp_path, "ac", ["tt", "ff_hot"])
+        for name in ("cells.spice", "run.sp"):
+            shutil.copy(case / name, folder / name)
+    plots.check_extracted(tmp_path, "ac", ["tt"], drawn)
+    with pytest.raises(MeasureError, match="ff_hot ran with tia_input, tia_buffer and offset_loop extracted"):
+        plots.check_extracted(tmp_path, "ac", ["tt", "ff_hot"], drawn)
+
+
+def test_missing_drawn_block_is_refused(tmp_path):
+    folder = tmp_path / "ac" / "tt"
+    folder.mkdir(parents=True)
+    for name in ("cells.spice", "run.sp"):
+        shutil.copy(ROOT / "tests" / "cases" / "datasheet" / "netlists" / "post_missing" / name, folder / name)
+    with pytest.raises(MeasureError, match="tia_post"):
+        plots.check_extracted(tmp_path, "ac", ["tt"], ["tia_input", "tia_post", "tia_buffer", "offset_loop"])
+
+
+def run_plots(tmp_path, config):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "plots.py"), "--spec", str(tmp_path), "--run", "test",
+                           "--config", str(config), "--out", str(tmp_path / "plots")], capture_output=True, text=True)
+
+
+def test_command_reads_the_drawn_blocks_of_its_configuration(tmp_path):
+    cases = ROOT / "tests" / "cases" / "datasheet"
+    done = run_plots(tmp_path, cases / "config.toml")
+    assert done.returncode == 1 and "no run folder for bench ac at tt" in done.stdout
+    done = run_plots(tmp_path, cases / "tia_post.toml")
+    assert done.returncode == 1 and "has no drawn block" in done.stdout
 
 
 def test_ticks():

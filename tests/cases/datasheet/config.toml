@@ -1,3 +1,27 @@
+[library]
+cells = ["bias", "tia_input", "tia_post", "tia_buffer", "offset_loop", "idac", "comparator"]
+schematic = "spice/{cell}.sp"
+
+[[cell]]
+name = "tia_input"
+layout = "build/layout/tia_input.gds"
+extracted = "build/extracted/tia_input_merged.spice"
+
+[[cell]]
+name = "tia_post"
+layout = "build/layout/tia_post.gds"
+extracted = "build/extracted/tia_post_merged.spice"
+
+[[cell]]
+name = "tia_buffer"
+layout = "build/layout/tia_buffer.gds"
+extracted = "build/extracted/tia_buffer_merged.spice"
+
+[[cell]]
+name = "offset_loop"
+layout = "build/layout/offset_loop.gds"
+extracted = "build/extracted/offset_loop_merged.spice"
+
 [[corner]]
 name = "tt"
 process = "tt"

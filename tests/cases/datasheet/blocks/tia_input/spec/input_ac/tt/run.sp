@@ -1,0 +1,32 @@
+input_ac bench of tia_input
+.option seed=1
+.include cells.spice
+* bias
+.subckt bias iref vbn ibin ibota ibdac vdd vss
+xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4
+.ends bias
+
+* tia_post
+.subckt tia_post inp inn outp outn vbn vdd vss
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=154.8 l=0.3 nf=43
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=77.94 l=0.5 nf=18
+.ends tia_post
+
+* tia_buffer
+.subckt tia_buffer inp inn outp outn vbn vdd vss
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.3 nf=60
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=40
+.ends tia_buffer
+
+* offset_loop
+.subckt offset_loop outp outn snkp snkn test ibota vdd vss
+xb0 nb ibota vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
+xm1 nd outp tailota vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
+.ends offset_loop
+
+xbias iref vbn ibin ibota ibdac vdd 0 bias
+xin inp inn inp inn o1p o1n snkp snkn ibin vdd 0 tia_input
+xpost o1p o1n o2p o2n vbn vdd 0 tia_post
+xbuf o2p o2n outp outn vbn vdd 0 tia_buffer
+xloop outp outn snkp snkn test ibota vdd 0 offset_loop
+.end
