@@ -142,12 +142,15 @@ selftest-low: tools rtl layout extract
 	exit $$status
 
 # the run folder holds neither its commit nor its date, so both are given
-SPEC ?= build/signoff/pyrtia/spec
+RUNS ?= build/signoff
+SPEC ?= $(RUNS)/pyrtia/spec
 
 datasheet:
 	@test -n "$(RUN_COMMIT)" -a -n "$(RUN_DATE)" || { echo "error: give RUN_COMMIT and RUN_DATE of the sign-off run in $(SPEC)"; exit 1; }
-	python3 scripts/plots.py --spec $(SPEC) --run "sign-off run of commit $(RUN_COMMIT), $(RUN_DATE)" --out doc/plots
-	python3 scripts/datasheet.py sheet --spec $(SPEC) --commit $(RUN_COMMIT) --date $(RUN_DATE) --out doc/datasheet.md
+	$(MAKE) layout-png
+	python3 scripts/plots.py --spec $(SPEC) --config signoff/pyrtia.toml --run "sign-off run of commit $(RUN_COMMIT), $(RUN_DATE)" --out doc/plots
+	python3 scripts/datasheet.py sheet --spec $(SPEC) --config signoff/pyrtia.toml --runs $(RUNS) \
+		--pictures doc --commit $(RUN_COMMIT) --date $(RUN_DATE) --out doc/datasheet.md
 
 prbs:
 	python3 scripts/prbs.py --out benches/prbs7.inc

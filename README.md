@@ -138,7 +138,7 @@ The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Pytho
 | `make extract` | each drawn block's extraction through `signoff extract`, with its fingers merged and dummies dropped by scripts/merge_fingers.py |
 | `make flow` | the sequencer through the OpenROAD flow alone (flow/run.sh) |
 | `make overload-sweep` | the overload bench over amplitudes at ss_cold and ff_hot (sweeps/overload.toml), outside CI, recorded in doc/overload.md |
-| `make datasheet RUN_COMMIT=... RUN_DATE=...` | doc/datasheet.md and doc/plots/ from the last sign-off run under build/signoff |
+| `make datasheet RUN_COMMIT=... RUN_DATE=...` | the layout pictures (make layout-png), then doc/plots/ and doc/datasheet.md from the last sign-off run under build/signoff, with the runs of each drawn block's own configuration |
 | `make offset-split` | the open-loop offset split by block (sweeps/offset_split.toml, tt and ff_hot), outside CI |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (sweeps/crossings.toml), outside CI, recorded in doc/crossings.md |
 
