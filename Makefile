@@ -88,7 +88,7 @@ offset-split: tools
 	exit $$status
 
 CROSSINGS := ss_cold_high ff_hot_low ss_rlow ff_rhigh
-CROSSING_BENCHES := ac dcshift stab startup comparator offset
+CROSSING_BENCHES := ac dcshift stab startup comparator comparator_timing offset
 
 crossings: tools layout extract
 	@mkdir -p build/crossings

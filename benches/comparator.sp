@@ -38,39 +38,33 @@ set vhalf = "$&vhalf"
 set vtrip = "$&vtrip"
 
 * threshold search with swap low, then high
-* swap low is searched to 1.2 uV, so that the decision time can be taken 10 uV above it
 save v(q)
 foreach order 0 1
   alterparam sw = $order
   set low = -20e-3
   set high = 20e-3
-  set step = 0
-  repeat 15
-    let next = $step + 1
-    set step = "$&next"
-    if $order eq 0 | $step le 11
-      let mid = ($low + $high) / 2
-      set mid = "$&mid"
-      alterparam vd = $mid
-      reset
-      tran 20p 20n
-      let qlast = -1
-      meas tran qlast find v(q) at=19n
-      if qlast lt -0.5
-        let count = $failed + 1
-        set failed = "$&count"
-      end
-      let decision = qlast gt $vhalf
-      if $order eq 1
-        let decision = qlast lt $vhalf
-      end
-      if decision
-        set high = $mid
-      else
-        set low = $mid
-      end
-      destroy all
+  repeat 11
+    let mid = ($low + $high) / 2
+    set mid = "$&mid"
+    alterparam vd = $mid
+    reset
+    tran 20p 20n
+    let qlast = -1
+    meas tran qlast find v(q) at=19n
+    if qlast lt -0.5
+      let count = $failed + 1
+      set failed = "$&count"
     end
+    let decision = qlast gt $vhalf
+    if $order eq 1
+      let decision = qlast lt $vhalf
+    end
+    if decision
+      set high = $mid
+    else
+      set low = $mid
+    end
+    destroy all
   end
   let threshold = ($low + $high) / 2
   if abs(threshold) gt 19.9e-3
@@ -79,33 +73,6 @@ foreach order 0 1
   end
   set threshold$order = "$&threshold"
 end
-
-* decision 10 uV above the threshold, after one 10 mV below it
-* the sequencer takes q at the next falling edge, so the margin is the time left until then
-alterparam sw = 0
-alterparam vsq = 10e-3
-let vd_slow = $threshold0 + 10e-6 - 5e-3
-set vd_slow = "$&vd_slow"
-alterparam vd = $vd_slow
-reset
-save v(q) v(clk)
-tran 5p 26n
-let tdecide = -1
-let tdeciding = -1
-let tsample = -1
-meas tran tdecide trig v(clk) val=$vhalf fall=2 targ v(q) val=$vhalf rise=last
-meas tran tdeciding when v(clk)=$vhalf fall=2
-meas tran tsample when v(clk)=$vhalf fall=3
-if tdecide le 0 | tdeciding lt 0 | tsample lt 0
-  let count = $failed + 1
-  set failed = "$&count"
-  let margin = -1
-else
-  let margin = tsample - tdeciding - tdecide
-end
-set tdecide = "$&tdecide"
-set margin = "$&margin"
-destroy all
 
 * decisions alternating 5 mV either side of the threshold
 alterparam sw = 0
@@ -162,8 +129,6 @@ end
 let offset_mv = $threshold0 * 1e3
 let offset_swap_mv = $threshold1 * 1e3
 let residual_mv = ($threshold0 + $threshold1) / 2 * 1e3
-let decision_ns = $tdecide * 1e9
-let sample_margin_ns = $margin * 1e9
 let delay_ps = $delay * 1e12
 let kick_mv = $kick * 1e3
 let kick_cm_mv = $kick_cm * 1e3
@@ -172,8 +137,6 @@ let noise_estimate_mv = noise_rms * 1e3
 echo "offset_mv = $&offset_mv"
 echo "offset_swap_mv = $&offset_swap_mv"
 echo "residual_mv = $&residual_mv"
-echo "decision_ns = $&decision_ns"
-echo "sample_margin_ns = $&sample_margin_ns"
 echo "delay_ps = $&delay_ps"
 echo "kick_mv = $&kick_mv"
 echo "kick_cm_mv = $&kick_cm_mv"
