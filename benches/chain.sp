@@ -27,8 +27,9 @@ vfc0 fc0 0 0
 save outp outn test done pass code3 code2 code1 code0
 
 * icarus runs once a process, so the transient is the only analysis
-* one run takes one step limit, so the data record shares the test mode 20 ps
-tran 20p 1.2u 0 20p
+* one run takes one step limit, so the data record and the self-test share 50 ps, which gave the bit
+* errors, eye width, code and pass flag of a 20 ps run at tt, ss_cold and ff_hot
+tran 50p 1.2u 0 50p
 wrdata eye.dat v(outp)-v(outn)
 meas tran test_data max v(test) from=1n to=120n
 meas tran done_end find v(done) at=1.19u

@@ -1,8 +1,9 @@
-* PRBS7 record in receive mode at the amplitude the including deck sets
+* PRBS7 record in receive mode at the amplitude and step limit the including deck sets
 .include ../spice/rx_top.sp
 .include receiver.inc
 .include prbs7.inc
 .csparam x_ua={amplitude*1e6}
+.csparam step_limit={record_step}
 
 * photocurrents, antiphase about their mean
 gpdp vdd inp patp 0 {amplitude}
@@ -26,6 +27,6 @@ ac lin 1 10meg 10meg
 let z = mag(v(outp) - v(outn))
 echo "z_ohm = $&z"
 echo "x_ua = $&x_ua"
-tran 5p 119n 0 5p
+tran $&step_limit 119n 0 $&step_limit
 wrdata eye.dat v(outp)-v(outn)
 .endc

@@ -31,7 +31,7 @@ save outp outn done pass code3 code2 code1 code0
 
 * icarus runs once a process, so the transient is the only analysis
 * no data record here, so the step limit only has to resolve the 100 ps clock edges and the comparator's decisions
-tran 50p 1.69u 0 50p
+tran 100p 1.69u 0 100p
 wrdata stair.dat v(outp)-v(outn)
 meas tran done_end find v(done) at=0.99u
 meas tran pass_end find v(pass) at=0.99u

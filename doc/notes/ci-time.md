@@ -88,3 +88,70 @@ scripts/bench_times.py gives the CPU minutes of each bench and fault of a sign-o
 | all | 186 | 105 | |
 
 The test-mode runs here took 38.9 CPU minutes at 20 ps against 48.4 in the sign-off run, whose spans count the waits of a full machine, so the selftest bench may take up to 21 minutes there, and the benches about 110. The planted faults come to about 8.5 CPU minutes: the buffer fault's five runs of `model` took 1.7 minutes, the logic fault took 6.5 in the sign-off run of 97edacc, and the dcshift fault 0.3. The whole run has not been timed since these changes.
+
+## After the signal path and the loop were drawn
+
+### What failed
+
+The first sign-off run with tia_post, tia_buffer and offset_loop drawn (`.ci/run` in a clean clone of commit 9ba58f1 with an empty HOME, 2026-12-21) took 26.5 minutes of wall time, but 146.9 CPU minutes of benches against 120 (5.2 of planted faults). The transient benches had slowed by about half: a chain run took 8.4 minutes at 20 ps and a selftest run 5.9 minutes at 50 ps.
+
+### Cause
+
+The offset loop's extraction. The eye bench at tt took 118 CPU seconds with the four drawn blocks extracted, 83 s with offset_loop alone on its schematic and 81 s with every block on its schematic, one run a process. The extraction has the schematic's 98 nodes and 126 devices and adds 623 wiring capacitors, and the time follows the coupling capacitors among its resistor strings, the integrator and vref nodes and the control nodes: scratch copies of the extraction without the capacitors on int and vref, on the string nodes, or on ctl, test, mir and tail gave 85, 80 and 83 s. Those copies were diagnostics only, and the receiver benches simulate the whole merged extraction.
+
+### Fix
+
+Three decks changed their step limit and one bench was split. Each pair of runs below was made with `signoff sim signoff/pyrtia.toml BENCH --corner C -j 1`, one corner a process, on 2026-12-21, with the four drawn blocks from their merged extractions: the slower step from the sign-off run of 9ba58f1, the faster one from a scratch copy of the same commit with only the step changed. CPU minutes of the slower step are the spans of that run (eight runs on eight cores), those of the faster one the user time of the command.
+
+The chain deck steps at 50 ps. Its data record of 800 ps bits needs no finer step than its self-test, and the row it holds is the bit count.
+
+| corner | step | bit errors | eye width (UI) | best phase (ps) | code | pass | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 20 ps | 0 | 0.9875 | 780 | 7 | set | 8.3 |
+| tt | 50 ps | 0 | 0.9875 | 780 | 7 | set | 3.8 |
+| ss_cold | 20 ps | 0 | 1 | 790 | 7 | set | 8.3 |
+| ss_cold | 50 ps | 0 | 1 | 780 | 7 | set | 3.8 |
+| ff_hot | 20 ps | 0 | 0.9875 | 780 | 7 | set | 8.3 |
+| ff_hot | 50 ps | 0 | 0.9875 | 770 | 7 | set | 3.9 |
+
+The code bits, done and pass levels and the bit counts are equal. The best sampling phase moved by one 10 ps step of the eye script's phase grid at ss_cold and ff_hot, a change of 1.3 % in a figure that no row reads. The largest level of test during the data, a check that it stays low, moved by 0.5 % (24.4 against 24.6 µV at ss_cold). ss_hot and ff_cold were not run at 50 ps before the change.
+
+The selftest deck steps at 100 ps.
+
+| corner | step | code | pass | zero crossing (code) | code error (LSB) | tester gain (kΩ) | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 50 ps | 4 | set | 4.89999 | 0.399987 | 2.10892 | 5.9 |
+| tt | 100 ps | 4 | set | 4.9001 | 0.40008 | 2.1091 | 4.6 |
+| ss_cold | 50 ps | 4 | set | 4.82009 | 0.320085 | 2.10423 | 5.9 |
+| ss_cold | 100 ps | 4 | set | 4.8202 | 0.3202 | 2.1044 | 4.5 |
+| ss_hot | 50 ps | 4 | set | 4.65501 | 0.155015 | 1.96404 | 5.9 |
+| ss_hot | 100 ps | 4 | set | 4.6552 | 0.15517 | 1.9643 | 4.5 |
+| ff_cold | 50 ps | 5 | set | 5.17982 | 0.320176 | 2.69923 | 5.9 |
+| ff_cold | 100 ps | 5 | set | 5.1799 | 0.32012 | 2.699 | 4.9 |
+| ff_hot | 50 ps | 5 | set | 4.98827 | 0.511728 | 1.86929 | 5.9 |
+| ff_hot | 100 ps | 5 | set | 4.9881 | 0.51191 | 1.8692 | 4.8 |
+
+Every printed figure is within 0.1 %, and the code bits, done and pass levels and staircase steps are equal.
+
+The eye bench's record steps at 10 ps. The overload bench keeps 5 ps, since at 10 ps its eye width moved by one step of the 10 ps phase grid at ss_cold and ff_hot (1 against 0.9875 UI), which is a change of 1.25 % in the figure of horizontal_eye.
+
+| corner | bench | step | vertical eye (%) | width (UI) | best phase (ps) | bit errors | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | eye | 5 ps | 97.771 | 0.9875 | 790 | 0 | 1.9 |
+| tt | eye | 10 ps | 97.769 | 0.9875 | 790 | 0 | 1.2 |
+| ss_cold | eye | 5 ps | 94.813 | 1 | 800 | 0 | 1.9 |
+| ss_cold | eye | 10 ps | 94.808 | 1 | 800 | 0 | 1.1 |
+| ss_hot | eye | 5 ps | 97.394 | 0.9875 | 760 | 0 | 1.9 |
+| ss_hot | eye | 10 ps | 97.393 | 0.9875 | 760 | 0 | 1.2 |
+| ff_cold | eye | 5 ps | 97.023 | 1 | 780 | 0 | 1.9 |
+| ff_cold | eye | 10 ps | 97.020 | 1 | 780 | 0 | 1.1 |
+| ff_hot | eye | 5 ps | 99.004 | 1 | 790 | 0 | 1.9 |
+| ff_hot | eye | 10 ps | 99.002 | 1 | 790 | 0 | 1.1 |
+| ss_cold | overload | 5 ps | 10.484 | 0.9875 | 800 | 0 | |
+| ss_cold | overload | 10 ps | 10.484 | 1 | 800 | 0 | |
+| ff_hot | overload | 5 ps | 27.457 | 1 | 810 | 0 | |
+| ff_hot | overload | 10 ps | 27.455 | 0.9875 | 810 | 0 | |
+
+The comparator's decision time moved into a nominal bench of its own, comparator_timing, at every corner, so the 30 mismatch samples of the comparator bench at ff_hot run the offset search alone, with 11 steps in each order as before. The decision time and its margin are the same as in the combined bench (4.4639 and 5.5361 ns at ss_cold).
+
+The sign-off run after these changes is given in the README with its CPU minutes.
