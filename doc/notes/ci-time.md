@@ -101,7 +101,7 @@ The offset loop's extraction. The eye bench at tt took 118 CPU seconds with the 
 
 ### Fix
 
-Three decks changed their step limit and one bench was split. Each pair of runs below was made with `signoff sim signoff/pyrtia.toml BENCH --corner C -j 1`, one corner a process, on 2026-12-21, with the four drawn blocks from their merged extractions: the slower step from the sign-off run of 9ba58f1, the faster one from a scratch copy of the same commit with only the step changed. CPU minutes of the slower step are the spans of that run (eight runs on eight cores), those of the faster one the user time of the command.
+Three decks changed their step limit and one bench was split. Each pair of runs below was made with `signoff sim signoff/pyrtia.toml BENCH --corner C -j 1`, one corner a process, on 2026-12-21, with the four drawn blocks from their merged extractions: the slower step from the sign-off run of 9ba58f1, the faster one from a scratch copy of the same commit with only the step changed. CPU minutes of the slower step are the mean over the bench's five runs in that sign-off run, from scripts/bench_times.py (eight runs on eight cores), and those of the faster step the user time of each command.
 
 The chain deck steps at 50 ps. Its data record of 800 ps bits needs no finer step than its self-test, and the row it holds is the bit count.
 
@@ -120,15 +120,15 @@ The selftest deck steps at 100 ps.
 
 | corner | step | code | pass | zero crossing (code) | code error (LSB) | tester gain (kΩ) | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 50 ps | 4 | set | 4.89999 | 0.399987 | 2.10892 | 5.9 |
+| tt | 50 ps | 4 | set | 4.89999 | 0.399987 | 2.10892 | 5.7 |
 | tt | 100 ps | 4 | set | 4.9001 | 0.40008 | 2.1091 | 4.6 |
-| ss_cold | 50 ps | 4 | set | 4.82009 | 0.320085 | 2.10423 | 5.9 |
+| ss_cold | 50 ps | 4 | set | 4.82009 | 0.320085 | 2.10423 | 5.7 |
 | ss_cold | 100 ps | 4 | set | 4.8202 | 0.3202 | 2.1044 | 4.5 |
-| ss_hot | 50 ps | 4 | set | 4.65501 | 0.155015 | 1.96404 | 5.9 |
+| ss_hot | 50 ps | 4 | set | 4.65501 | 0.155015 | 1.96404 | 5.7 |
 | ss_hot | 100 ps | 4 | set | 4.6552 | 0.15517 | 1.9643 | 4.5 |
-| ff_cold | 50 ps | 5 | set | 5.17982 | 0.320176 | 2.69923 | 5.9 |
+| ff_cold | 50 ps | 5 | set | 5.17982 | 0.320176 | 2.69923 | 5.7 |
 | ff_cold | 100 ps | 5 | set | 5.1799 | 0.32012 | 2.699 | 4.9 |
-| ff_hot | 50 ps | 5 | set | 4.98827 | 0.511728 | 1.86929 | 5.9 |
+| ff_hot | 50 ps | 5 | set | 4.98827 | 0.511728 | 1.86929 | 5.7 |
 | ff_hot | 100 ps | 5 | set | 4.9881 | 0.51191 | 1.8692 | 4.8 |
 
 Every printed figure is within 0.1 %, and the code bits, done and pass levels and staircase steps are equal.
