@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand, and the first complete circuit was reviewed once more after its sign-off run. Every finding below was folded into the design or is listed in signoff/pending. The last column names the run that covers the finding and what that run showed. Unless another run is named, figures come from the sign-off run that ``make test`` makes (``signoff run`` on signoff/pyrtia.toml and signoff/tia_input.toml, five corners, tia_input extracted from its layout in every row, with its parallel fingers merged), in a clean clone of commit 97edacc on 2026-12-21. Figures named as a scratch run come from block simulations outside the configuration, with the bench and corner given.
+The plan was reviewed twice before any circuit existed, by reading the specification and the plan and working concrete cases through them by hand, and the first complete circuit was reviewed once more after its sign-off run. Every finding below was folded into the design or is listed in signoff/pending. The last column names the run that covers the finding and what that run showed. Unless another run is named, the figures of the first three tables come from the sign-off run that ``make test`` makes (``signoff run`` on signoff/pyrtia.toml and signoff/tia_input.toml, five corners, tia_input extracted from its layout in every row, with its parallel fingers merged), in a clean clone of commit 97edacc on 2026-12-21, and those of the fourth table from the sign-off run of commit 772e6f6 on 2026-12-21, with tia_input, tia_post, tia_buffer and offset_loop extracted in every receiver row. Figures named as a scratch run come from block simulations outside the configuration, with the bench and corner given.
 
 First review
 ------------
@@ -171,3 +171,53 @@ Review of the first circuit
      - minor
      - The stretch row power_corners on the power bench at every corner.
      - power bench: 16.4 mW at tt, 10.1 mW (ss_cold) to 25.6 mW (ff_hot) over the corners, after the buffer tail was drawn at 5.2 mA (doc/notes/power-corners.md).
+
+Review of the drawn core, model, logic flow and datasheet
+---------------------------------------------------------
+
+The sign-off run of f2849eb was repeated on a clean clone and its netlists, layout, fault patches, pending list, README, datasheet and waveforms were read, further cases were simulated on the extracted core, and the new plan sections (every block drawn, CI time, the limiting-amplifier version) went to one more reviewer. V1 to V3 belong to the limiting-amplifier version, which is not built yet, and are listed with it in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The sign-off run took 35 minutes against the 30 that CI aims at: 186 CPU minutes of benches and 28 of planted faults, most of it in the two co-simulated test-mode decks at a 20 ps step and in the model bench rerun at every corner by the buffer fault.
+     - serious
+     - The selftest deck steps at 50 ps, which resolves the comparator's 100 MHz decisions (every printed figure within 0.065 percent of the 20 ps run at every corner, codes and pass flags equal, doc/notes/ci-time.md). The stretch row selftest_accuracy_low moved to ``make selftest-low`` (doc/selftest-low.md). The model bench was split into ``model`` (gain, poles and sine sweep) and ``model_records`` (noise fit and PRBS records), so the buffer fault reruns the short one. Every drawn block is simulated from its merged extraction.
+     - The sign-off run of 772e6f6 (``.ci/run`` in a clean clone, empty HOME): 21.5 minutes of wall time, 107.4 CPU minutes of benches over the five configurations and 5.6 of planted faults. The first run with every block drawn (9ba58f1) had taken 146.9 CPU minutes, because the offset loop's extraction slows every transient by about half; the chain deck at 50 ps, the selftest deck at 100 ps, the eye record at 10 ps and a nominal bench of its own for the comparator's decision time brought it down, each changed deck within 0.1 percent of its slower run but for one 10 ps step of the chain's best sampling phase at two corners (doc/notes/ci-time.md).
+   * - U2
+     - Only tia_input was drawn, so no receiver row was extracted in signoff's words and a user could not place the other blocks.
+     - serious
+     - tia_post, tia_buffer and offset_loop are drawn by their own Magic scripts, each with its configuration of kind analog and locked row, and every receiver run simulates the four drawn blocks from their merged extractions. bias, idac and comparator are not drawn yet, so signoff still labels every receiver row schematic (signoff/pending, extracted-label).
+     - SIGNOFF PASS on signoff/tia_input.toml, tia_post.toml, tia_buffer.toml and offset_loop.toml (drc, lvs, pex and each row at five corners): input_stage_bandwidth 989 MHz (ss_hot), post_stage_bandwidth 1877 MHz (ss_hot), buffer_stage_bandwidth 98 GHz (ff_cold), loop_phase_margin 81.5 degrees (ff_cold). extracted-runs: 216 of 216 receiver runs used each of the four merged extractions. The planted layout fault tests/faults/column_strap_short.patch is caught by lvs.
+   * - U3
+     - The comparator bench printed an offset in LSB from a typed-in chain transimpedance.
+     - minor
+     - The LSB figure is dropped from the comparator bench. The chain's own LSB at each corner is 2 uA times the tester's gain of the selftest bench.
+     - comparator bench at every corner: no LSB figure. The tester's gain of the selftest bench is 1.87 to 2.70 kohm over the corners, so the LSB is 3.7 to 5.4 mV.
+   * - U4
+     - One microvolt above its threshold the comparator took 4.76 ns at ss_cold from the deciding falling edge, and the sequencer sampled q at the rising edge 5 ns after it.
+     - minor
+     - The sequencer takes q into a register at the next falling edge, a whole period after the deciding edge, and the comparator's SR latch holds q until then. The two outcomes of the flip check's first code are registered while a trial runs, so the half-period path from that register stays short (doc/notes/comparator-sampling-edge.md). The comparator bench prints the decision time 10 uV above its threshold and the margin to the sampling edge, held to 1 ns by the row comparator_sample_margin.
+     - comparator_timing bench at every corner: 10 uV above its threshold the comparator decides in 1.61 (ff_cold) to 4.49 ns (ss_hot) and leaves 5.51 to 8.39 ns before the sampling edge (row comparator_sample_margin, at least 1 ns). logic bench: 400 dies, 0 failed checks, reset test with no unknown output. flow: no violation, 0.484 ns of setup slack at the slow corner and 0.197 ns of hold slack at the fast one. chain bench: code 7, pass and no bit error at every corner. At the crossings the slowest decision is 4.49 ns at ss_rlow (doc/crossings.md).
+   * - U5
+     - About half of the linear chain's output noise power lies above 1 GHz, so the record sensitivity trails the specification's estimate by 1.3 to 1.6 dB.
+     - minor
+     - The limiting-amplifier version band-limits the receive path, and its record sensitivity from the model is its headline figure. It is not built yet (signoff/pending, limiting-amplifier).
+     - model_records bench: the specification's sensitivity estimate is -24.7 (ss_cold) to -23.2 dBm (ff_hot) and the model's record with the noise to 20 GHz needs -23.4 to -21.6 dBm, 1.3 to 1.6 dB more light.
+   * - V4
+     - Straps of the constant-gm stages were planned for the typical tail, and would run 49 percent over the 1 mA/um rule with the ff_hot tail in one side.
+     - serious
+     - Every strap of tia_post and tia_buffer is sized for its ff_hot tail in one side (8.1 mA and 3.2 mA), and so are the pair stripes and their vias (doc/notes/pair-stripe-current.md). The end contact of each buffer stripe stays above the kit's 0.36 mA per cut after two recorded attempts, which lost buffer gain, and is listed in signoff/pending.
+     - signoff/tia_buffer.toml and tia_post.toml: drc and lvs pass with every strap at 8 um for the buffer's 8.1 mA and its post-amplifier's 3.2 mA in one side, and the outputs carry 39.6 and 36.4 fF (of 40) and 13.1 and 14.8 fF (of 15). The stripe table of doc/notes/pair-stripe-current.md gives every metal and via within its rule and the end contacts of the buffer stripes at 0.40 and 0.46 mA against 0.36 mA per cut.
+   * - V5
+     - The CI plan counted 150 CPU minutes of benches and 5 of faults, against 186 and 28 measured.
+     - serious
+     - The plan is rebased on the measured run, with at most 120 CPU minutes of benches and 10 of faults, and scripts/bench_times.py gives each bench's CPU minutes from the run folder.
+     - The bench table of the README, from scripts/bench_times.py on the sign-off run of 772e6f6: 107.4 CPU minutes of benches and 5.6 of faults, 21.5 minutes of wall time.

@@ -20,64 +20,99 @@ The two sink currents are formed from one control current and twice a reference 
 
 ## Results
 
-Every figure below comes from one sign-off run, `make test` by .ci/run in a clean clone of commit 97edacc with an empty HOME, on 2026-12-21 (`signoff run` on signoff/pyrtia.toml and signoff/tia_input.toml, five corners, 30 fixed-seed mismatch samples where a row asks for them). Both configurations gave SIGNOFF PASS. tia_input is simulated from its drawn layout in every row that holds it, extracted with capacitance only, with its parallel fingers merged and its dummies dropped (see Drawn core), and the other blocks are schematic netlists with estimated wire loads. signoff's own table calls these rows "schematic" because the other blocks are, so `make test` checks each run's netlist for the extracted core (step extracted-runs). Rows from the model take its parameters from block simulations made by the same command at the same corner. doc/datasheet.md gives every row at every corner.
+Every figure below comes from one sign-off run, `make test` by .ci/run in a clean clone of commit 772e6f6 with an empty HOME, on 2026-12-21 (`signoff run` on every configuration in signoff/, five corners, 30 fixed-seed mismatch samples where a row asks for them). tia_input, tia_post, tia_buffer and offset_loop are simulated from their drawn layouts in every receiver run, extracted with capacitance only, with their parallel fingers merged and their dummies dropped (see Layout), and bias, idac and comparator are schematic netlists, with estimated wire loads between blocks. The column "same corner, schematic" gives the row at the worst corner of the drawn blocks with every block on its schematic, from `signoff sim signoff/pyrtia.toml BENCH --corner C --schematic` on the same commit, one bench at a time. The comparator benches and the flow hold no drawn block, so their runs are the same netlist in both. Drawing the blocks costs 9% of the bandwidth at ss_hot (903 to 824 MHz) and doubles the time to leave test mode at ss_hot (5.8 to 11.2 µs, within its 20 µs). The extracted loop adds 0.67 pF to vdd on its integrator and about 70 fF on each sink gate, and the slower exit was not traced further. Rows from the model take its parameters from block simulations made by the same command at the same corner. doc/datasheet.md gives every row at every corner.
 
-| row | limit | tt | worst (corner) | from | status |
+The four drawn blocks' configurations gave SIGNOFF PASS. signoff/pyrtia.toml gave SIGNOFF OPEN, since open_loop_offset misses its limit at ff_hot and stands in signoff/pending.
+
+| row | limit | tt | worst, drawn blocks (corner) | same corner, schematic | status |
 |---|---|---|---|---|---|
-| transimpedance | ≥ 60 dBohm | 66.4 | 65 (ff_hot) | extracted core | met |
-| bandwidth | ≥ 600 MHz | 1003 | 872 (ss_hot) | extracted core | met |
-| noise | ≤ 0.6 uA | 0.248 | 0.295 (ff_hot) | extracted core | met |
-| vertical_eye | ≥ 50 % | 97.7 | 94.7 (ss_cold) | extracted core | met |
-| offset | ±10 mV (3σ) | -4.94 / 4.39 | -5.3 (ff_hot) | extracted core, schematic mismatch | met |
-| dc_shift | ≤ 10 mV | 0.88 | 1.54 (ff_hot) | extracted core | met |
-| power | ≤ 27 mW | 16.4 | 16.4 (tt) | extracted core | met |
-| function_tt | ≤ 0 | 0 | 0 (tt) | extracted core | met |
-| function | ≤ 0 | 0 | 0 (every corner) | extracted core | met |
-| stability_input | ≥ 45 deg | 87 | 82 (ss_cold) | extracted core | met |
-| stability_offset | ≥ 60 deg | 85.5 | 83.6 (ff_cold) | extracted core | met |
-| startup | 90 to 110 % | 100 | 100 (tt) | extracted core | met |
-| model_bw | ≤ 10 % | 2.99 | 4.39 (ff_cold) | model against the chain's .ac | met |
-| logic_bench | ≤ 0 | 0 | 0 (tt) | sequencer around the model | met |
-| logic_reset | ≤ 0 | 0 | 0 (tt) | sequencer in Icarus | met |
-| flow_violations | ≤ 0 | 0 | 0 (tt) | routed sequencer | met |
-| flow_slack_slow | ≥ 0 ns | 0.876 | 0.876 (tt) | routed sequencer | met |
-| flow_slack_fast | ≥ 0 ns | 0.199 | 0.199 (tt) | routed sequencer | met |
-| selftest_accuracy | ≤ 1 LSB | 0.388 | 0.481 (ff_hot) | extracted core | met, stretch |
-| horizontal_eye | ≥ 0.6 UI | 1 | 0.988 (ss_hot) | extracted core | met, stretch |
-| open_loop_offset | ≤ 2.5 uA (σ) | 2.01 | 2.29 (ff_hot) | extracted core, schematic mismatch | met |
-| offset_loop_fu | 50 to 500 kHz | 168 | 115 (ss_hot) | extracted core | met |
-| selftest_accuracy_low | ≤ 1 LSB | 0.19 | 0.486 (ff_cold) | extracted core | met, stretch |
-| comparator_offset | ±6 mV (3σ) | – | 4.69 (ff_hot) | schematic | met |
-| tester_gain | ≥ 1 kohm | 2.11 | 1.87 (ff_hot) | extracted core | met |
-| comparator_measures | ≤ 0 (30 samples) | – | 0 (ff_hot) | schematic | met |
-| acquisition_powerup | ≤ 50 us | 24.5 | 42.5 (ss_cold) | extracted core | met |
-| acquisition_test_exit | ≤ 20 us | 4.03 | 5.81 (ss_hot) | extracted core | met |
-| power_corners | ≤ 27 mW | 16.4 | 25.6 (ff_hot) | extracted core | met, stretch |
-| model_bandwidth | ≥ 600 MHz | 1033 | 894 (ss_hot) | model | met |
-| model_noise | ≤ 10 % | 0.891 | 1 (ff_cold) | model against .noise to 20 GHz | met |
-| model_record_check | 5.4 to 6.6 | 5.97 | 5.95 (ff_cold) | model | met |
-| loop_margin | ≥ 50 mV | 293 | 81.6 (ss_cold) | extracted core | met |
-| input_stage_bandwidth | ≥ 600 MHz | 1165 | 1006 (ss_hot) | extracted core alone | met |
+| transimpedance | ≥ 60 dBohm | 66.4 | 65.0 (ff_hot) | 65.0 | met |
+| bandwidth | ≥ 600 MHz | 952 | 824 (ss_hot) | 903 | met |
+| noise | ≤ 0.6 uA | 0.251 | 0.296 (ff_hot) | 0.303 | met |
+| vertical_eye | ≥ 50 % | 97.8 | 94.8 (ss_cold) | 94.8 | met |
+| offset | ±10 mV | -4.72 / 4.12 | -5.22 (ff_hot) | -4.61 | met |
+| dc_shift | ≤ 10 mV | 0.906 | 1.55 (ff_hot) | 1.55 | met |
+| power | ≤ 27 mW | 16.4 | 16.4 (tt) | 16.4 | met |
+| function_tt | ≤ 0 | 0 | 0 (tt) | 0 | met |
+| function | ≤ 0 | 0 | 0 (tt) | 0 | met |
+| stability_input | ≥ 45 deg | 86.6 | 81.7 (ss_cold) | 82.2 | met |
+| stability_offset | ≥ 60 deg | 83.7 | 81.4 (ff_cold) | 83.4 | met |
+| startup | 90 to 110 % | 100 | 100 (tt) | 100 | met |
+| model_bw | ≤ 10 % | 3.04 | 4.11 (ff_cold) | 4.52 | met |
+| logic_bench | ≤ 0 | 0 | 0 (tt) | 0 | met |
+| logic_reset | ≤ 0 | 0 | 0 (tt) | 0 | met |
+| flow_violations | ≤ 0 | 0 | 0 (tt) | same netlist | met |
+| flow_slack_slow | ≥ 0 ns | 0.484 | 0.484 (tt) | same netlist | met |
+| flow_slack_fast | ≥ 0 ns | 0.197 | 0.197 (tt) | same netlist | met |
+| selftest_accuracy | ≤ 1 LSB | 0.4 | 0.512 (ff_hot) | 0.513 | met, stretch |
+| horizontal_eye | ≥ 0.6 UI | 1.00 | 0.988 (ss_cold) | 0.988 | met, stretch |
+| open_loop_offset | ≤ 2.5 uA | 2.24 | 2.59 (ff_hot) | 2.08 | missed, in signoff/pending |
+| loop_margin | ≥ 50 mV | 295 | 84.1 (ss_cold) | 84.1 | met |
+| offset_loop_fu | 50 to 500 kHz | 148 | 103 (ss_hot) | 114 | met |
+| comparator_offset | ±6 mV | – | 4.69 (ff_hot) | same netlist | met |
+| comparator_sample_margin | ≥ 1 ns | 7.29 | 5.51 (ss_hot) | same netlist | met |
+| comparator_timing_measures | ≤ 0 | 0 | 0 (tt) | same netlist | met |
+| tester_gain | ≥ 1 kohm | 2.11 | 1.87 (ff_hot) | 1.87 | met |
+| comparator_measures | ≤ 0 | – | 0 (ff_hot) | same netlist | met |
+| acquisition_powerup | ≤ 50 us | 24.7 | 44.3 (ss_cold) | 42.8 | met |
+| acquisition_test_exit | ≤ 20 us | 8.24 | 11.2 (ss_hot) | 5.79 | met |
+| power_corners | ≤ 27 mW | 16.4 | 25.6 (ff_hot) | 25.6 | met, stretch |
+| model_bandwidth | ≥ 600 MHz | 981 | 846 (ss_hot) | 927 | met |
+| model_noise | ≤ 10 % | 0.862 | 0.949 (ff_hot) | 0.978 | met |
+| model_record_check | 5.4 to 6.6 | 5.97 | 5.95 (ff_cold) | 5.94 | met |
 
-The rows open_loop_offset, offset_loop_fu, loop_margin, selftest_accuracy_low, comparator_offset, tester_gain, comparator_measures, acquisition_powerup, acquisition_test_exit, power_corners, model_bandwidth, model_noise and model_record_check are the project's own, and input_stage_bandwidth is the one row of the drawn core alone (signoff/tia_input.toml, the stage with the photodiode model at its inputs and tia_post as its load). Rows marked stretch gate nothing. The offset entries at tt are the two ends of the mean ± 3σ. open_loop_offset is the test-mode budget that keeps the self-test result inside its window, and loop_margin is the smallest drain-source voltage above saturation of the loop, DAC and core devices in the four dcshift cases. comparator_offset is run at ff_hot alone, where the LSB is smallest. The vertical eye is the smallest opening between ones and zeros at the best sampling phase, as a share of 2·X·|Z(10 MHz)| from the same bench. The horizontal eye is the widest range of phases at which every bit lies on its own side of zero. The acquisition rows are the times for the output to settle within 1 mV of its final value from power-up with a discharged integrator and after test mode is left, with 100 and 20 µA on the inputs in the worse order. model_bandwidth is the model's own bandwidth held to the specification's 600 MHz, so that a circuit slip that slows the chain fails a model row, since model_bw compares two figures of the same netlist. model_noise holds the noise of the model's record to the chain's .noise to 20 GHz, and model_record_check the Q of its second record, on which the record sensitivity rests.
+| row of a drawn block | limit | tt | worst (corner) | configuration |
+|---|---|---|---|---|
+| input_stage_bandwidth | ≥ 600 MHz | 1150 | 989 (ss_hot) | signoff/tia_input.toml, extracted stage alone |
+| post_stage_bandwidth | ≥ 600 MHz | 2220 | 1877 (ss_hot) | signoff/tia_post.toml, extracted stage alone |
+| buffer_stage_bandwidth | ≥ 600 MHz | 124395 | 98287 (ff_cold) | signoff/tia_buffer.toml, extracted stage alone |
+| loop_phase_margin | ≥ 60 deg | 83.7 | 81.5 (ff_cold) | signoff/offset_loop.toml, extracted loop around the whole chain |
 
-The sink and loop noise budget of the architecture (3 pA/√Hz per input at 100 MHz) is met at every corner but ff_hot, where it is 3.31 pA/√Hz. Three recorded attempts (doc/notes/sink-noise-budget.md) met it only with more sink degeneration, which took a control copy of the loop below the 50 mV saturation rule, so it stays in signoff/pending. The whole run took 35 minutes on 8 cores, which is also listed there against the 30 minutes that CI aims at.
+The rows open_loop_offset, offset_loop_fu, loop_margin, comparator_offset, comparator_sample_margin, comparator_timing_measures, tester_gain, comparator_measures, acquisition_powerup, acquisition_test_exit, power_corners, model_bandwidth, model_noise and model_record_check are the project's own, and each drawn block's configuration holds one locked row on that block alone. Rows marked stretch gate nothing. The offset entries at tt are the two ends of the mean ± 3σ. open_loop_offset is the test-mode budget that keeps the self-test result inside its window, and loop_margin is the smallest drain-source voltage above saturation of the loop, DAC and core devices in the four dcshift cases, read through reference devices at the drawn blocks' labelled nets. comparator_offset is run at ff_hot alone, where the LSB is smallest. comparator_sample_margin is the time from the comparator's decision 10 µV above its threshold to the falling edge at which the sequencer takes q. The vertical eye is the smallest opening between ones and zeros at the best sampling phase, as a share of 2·X·|Z(10 MHz)| from the same bench. The horizontal eye is the widest range of phases at which every bit lies on its own side of zero. The acquisition rows are the times for the output to settle within 1 mV of its final value from power-up with a discharged integrator and after test mode is left, with 100 and 20 µA on the inputs in the worse order. model_bandwidth is the model's own bandwidth held to the specification's 600 MHz, so that a circuit slip that slows the chain fails a model row, since model_bw compares two figures of the same netlist. model_noise holds the noise of the model's record to the chain's .noise to 20 GHz, and model_record_check the Q of its second record, on which the record sensitivity rests. The stretch row selftest_accuracy_low runs outside CI (`make selftest-low`, recorded in doc/selftest-low.md).
 
-## Drawn core
+open_loop_offset gives a sigma of 2.59 µA over signoff's 30 samples at ff_hot against 2.5 µA, and 2.02 to 2.29 µA at the other corners. With 150 samples at ff_hot the design gives 2.34 µA, and the three pairs of the signal path give 1.90 µA of it, bounded by the bandwidth and the drawn blocks' wiring budgets. Three recorded attempts are in doc/notes/open-loop-offset.md. The sink and loop noise budget of the architecture (3 pA/√Hz per input at 100 MHz) is met at every corner but ff_hot, where it is 3.22 pA/√Hz (doc/notes/sink-noise-budget.md). Both stand in signoff/pending with the other open items.
 
-tia_input is drawn by layout/tia_input.tcl, one Magic Tcl script that places the kit's generator devices and wires them. `make layout` writes build/layout/tia_input.gds, and no layout file is committed. The input pair is a common-centroid cross-quad of its four halves with dummy devices at each row end and a substrate guard ring. The tail mirror's diode and tail fingers are interleaved in one row below it, with dummies. RF and the loads are drawn as matched columns with dummy resistors outside, and the two sinks sit side by side over their degeneration resistors. Every port is labelled on metal in the top cell, and so are the internal nets tail, sinkp and sinkn, which the benches read once the extracted devices are renumbered. The layout is clean in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen, and measures 5156 µm². Its extracted wiring, summed per net from build/signoff/tia_input/netlists/tia_input.spice of the same sign-off run, is 19.0 fF on inp and 18.9 fF on inn against a budget of 30 fF, and 19.3 fF on o1p and 19.2 fF on o1n against 20 fF.
+## Layout
 
-Magic's extraction holds 130 devices, one for every finger and dummy. `make extract` merges the fingers that share all four nets into one device of their summed width, areas and finger count and drops the 22 devices whose terminals are all on vss (scripts/merge_fingers.py), and signoff/pyrtia.toml names the result as the core's extraction, which signoff matches against the schematic before it is simulated. Every wiring capacitor is kept, so the merge changes the run time and not the circuit: at tt the ac bench gives 66.409 dBΩ and 1002.7 MHz on the merged netlist against 66.409 dBΩ and 1003.1 MHz on Magic's. The kit draws threshold mismatch with a sigma proportional to 1/sqrt(l·w·mult) of the whole device, so a merged device has the distribution of its fingers together but takes one draw where they took one each (doc/notes/merged-extraction.md). signoff/tia_input.toml checks and simulates Magic's own netlist.
+tia_input, tia_post, tia_buffer and offset_loop are drawn, each by one Magic Tcl script under layout/ that places the kit's generator devices and wires them by hand. The scripts share the drawing primitives of layout/draw.tcl (rectangles, vias, pins, taps, rings and a placed generator device), and each block's placement and wiring stays in its own script. `make layout` writes build/layout/BLOCK.gds, and no layout file is committed. Every port is labelled on metal in the top cell, and so are the internal nets that the benches read once the extracted devices are renumbered (tail, sinkp and sinkn in tia_input, and the loop's nodes from tail and mir to qn0 and qp0 in offset_loop).
+
+| block | arrangement | area (µm²) | extracted wiring on its outputs, against its budget | its own row, worst corner |
+|---|---|---|---|---|
+| tia_input | cross-quad input pair with dummies in a guard ring, tail and diode fingers interleaved in one row, RF and load columns with dummy resistors, the two sinks side by side over four degeneration resistors a side | 7174 | inp 20.3 and inn 20.1 of 30 fF, o1p 19.3 and o1n 19.2 of 20 fF | input_stage_bandwidth 989 MHz (ss_hot) |
+| tia_post | pair as one ABBA row of halves with dummies over its tail row, loads in one row above their pair parts with dummy resistors, guard ring | 1783 | o2p 13.1 and o2n 14.8 of 15 fF | post_stage_bandwidth 1877 MHz (ss_hot) |
+| tia_buffer | pair as one ABBA row with dummies over two tail parts, the eight back-termination resistors in two matched columns with dummies, straps for the ff_hot tail in one side, guard ring | 5095 | outp 39.6 and outn 36.4 of 40 fF | buffer_stage_bandwidth 98287 MHz (ff_cold) |
+| offset_loop | rows of devices between track channels, OTA pair and mirror in mirrored halves with dummies, replicas and subtractor in one common-centroid row, copies over two rows with one centroid, interleaved resistor strings, MIM capacitors in the top row | 65381 | snkp 71.6, snkn 73.1, outp 13.0 and outn 13.7 fF (no budget) | loop_phase_margin 81.5 deg (ff_cold) |
+
+Each block has a configuration of kind analog (signoff/BLOCK.toml) with its locked row. In the sign-off run of 772e6f6 every one of them is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in netgen and is extracted with capacitance only. The wiring figures are summed per net from build/signoff/BLOCK/netlists/BLOCK.spice of that run, coupling capacitance included.
+
+tia_input's input pair is a common-centroid cross-quad of its four halves with dummy devices at each row end and a substrate guard ring. The tail mirror's diode and tail fingers are interleaved in one row below it, with dummies. RF and the loads are drawn as matched columns with dummy resistors outside. The two sinks sit side by side over their degeneration resistors, four in parallel a side with a dummy at each end. The pair halves are contacted on 35% of each source and drain stripe to keep drain-to-source coupling off the stage outputs, which leaves an estimated 4 to 7 Ω of li resistance in each half's source that a capacitance-only extraction does not show.
+
+tia_post's pair is one ABBA row of halves with dummies over its tail row, and its four load resistors stand in one row above their pair parts with dummy resistors outside. tia_buffer's pair is one ABBA row with dummies over two tail parts, and its eight back-termination resistors stand in two matched columns. Every strap of the two constant-gm stages is sized for the ff_hot tail with the whole of it in one side (8.1 mA in the buffer, 3.2 mA in the post-amplifier), at 1 mA per µm of metal1, and their stripes and cuts are worked out in doc/notes/pair-stripe-current.md. The end contact of each buffer stripe is over the kit's figure per cut, which is listed in signoff/pending.
+
+offset_loop's devices stand in rows, each between a channel of metal2 tracks for its sources and drains and one for its gates. The script lists the order of each channel's tracks by hand, each terminal drops straight onto its net's track, and every net that leaves a row runs on its own metal3 column at the left or right edge, where it is labelled. The OTA pair and its mirror with the vref diode are each one row of halves in mirrored order with dummies. The two sink replicas and the subtractor share one common-centroid row with dummies, and the four control and reference copies are split into six parts each over two rows of opposite order, so all four share one centroid. The resistor strings interleave unit by unit with dummy resistors at the row ends, and the integrator and vref capacitors sit in the top row. Magic's extraction places a metal4-to-metal3 wiring capacitance under each MIM top plate beside the MIM device itself (about 0.084 fF/µm², 674 fF on int against 14.1 pF of MIM), which lowers the loop's unity-gain frequency by a few percent and is kept.
+
+Magic's extraction holds a device for every finger and dummy. `make extract` merges the fingers that share all four nets into one device of their summed width, areas and finger count and drops the devices whose terminals are all on one net (scripts/merge_fingers.py), and signoff/pyrtia.toml names each result as the block's extraction, which signoff matches against the schematic before it is simulated. Every wiring capacitor is kept, so the merge changes the run time and not the circuit. The kit draws threshold mismatch with a sigma proportional to 1/sqrt(l·w·mult) of the whole device, so a merged device has the distribution of its fingers together but takes one draw where they took one each (doc/notes/merged-extraction.md). Each block's own configuration checks and simulates Magic's own netlist.
+
+| block | devices in Magic's netlist | after the merge |
+|---|---|---|
+| tia_input | 136 | 18 |
+| tia_post | 93 | 7 |
+| tia_buffer | 170 | 11 |
+| offset_loop | 321 | 126 |
+
+The receiver benches simulate the four drawn blocks from their merged extractions, and bias, idac and comparator from their schematics. Wires between blocks keep their estimates in rx_top. signoff labels a run "schematic" while any block in it is, so every receiver row reads "met on the schematic", and `make test` checks each run's own netlist for the four extractions (step extracted-runs).
+
+buffer_stage_bandwidth takes the gain from o2 to the line, which holds only the buffer's output pole behind 25 Ω a side. Its figure therefore lies far above the chain's band and moves widely between corners, and the deck sweeps to 1 THz to find it (doc/notes/buffer-bandwidth-sweep.md). The buffer's input capacitance loads o2 and so appears in post_stage_bandwidth.
 
 ![Layout of tia_input](doc/layout.png)
 
-doc/layout.png is drawn from build/layout/tia_input.gds by scripts/layout_png.py. The pair halves are contacted on 35% of each source and drain stripe to keep drain-to-source coupling off the stage outputs, which leaves an estimated 4 to 7 Ω of li resistance in each half's source that a capacitance-only extraction does not show.
+![Layout of tia_post](doc/layout_tia_post.png)
 
-## Drawn offset loop
+![Layout of tia_buffer](doc/layout_tia_buffer.png)
 
-offset_loop is drawn by layout/offset_loop.tcl with the primitives of layout/draw.tcl. Its devices stand in rows, each between a channel of metal2 tracks for its sources and drains and one for its gates, and every net that leaves a row runs on its own metal3 column at the left or right edge, where it is labelled. The bias mirror fills three rows around its tail and vref units. The OTA pair and its mirror with the vref diode are each one row of halves in mirrored order with dummies. The two sink replicas and the subtractor share one common-centroid row with dummies, beside the test switches, the inverter and the two sink gate capacitors. The four control and reference copies are split into six parts each over two rows of opposite order with dummies, so all four share one centroid. The mirror strings interleave unit by unit, as do the two replica strings and the two subtractor strings, with dummy resistors at the row ends, and the integrator and vref capacitors sit in the top row. Every transistor row has a tap on each side.
+![Layout of offset_loop](doc/layout_offset_loop.png)
 
-In the sign-off run of signoff/offset_loop.toml on commit c19dccb the layout is clean in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen and measures 65381 µm². Its extracted wiring, summed per net from build/signoff/offset_loop/netlists/offset_loop.spice of that run, is 71.6 fF on snkp and 73.1 fF on snkn, and 13.0 fF on outp and 13.7 fF on outn. loop_phase_margin, the phase margin of the offset loop around the whole chain with the extracted loop, is 81.8 to 84.6 degrees over the five corners (limit 60). Magic's extraction holds 211 transistors, 95 resistors and 15 capacitors, and the merged netlist 24 transistors, 87 resistors and 15 capacitors, as the schematic does, after 28 shorted dummies are dropped. The benches read the loop's saturation margins through reference devices at its labelled nets (doc/notes/dcshift-loop-margins.md).
+The pictures are drawn from build/layout/BLOCK.gds by scripts/layout_png.py (`make layout-png`), from the layouts of commit 772e6f6.
 
 ## Blocks
 
@@ -85,7 +120,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 | block | contents | design current at tt |
 |---|---|---|
-| tia_input | drawn core: nfet_01v8 pair of 100 µm a side at 0.7 mA in a cross-quad, 430 Ω loads, 1.45 kΩ RF drawn 5.73 µm wide, two degenerated offset sinks | 1.4 + 0.2 mA |
+| tia_input | nfet_01v8 pair of 100 µm a side at 0.7 mA in a cross-quad, 430 Ω loads, 1.45 kΩ RF drawn 5.73 µm wide, two offset sinks of 20 µm by 1 µm, each on four 1.41 µm degeneration resistors in parallel | 1.4 + 0.2 mA |
 | tia_post | nfet_01v8 pair of 78 µm by 0.5 µm a side, 355 Ω loads of two resistors each, tail from the constant-gm reference | 2.0 mA |
 | tia_buffer | CML pair with 50 Ω back-termination per side, tail from the constant-gm reference | 5.2 mA |
 | offset_loop | five-transistor OTA, 14 pF MIM integrator, PMOS control and reference copies, sink mirrors, RC filter on the sink gates, test-mode switches | 0.05 mA |
@@ -112,7 +147,7 @@ The sequencer adds clk, rst_n, start, force_en and force_code[3:0] as inputs and
 
 ## Self-test
 
-On a rising start the sequencer raises test, waits for the sink gates to settle, and runs a 4-bit successive approximation with swap low (c1) and swap high (c2). Each trial decision is the majority of three comparator clocks. The reported code is the mean of c1 and c2, rounded up. Pass requires a code within 3 to 12, neither c1 nor c2 at 0 or 15, and a flip of the decision in each order between min(c1, c2) − 1 and max(c1, c2) + 2. While force_en is high the sequencer holds test, dac_en and the DAC at force_code, so a tester can read the gain from the DC output at codes 4 and 11.
+On a rising start the sequencer raises test, waits for the sink gates to settle, and runs a 4-bit successive approximation with swap low (c1) and swap high (c2). Each trial decision is the majority of three comparator clocks. The comparator decides at the falling clock edge, and the sequencer takes q at the next falling edge, a whole period later, because a decision within microvolts of the threshold takes over 4 ns at the slow corners (doc/notes/comparator-sampling-edge.md). The reported code is the mean of c1 and c2, rounded up. Pass requires a code within 3 to 12, neither c1 nor c2 at 0 or 15, and a flip of the decision in each order between min(c1, c2) − 1 and max(c1, c2) + 2. While force_en is high the sequencer holds test, dac_en and the DAC at force_code, so a tester can read the gain from the DC output at codes 4 and 11.
 
 ## Model
 
@@ -133,13 +168,15 @@ The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Pytho
 | command | what it runs |
 |---|---|
 | `make` | the chain bench at tt: bit errors, eye width, self-test code and pass flag |
-| `make test` | the layout and its merged extraction, the measurement, model and sequencer tests, then `signoff run` on every configuration in signoff/, the check that every receiver run used the extracted core, then prints signoff/pending |
+| `make test` | the layouts and their merged extractions, the measurement, model and sequencer tests, then `signoff run` on every configuration in signoff/, the check that every receiver run used the four extractions, then prints signoff/pending |
 | `make layout` | build/layout/BLOCK.gds of every drawn block (tia_input, tia_post, tia_buffer, offset_loop) from layout/BLOCK.tcl |
 | `make extract` | each drawn block's extraction through `signoff extract`, with its fingers merged and dummies dropped by scripts/merge_fingers.py |
+| `make layout-png` | doc/layout.png and doc/layout_BLOCK.png from the drawn layouts (scripts/layout_png.py) |
 | `make flow` | the sequencer through the OpenROAD flow alone (flow/run.sh) |
 | `make overload-sweep` | the overload bench over amplitudes at ss_cold and ff_hot (sweeps/overload.toml), outside CI, recorded in doc/overload.md |
 | `make datasheet RUN_COMMIT=... RUN_DATE=...` | the layout pictures (make layout-png), then doc/plots/ and doc/datasheet.md from the last sign-off run under build/signoff, with the runs of each drawn block's own configuration |
 | `make offset-split` | the open-loop offset split by block (sweeps/offset_split.toml, tt and ff_hot), outside CI |
+| `make selftest-low` | the selftest bench with the chain offset of the other sign at the five corners (sweeps/selftest_low.toml), outside CI, recorded in doc/selftest-low.md |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (sweeps/crossings.toml), outside CI, recorded in doc/crossings.md |
 
 A missing PDK_ROOT, kit or tool stops every command with a message that names it.
@@ -148,30 +185,31 @@ What is not met is listed in signoff/pending with its reason, and CI prints that
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/, except the three command benches model, logic and flow, which are Python scripts that write and run their own decks and testbenches. The table gives the CPU time of each bench in the same sign-off run, taken as the span of each single-threaded run. The benches took 26 minutes on 8 cores and the planted faults 8 more, 35 minutes in all with the tests and the layout, which is longer than the 30 minutes that CI aims at and is listed in signoff/pending. Before the core's fingers were merged, the receiver benches alone took 375 CPU minutes and 51 minutes of wall time, with the chain bench at 81 CPU minutes.
+Each bench is a plain ngspice deck under benches/, except the command benches model, model_records, logic and flow, which are Python scripts that write and run their own decks and testbenches. The table gives the CPU minutes of each bench in the sign-off run of 772e6f6, from scripts/bench_times.py, which takes each single-threaded run's span from its first to its last file. The whole `.ci/run` took 21.5 minutes on 8 cores: 107.4 CPU minutes of benches over all five configurations (106.4 in signoff/pyrtia.toml), and 5.6 CPU minutes of planted faults.
 
 | bench | analysis | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|---|
-| ac | .ac | 5 | 0.1 | 0.0 |
-| noise | .noise and .ac at 10 and 100 MHz | 5 | 0.3 | 0.1 |
-| dcshift | .op, four cases | 5 | 0.2 | 0.0 |
-| offset | .op, mismatch | 150 | 3.6 | 0.1 |
-| power | .tran 200 ns | 5 | 3.4 | 0.9 |
-| startup | .tran from vdd = 0 | 5 | 0.2 | 0.1 |
-| stab | .ac, two injections a loop | 5 | 0.2 | 0.0 |
-| acquisition | two .tran of 125 us from vdd = 0 | 5 | 1.2 | 0.3 |
-| eye | .ac, .tran of 127 bits at 20 uA | 5 | 5.1 | 1.3 |
-| overload | .ac, .tran of 127 bits at 400 uA | 5 | 7.0 | 1.6 |
-| chain | .tran 1.2 us with d_cosim | 5 | 26.6 | 5.6 |
-| selftest | .tran 1.69 us with d_cosim | 5 | 48.4 | 10.3 |
-| selftest_low | .tran 1.69 us with d_cosim | 5 | 52.4 | 11.4 |
-| comparator | .tran search, mismatch | 30 | 13.5 | 0.7 |
-| model | block decks, chain .ac, .noise to 20 GHz, three model runs in Icarus | 5 | 14.0 | 3.1 |
-| logic | DAC and comparator decks, 400 dies in Icarus, reset test | 1 | 3.4 | 3.4 |
-| flow | OpenROAD flow, KLayout DRC, OpenSTA at two corners | 1 | 6.1 | 6.1 |
-| input_ac | .ac of the extracted stage alone | 5 | 0.1 | 0.0 |
-| all | | 252 | 186 | |
+| ac | .ac | 5 | 0.2 | 0.0 |
+| noise | .noise and .ac at 10 and 100 MHz | 5 | 0.5 | 0.1 |
+| dcshift | .op, four cases | 5 | 0.3 | 0.1 |
+| offset | .op, mismatch | 150 | 4.7 | 0.1 |
+| power | .tran 200 ns | 5 | 3.4 | 0.7 |
+| startup | .tran from vdd = 0 | 5 | 0.3 | 0.1 |
+| stab | .ac, two injections a loop | 5 | 0.4 | 0.1 |
+| acquisition | two .tran of 125 us from vdd = 0 | 5 | 0.8 | 0.2 |
+| eye | .ac, .tran of 127 bits at 20 uA, 10 ps step | 5 | 4.3 | 0.9 |
+| overload | .ac, .tran of 127 bits at 400 uA, 5 ps step | 5 | 9.4 | 2.0 |
+| chain | .tran 1.2 us with d_cosim, 50 ps step | 5 | 19.3 | 4.0 |
+| selftest | .tran 1.69 us with d_cosim, 100 ps step | 5 | 23.6 | 4.9 |
+| comparator | .tran search, mismatch | 30 | 11.2 | 0.4 |
+| comparator_timing | .tran search, then one decision 10 uV above the threshold | 5 | 1.4 | 0.3 |
+| model | block decks, chain .ac, model sine sweep in Icarus | 5 | 1.5 | 0.3 |
+| model_records | block decks, .noise to 20 GHz, three PRBS records in Icarus | 5 | 14.2 | 2.9 |
+| logic | DAC and comparator decks, 400 dies in Icarus, reset test | 1 | 4.2 | 4.2 |
+| flow | OpenROAD flow, KLayout DRC, OpenSTA at two corners | 1 | 6.8 | 6.8 |
+| input_ac, post_ac, buffer_ac, loop_stab | .ac of each drawn block in its own configuration | 20 | 1.0 | 0.2 |
+| all | | 272 | 107.4 | |
 
-The planted faults reran the model bench at every corner (21.1 CPU minutes), the logic bench (6.5, with its clean reference) and the dcshift bench (0.3).
+The planted faults reran the logic bench (3.7 CPU minutes), the short model bench at every corner (1.7) and the dcshift bench (0.2), and the two layout faults were caught by LVS in seconds. The sign-off run of 9ba58f1, the first with every block drawn, took 146.9 CPU minutes of benches, since the offset loop's extraction slows every transient by about half. The chain deck then stepped at 20 ps, the selftest deck at 50 ps and the eye record at 5 ps, and the comparator's decision time ran in the comparator bench's 30 mismatch samples (doc/notes/ci-time.md gives both runs of each changed deck).
 
-The transient benches start from the operating point at each input's mean level. The eye and overload benches step at 5 ps at most. The chain bench steps at 20 ps at most, because Icarus runs once in an ngspice process and its one transient holds the data record and the self-test together. The selftest decks hold test mode alone and step at 50 ps at most, which resolves the 100 ps clock edges and the comparator's decisions. The selftest decks integrate with Gear, since trapezoidal steps stall at 1.62 V where force raises test again.
+The transient benches start from the operating point at each input's mean level. The eye record steps at 10 ps at most and the overload record at 5 ps, whose eye width moved by one 10 ps step of the phase grid at 10 ps. The chain bench steps at 50 ps at most, because Icarus runs once in an ngspice process and its one transient holds the data record and the self-test together. The selftest deck holds test mode alone and steps at 100 ps at most, which resolves the 100 ps clock edges and the comparator's decisions. The selftest decks integrate with Gear, since trapezoidal steps stall at 1.62 V where force raises test again.
