@@ -35,7 +35,7 @@ The five locked corners pair slow transistors with low supply and high passives,
 | DAC | offset | test-mode transimpedance, codes 7 and 8 (kΩ) | ≥ 1 | 2.95 | 1.42 | 1.26 | 3.87 |
 | DAC | offset | open-loop offset at nominal devices (µA) | | -0.182 | -0.182 | -0.175 | -0.188 |
 
-Every block works at every crossing and every row holds, so no failure was met and nothing was mended. The smallest headroom is 96 mV at ff_hot_low, in the case with 100 µA on inp and 20 µA on inn, and the lowest transimpedance is 63.0 dBΩ at ss_rlow. The slowest comparator decision 10 µV above its threshold is 4.49 ns at ss_rlow, which leaves 5.51 ns before the falling edge at which the sequencer takes q.
+Every block works at every crossing and every row holds, so no failure was met and nothing was mended. The smallest headroom is 96 mV at ff_hot_low, in the case with 100 µA on inp and 20 µA on inn, and the lowest transimpedance is 63.0 dBΩ at ss_rlow. The slowest comparator decision 10 µV above its threshold is 4.49 ns at ss_rlow, which leaves 5.51 ns before the falling edge at which the sequencer takes q. In this run the comparator bench measured the decision time itself. It has since moved, with the same deck lines, into the nominal bench comparator_timing, which `make crossings` now runs.
 
 ## Not run here
 
