@@ -190,7 +190,7 @@ The sign-off run of f2849eb was repeated on a clean clone and its netlists, layo
      - The sign-off run took 35 minutes against the 30 that CI aims at: 186 CPU minutes of benches and 28 of planted faults, most of it in the two co-simulated test-mode decks at a 20 ps step and in the model bench rerun at every corner by the buffer fault.
      - serious
      - The selftest deck steps at 50 ps, which resolves the comparator's 100 MHz decisions (every printed figure within 0.065 percent of the 20 ps run at every corner, codes and pass flags equal, doc/notes/ci-time.md). The stretch row selftest_accuracy_low moved to ``make selftest-low`` (doc/selftest-low.md). The model bench was split into ``model`` (gain, poles and sine sweep) and ``model_records`` (noise fit and PRBS records), so the buffer fault reruns the short one. Every drawn block is simulated from its merged extraction.
-     - The sign-off run of 772e6f6 (``.ci/run`` in a clean clone, empty HOME): 21.5 minutes of wall time, 107.4 CPU minutes of benches over the five configurations and 5.6 of planted faults. The first run with every block drawn (9ba58f1) had taken 146.9 CPU minutes, because the offset loop's extraction slows every transient by about half; the chain deck at 50 ps, the selftest deck at 100 ps, the eye record at 10 ps and a nominal bench of its own for the comparator's decision time brought it down, each changed deck within 0.1 percent of its slower run but for one 10 ps step of the chain's best sampling phase at two corners (doc/notes/ci-time.md).
+     - The sign-off run of 772e6f6 (``.ci/run`` in a clean clone, empty HOME): 21.5 minutes of wall time, 107.4 CPU minutes of benches over the five configurations and 5.6 of planted faults. The first run with every block drawn (9ba58f1) had taken 146.9 CPU minutes, because the offset loop's extraction slows every transient by about half; the chain deck at 50 ps, the selftest deck at 100 ps, the eye record at 10 ps and a nominal bench of its own for the comparator's decision time brought it down, every figure of each changed deck within 0.5 percent of its slower run, with codes and pass flags equal, but for one 10 ps step of the chain's best sampling phase at two corners, which no row reads (doc/notes/ci-time.md).
    * - U2
      - Only tia_input was drawn, so no receiver row was extracted in signoff's words and a user could not place the other blocks.
      - serious
