@@ -49,7 +49,7 @@ First review
      - A 15 mV comparator offset is 7 LSB at ff_hot, so one order clips at code 0.
      - serious
      - Comparator offset of 6 mV or less at 3 sigma, and the LSB stated per corner.
-     - comparator bench, 30 samples at ff_hot: 3 sigma of 4.68 mV, or 1.46 LSB of the bench's 3.2 mV (the tester gain of 1.87 kohm at ff_hot gives 3.7 mV). Scratch runs of the same bench at the other corners gave 4.29 to 5.13 mV.
+     - comparator bench, 30 samples at ff_hot: 3 sigma of 4.68 mV, or 1.46 LSB of the bench's 3.2 mV (the tester gain of 1.87 kohm at ff_hot gives 3.7 mV). Scratch runs of the same bench at the other corners gave 4.29 to 5.13 mV. The bench's LSB came from a typed-in transimpedance and was dropped later (U3); the LSB at each corner is 2 uA times the tester's gain of the selftest bench.
    * - R8
      - Noise of the reference diode reaches the sinks unfiltered.
      - minor
@@ -107,7 +107,7 @@ Second review
      - The self-test started 100 ns after test rose, before the sink gates had settled, so a die with a cancelled chain offset could fail.
      - serious
      - WAIT is 32 cycles. With the sink-gate filter capacitors doubled for noise, a 10 uA correction settles within 0.1 uA 227 ns after test rises at ss_cold, and the 320 ns wait is about seven time constants of its 47 ns tail.
-     - selftest and selftest_low benches start from a loop settled against a chain offset of +5.5 and -5.5 uA: code error 0.49 LSB at most. The logic bench applies fixed comparator offsets over ±4 LSB with chain offsets across and beyond the window to 400 dies around the model: no failed check.
+     - selftest and selftest_low benches start from a loop settled against a chain offset of +5.5 and -5.5 uA: code error 0.49 LSB at most. selftest_low now runs outside CI (``make selftest-low``, doc/selftest-low.md), where the run of 25900c8 gave 0.50 LSB at most. The logic bench applies fixed comparator offsets over ±4 LSB with chain offsets across and beyond the window to 400 dies around the model: no failed check.
 
 Review of the first circuit
 ---------------------------
