@@ -181,6 +181,8 @@ The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Pytho
 
 A missing PDK_ROOT, kit or tool stops every command with a message that names it.
 
+CI runs `bash .ci/run`, which installs make, patch and ImageMagick where they are missing, makes a virtual environment under build/venv with pytest and NumPy (a stock Debian python refuses pip outside one), and then calls `make test` inside it. It passes with an empty HOME and with the system python first on the PATH.
+
 What is not met is listed in signoff/pending with its reason, and CI prints that list.
 
 ## Benches
