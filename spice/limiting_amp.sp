@@ -57,4 +57,90 @@ xron3 vdd outn vss sky130_fd_pr__res_high_po_5p73 l=2.26
 xron4 vdd outn vss sky130_fd_pr__res_high_po_5p73 l=2.26
 
 * offset loop
+
+* test logic
+xli1n testb test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xli1p testb test vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the hold switches have a gate net of their own, which the stability bench drives to open the loop in receive mode
+xli2n hold testb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xli2p hold testb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* hold switches, open in test mode so the low-pass keeps its charge
+xlhp pdp hold lip vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlhn pdn hold lin vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* low-pass
+* 20 units of 130 kohm a side and 16 pF across, a 2R*C of 84 us
+xlrp0 lip lrp1 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp1 lrp1 lmp vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp2 lmp lrp3 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp3 lrp3 lrp4 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp4 lrp4 lrp5 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp5 lrp5 lrp6 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp6 lrp6 lrp7 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp7 lrp7 lrp8 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp8 lrp8 lrp9 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp9 lrp9 lrp10 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp10 lrp10 lrp11 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp11 lrp11 lrp12 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp12 lrp12 lrp13 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp13 lrp13 lrp14 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp14 lrp14 lrp15 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp15 lrp15 lrp16 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp16 lrp16 lrp17 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp17 lrp17 lrp18 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp18 lrp18 lrp19 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp19 lrp19 lpp vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn0 lin lrn1 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn1 lrn1 lmn vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn2 lmn lrn3 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn3 lrn3 lrn4 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn4 lrn4 lrn5 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn5 lrn5 lrn6 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn6 lrn6 lrn7 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn7 lrn7 lrn8 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn8 lrn8 lrn9 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn9 lrn9 lrn10 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn10 lrn10 lrn11 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn11 lrn11 lrn12 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn12 lrn12 lrn13 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn13 lrn13 lrn14 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn14 lrn14 lrn15 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn15 lrn15 lrn16 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn16 lrn16 lrn17 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn17 lrn17 lrn18 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn18 lrn18 lrn19 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn19 lrn19 lpn vss sky130_fd_pr__res_high_po_0p35 l=117
+* fast start, bypassing 18 of the 20 units
+xlfp lmp tmrb lpp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlfn lmn tmrb lpn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* ten 28 um squares, half of them each way round so both nodes see the same plate
+xlc0 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlc1 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlc2 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlc3 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlc4 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlc5 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlc6 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlc7 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlc8 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlc9 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* transconductor
+* pulls from s1p when outp is high, so the loop cancels the offset at the first stage
+xlgp s1p lpp lcs vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=4.64 pd=68.64 ps=68.64
+xlgn s1n lpn lcs vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=4.64 pd=68.64 ps=68.64
+xlgt lcs vbg lts vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.3 nf=6 ad=3.132 as=3.654 pd=25.08 ps=30.38
+* opens the injection in test mode
+xlgs lts testb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* start timer
+* tmr starts at vdd after power-up or test mode and is pulled down by a small copy of vbo
+xltc0 vdd tmr sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xltc1 vdd tmr sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlts0 tmr vbo lts1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlts1 lts1 vbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xltr tmr testb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlti1n tmrb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlti1p tmrb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

@@ -1,0 +1,46 @@
+phase margin and high-pass corner of the limiting amplifier's offset loop, broken at its hold switches
+.include ../spice/lim_bias.sp
+.include ../spice/limiting_amp.sp
+.include lim_source.inc
+
+xlim bp bn outp outn vbg vbo test vdd 0 limiting_amp
+vtest test 0 0
+
+* loop break between the outputs and the low-pass
+* the hold switches are held open from their gate net, while test stays low so the injection and the slow low-pass are in use
+vhold xlim.hold 0 {vdd}
+vbrp xlim.lip xlim.pdp dc 0 ac 0
+vbrn xlim.lin xlim.pdn dc 0 ac 0
+ibrp 0 xlim.lip dc 0 ac 0
+ibrn 0 xlim.lin dc 0 ac 0
+
+.control
+set num_threads=1
+save xlim.pdp xlim.pdn xlim.lip xlim.lin vbrp#branch vbrn#branch
+op
+set loop_xp = xlim.lip
+set loop_xn = xlim.lin
+set loop_yp = xlim.pdp
+set loop_yn = xlim.pdn
+set loop_vp = vbrp
+set loop_vn = vbrn
+set loop_ip = ibrp
+set loop_in = ibrn
+set loop_points = 40
+set loop_start = 1
+set loop_stop = 100meg
+.include loop_gain.inc
+
+* the signal's high-pass corner, where the loop leaves 3 dB of the gain
+let return = mag(1 + t)
+meas ac gain_dc find tdb at=1
+meas ac hp when return=1.41421 fall=1
+let fu_khz = loop_fc/1e3
+let hp_khz = hp/1e3
+let pm_deg = loop_pm
+echo "loop_gain_dc_db = $&gain_dc"
+echo "fu_khz = $&fu_khz"
+echo "hp_khz = $&hp_khz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end
