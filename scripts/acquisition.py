@@ -45,7 +45,9 @@ def settle_time(t, v, start, stop, final, band=BAND, hold=None):
     return crossing - start
 
 
-def measure(log, waves):
+def measure(log, waves, band=BAND):
+    if not band > 0:
+        raise MeasureError(f"settling band of {band} V is not positive")
     if len(waves) != len(ORDERS):
         raise MeasureError(f"{len(waves)} waveforms given, one for each input order is needed")
     names = ["test_on_us", "test_off_us"] + [f"vod_final_{order}_mv" for order in ORDERS]
@@ -58,8 +60,8 @@ def measure(log, waves):
     for order, wave in zip(ORDERS, waves):
         t, v = load_waveform(wave)
         final = figures[f"vod_final_{order}_mv"] * 1e-3
-        result[f"powerup_{order}_us"] = 1e6 * settle_time(t, v, 0.0, test_on, final)
-        result[f"test_exit_{order}_us"] = 1e6 * settle_time(t, v, test_off, t[-1], final)
+        result[f"powerup_{order}_us"] = 1e6 * settle_time(t, v, 0.0, test_on, final, band)
+        result[f"test_exit_{order}_us"] = 1e6 * settle_time(t, v, test_off, t[-1], final, band)
     result["powerup_us"] = max(result[f"powerup_{order}_us"] for order in ORDERS)
     result["test_exit_us"] = max(result[f"test_exit_{order}_us"] for order in ORDERS)
     return result
@@ -70,8 +72,10 @@ def main(argv=None):
     parser.add_argument("--log", required=True, help="simulator log with the test-mode times and each order's final output")
     parser.add_argument("--wave", required=True, action="append",
                         help="wrdata file of v(outp)-v(outn), 100 uA on inp first, then on inn")
+    parser.add_argument("--band-mv", type=float, default=1e3 * BAND,
+                        help="half-width of the band around the final value (default 1 mV)")
     args = parser.parse_args(argv)
-    return report(lambda: measure(args.log, args.wave))
+    return report(lambda: measure(args.log, args.wave, 1e-3 * args.band_mv))
 
 
 if __name__ == "__main__":

@@ -61,19 +61,21 @@ xron4 vdd outn vss sky130_fd_pr__res_high_po_5p73 l=2.26
 * test logic
 xli1n testb test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xli1p testb test vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* the hold switches have a gate net of their own, which the stability bench drives to open the loop in receive mode
+* hold has a net of its own, so the stability bench can open the loop in receive mode
 xli2n hold testb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xli2p hold testb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* hold switches, open in test mode so the low-pass keeps its charge
+* hold switches
+* the loop senses the pre-driver, whose 0.47 V limit and gain over the line give it more range and loop gain than outp/outn
+* open in test mode, so the low-pass keeps its charge while a forced code holds the output at its limit
 xlhp pdp hold lip vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xlhn pdn hold lin vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * low-pass
-* 20 units of 130 kohm a side and 16 pF across, a 2R*C of 84 us
-xlrp0 lip lrp1 vss sky130_fd_pr__res_high_po_0p35 l=117
-xlrp1 lrp1 lmp vss sky130_fd_pr__res_high_po_0p35 l=117
-xlrp2 lmp lrp3 vss sky130_fd_pr__res_high_po_0p35 l=117
+* 20 units of 130 kohm a side and 16 pF across, a 2RC of 84 us
+xlrp0 lip lmp vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp1 lmp lrp2 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp2 lrp2 lrp3 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp3 lrp3 lrp4 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp4 lrp4 lrp5 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp5 lrp5 lrp6 vss sky130_fd_pr__res_high_po_0p35 l=117
@@ -91,9 +93,9 @@ xlrp16 lrp16 lrp17 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp17 lrp17 lrp18 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp18 lrp18 lrp19 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp19 lrp19 lpp vss sky130_fd_pr__res_high_po_0p35 l=117
-xlrn0 lin lrn1 vss sky130_fd_pr__res_high_po_0p35 l=117
-xlrn1 lrn1 lmn vss sky130_fd_pr__res_high_po_0p35 l=117
-xlrn2 lmn lrn3 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn0 lin lmn vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn1 lmn lrn2 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn2 lrn2 lrn3 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn3 lrn3 lrn4 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn4 lrn4 lrn5 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn5 lrn5 lrn6 vss sky130_fd_pr__res_high_po_0p35 l=117
@@ -111,10 +113,11 @@ xlrn16 lrn16 lrn17 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn17 lrn17 lrn18 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn18 lrn18 lrn19 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn19 lrn19 lpn vss sky130_fd_pr__res_high_po_0p35 l=117
-* fast start, bypassing 18 of the 20 units
+* fast start
+* bypasses 19 units until the timer runs out, so the loop unwinds from the front loop's slew as fast as that loop settles
 xlfp lmp tmrb lpp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xlfn lmn tmrb lpn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* ten 28 um squares, half of them each way round so both nodes see the same plate
+* ten 28 um squares, half each way round so both nodes carry the same bottom plate
 xlc0 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlc1 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlc2 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
@@ -127,20 +130,31 @@ xlc8 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlc9 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * transconductor
-* pulls from s1p when outp is high, so the loop cancels the offset at the first stage
+* a high pdp pulls s1p down
+* about a fifth of the first pair's gm, a loop gain of 14 to 29 over the corners
+* 9.6 um2 a device, since its own offset reaches the input divided by the whole gain
 xlgp s1p lpp lcs vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=4.64 pd=68.64 ps=68.64
 xlgn s1n lpn lcs vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=4.64 pd=68.64 ps=68.64
+* six units of the constant-gm reference device, 0.3 mA at tt, which lowers the common mode of s1 by 65 mV
 xlgt lcs vbg lts vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.3 nf=6 ad=3.132 as=3.654 pd=25.08 ps=30.38
 * opens the injection in test mode
 xlgs lts testb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * start timer
-* tmr starts at vdd after power-up or test mode and is pulled down by a small copy of vbo
+* tmr follows vdd up through its capacitors at power-up, is held there in test mode and then falls at about 80 nA
+* 6.3 pF for about 70 us to vdd/2, beyond the front loop's slowest acquisition
 xltc0 vdd tmr sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xltc1 vdd tmr sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xlts0 tmr vbo lts1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlts1 lts1 vbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xltc2 vdd tmr sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xltc3 vdd tmr sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* five units of l 16 in series copy vbo at about 1/600, since l 20 finds no model at ss_cold
+xlts0 tmr vbo lts1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlts1 lts1 vbo lts2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlts2 lts2 vbo lts3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlts3 lts3 vbo lts4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlts4 lts4 vbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xltr tmr testb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* long devices limit the crossing current while tmr passes slowly through the threshold
 xlti1n tmrb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlti1p tmrb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

@@ -132,3 +132,46 @@ def test_garbled_final_value_fails(tmp_path):
                             log_text="test_on_us = 80\ntest_off_us = 85\nvod_final_p_mv = 0.8\nvod_final_n_mv = 0.8x\n")
     with pytest.raises(MeasureError, match="is not a number"):
         acquisition.measure(log, waves)
+
+
+def test_band_sets_the_settling_time():
+    # 150 mV decaying with 3 us reaches 20 mV after 3 us * ln(7.5), plus the 1 us ramp
+    t, v = record(3e-6, 2e-6)
+    assert acquisition.settle_time(t, v, 0, TEST_ON, 0.8e-3, band=20e-3) * 1e6 == pytest.approx(1 + 3 * math.log(7.5), rel=1e-3)
+
+
+def test_band_option_reaches_both_orders(tmp_path, capsys):
+    log, waves = write_case(tmp_path, [record(3e-6, 1e-6), record(2e-6, 2e-6, final=-0.8e-3)])
+    arguments = ["--band-mv", "20", "--log", str(log), "--wave", str(waves[0]), "--wave", str(waves[1])]
+    assert acquisition.main(arguments) == 0
+    out = capsys.readouterr().out
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+    assert figures["powerup_us"] == pytest.approx(1 + 3 * math.log(7.5), rel=1e-3)
+    assert figures["test_exit_us"] == pytest.approx(2 * math.log(7.5), rel=1e-3)
+    assert figures["powerup_n_us"] == pytest.approx(1 + 2 * math.log(7.5), rel=1e-3)
+
+
+def test_default_band_is_one_millivolt(tmp_path, capsys):
+    log, waves = write_case(tmp_path, [record(3e-6, 2e-6), record(3e-6, 2e-6, final=-0.8e-3)])
+    assert acquisition.main(["--log", str(log), "--wave", str(waves[0]), "--wave", str(waves[1])]) == 0
+    assert "powerup_us = " in capsys.readouterr().out
+    assert acquisition.measure(log, waves)["powerup_us"] == pytest.approx(1 + 3 * math.log(150), rel=1e-3)
+
+
+def test_band_wider_than_the_step_settles_at_once():
+    t, v = record(3e-6, 2e-6)
+    assert acquisition.settle_time(t, v, 0, TEST_ON, 0.8e-3, band=0.2) == 0.0
+
+
+@pytest.mark.parametrize("band", ["0", "-20"])
+def test_band_that_is_not_positive_fails(tmp_path, capsys, band):
+    log, waves = write_case(tmp_path, [record(3e-6, 2e-6), record(3e-6, 2e-6, final=-0.8e-3)])
+    arguments = ["--band-mv", band, "--log", str(log), "--wave", str(waves[0]), "--wave", str(waves[1])]
+    assert acquisition.main(arguments) == 1
+    assert capsys.readouterr().out.startswith("error:")
+
+
+def test_garbled_band_fails(tmp_path):
+    log, waves = write_case(tmp_path, [record(3e-6, 2e-6), record(3e-6, 2e-6)])
+    with pytest.raises(SystemExit):
+        acquisition.main(["--band-mv", "20x", "--log", str(log), "--wave", str(waves[0]), "--wave", str(waves[1])])
