@@ -1,12 +1,12 @@
-# Limiting-amplifier loop: no model for l = 20 µm at ss_cold
+# Limiting-amplifier loop: a long device with no valid model at ss
 
 ## What failed
 
-With the timer's current sink drawn as four nfet_01v8 devices of l = 20 µm in series, every operating point at ss_cold ended with NaN on every node, while tt ran.
+With the timer's current sink drawn as four nfet_01v8 devices of w = 0.42 µm and l = 20 µm in series, every operating point at ss_cold ended with NaN on every node, while tt ran.
 
 ## Cause
 
-The kit's combined models bin nfet_01v8 up to l = 20.2 µm. The ss corner shifts the effective length past the last bin, so the device has no model there.
+At the ss corner the kit's bin for this width and l from 8 to 20 µm gives a negative channel-length modulation parameter at l = 20 µm (BSIM4 reports Pclm = -0.0043 as fatal in a one-device deck), at -40 °C and at 27 °C alike.
 
 ## Fix
 
