@@ -2,23 +2,24 @@
 
 * first stage
 * 24 um2 a device holds the input offset near 4 mV at 3 sigma, and the 25 ohm nodes drive its gate capacitance
-* split tails with 130 ohm and 0.97 pF between the sources lift the gain above 1 GHz, which keeps the cascade past 1.5 GHz at ss_hot
+* left undegenerated, so its gain of 3.6 keeps the later stages' noise off the input
 * 1.2 mA at tt, 1.8 mA at ff_hot
-xt1p t1p vbg vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=0.3 nf=12 ad=6.264 as=7.308 pd=46.68 ps=54.46
-xt1n t1n vbg vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=0.3 nf=12 ad=6.264 as=7.308 pd=46.68 ps=54.46
-xm1p s1n inp t1p vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xm1n s1p inn t1n vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xrs1 t1p t1n vss sky130_fd_pr__res_high_po_5p73 l=1
-xcs1 t1p t1n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xr1p vdd s1p vss sky130_fd_pr__res_high_po_5p73 l=8.1
-xr1n vdd s1n vss sky130_fd_pr__res_high_po_5p73 l=8.1
+xt1 t1 vbg vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.3 nf=24 ad=12.528 as=13.572 pd=93.36 ps=101.14
+xm1p s1n inp t1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xm1n s1p inn t1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xr1p vdd s1p vss sky130_fd_pr__res_high_po_5p73 l=6.5
+xr1n vdd s1n vss sky130_fd_pr__res_high_po_5p73 l=6.5
 
 * gain stages
 * 28 um at 16 uA/um stays close enough to the reference device's density that gm times R holds within 3 dB over the corners
 * 0.92 mA at tt, 1.4 mA at ff_hot, into 470 ohm
-xt2 t2 vbg vss vss sky130_fd_pr__nfet_01v8 w=68.4 l=0.3 nf=19 ad=10.44 as=10.44 pd=77.8 ps=77.8
-xm2p s2n s1p t2 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
-xm2n s2p s1n t2 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+* the second stage has split tails with 164 ohm and 0.8 pF between the sources, which lifts its gain above 1 GHz and keeps the cascade past 1.5 GHz at ss_hot
+xt2p t2p vbg vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.3 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68
+xt2n t2n vbg vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.3 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68
+xm2p s2n s1p t2p vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+xm2n s2p s1n t2n vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+xrs2 t2p t2n vss sky130_fd_pr__res_high_po_5p73 l=1.6
+xcs2 t2p t2n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xr2p vdd s2p vss sky130_fd_pr__res_high_po_5p73 l=7
 xr2n vdd s2n vss sky130_fd_pr__res_high_po_5p73 l=7
 
