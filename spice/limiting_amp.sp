@@ -90,7 +90,7 @@ xlhp pdp hold lip vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.2
 xlhn pdn hold lin vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * low-pass
-* 20 units of 130 kohm a side and 16 pF across, a 2RC of 84 us
+* 27 units of 130 kohm a side and 16 pF across, a 2RC of 0.11 ms
 xlrp0 lip lmp vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp1 lmp lrp2 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp2 lrp2 lrp3 vss sky130_fd_pr__res_high_po_0p35 l=117
@@ -110,7 +110,14 @@ xlrp15 lrp15 lrp16 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp16 lrp16 lrp17 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp17 lrp17 lrp18 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrp18 lrp18 lrp19 vss sky130_fd_pr__res_high_po_0p35 l=117
-xlrp19 lrp19 lpp vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp19 lrp19 lrp20 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp20 lrp20 lrp21 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp21 lrp21 lrp22 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp22 lrp22 lrp23 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp23 lrp23 lrp24 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp24 lrp24 lrp25 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp25 lrp25 lrp26 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrp26 lrp26 lpp vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn0 lin lmn vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn1 lmn lrn2 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn2 lrn2 lrn3 vss sky130_fd_pr__res_high_po_0p35 l=117
@@ -130,9 +137,16 @@ xlrn15 lrn15 lrn16 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn16 lrn16 lrn17 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn17 lrn17 lrn18 vss sky130_fd_pr__res_high_po_0p35 l=117
 xlrn18 lrn18 lrn19 vss sky130_fd_pr__res_high_po_0p35 l=117
-xlrn19 lrn19 lpn vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn19 lrn19 lrn20 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn20 lrn20 lrn21 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn21 lrn21 lrn22 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn22 lrn22 lrn23 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn23 lrn23 lrn24 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn24 lrn24 lrn25 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn25 lrn25 lrn26 vss sky130_fd_pr__res_high_po_0p35 l=117
+xlrn26 lrn26 lpn vss sky130_fd_pr__res_high_po_0p35 l=117
 * fast start
-* bypasses 19 units until the timer runs out, so the loop unwinds from the front loop's slew as fast as that loop settles
+* bypasses 26 units until the timer runs out, so the loop unwinds from the front loop's slew as fast as that loop settles
 xlfp lmp tmrb lpp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xlfn lmn tmrb lpn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * ten 28 um squares, half each way round so both nodes carry the same bottom plate
@@ -149,12 +163,12 @@ xlc9 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * transconductor
 * a high pdp pulls s1p down
-* about a fifth of the first pair's gm, a loop gain of 14 to 29 over the corners
-* 9.6 um2 a device, since its own offset reaches the input divided by the whole gain
-xlgp s1p lpp lcs vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=4.64 pd=68.64 ps=68.64
-xlgn s1n lpn lcs vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=4.64 pd=68.64 ps=68.64
-* six units of the constant-gm reference device, 0.3 mA at tt, which lowers the common mode of s1 by 65 mV
-xlgt lcs vbg lts vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.3 nf=6 ad=3.132 as=3.654 pd=25.08 ps=30.38
+* sized for a loop gain of 21 to 35 over the corners, with little drain capacitance on s1
+* its own offset reaches the input divided by the gain to pdp, so the small pair costs under 0.05 mV
+xlgp s1p lpp lcs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16
+xlgn s1n lpn lcs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16
+* three units of the constant-gm reference device, 0.15 mA at tt, which lowers the common mode of s1 by 32 mV
+xlgt lcs vbg lts vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.3 nf=3 ad=1.566 as=2.088 pd=12.16 ps=16.58
 * opens the injection in test mode
 xlgs lts testb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
