@@ -30,13 +30,10 @@ set loop_points = 40
 set loop_start = 1
 set loop_stop = 100meg
 .include loop_gain.inc
-
-* the signal's high-pass corner, where the loop leaves 3 dB of the gain
-let return = mag(1 + t)
+.include highpass.inc
 meas ac gain_dc find tdb at=1
-meas ac hp when return=1.41421 fall=1
 let fu_khz = loop_fc/1e3
-let hp_khz = hp/1e3
+let hp_khz = loop_hp/1e3
 let pm_deg = loop_pm
 echo "loop_gain_dc_db = $&gain_dc"
 echo "fu_khz = $&fu_khz"

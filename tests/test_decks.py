@@ -98,3 +98,30 @@ def test_missing_include_gives_no_figure(tmp_path):
     result = subprocess.run(["ngspice", "-b", str(tmp_path / DECKS / "open_loop.sp")], cwd=tmp_path,
                             capture_output=True, text=True, timeout=60)
     assert not re.search(r"(?m)^open_case0_ua = \S", result.stdout)
+
+
+def one_pole_highpass(a0=6, rx=1e3, rf=1e3, f1=1e3):
+    """Where |1 + T| falls to sqrt(2) for T = t0/(1 + jf/f1), as the highpass deck builds it."""
+    t0 = a0 * rx / (rx + rf)
+    return f1 * math.sqrt((1 + t0) ** 2 - 2)
+
+
+def test_highpass_known_corner(tmp_path):
+    # a loop gain of 3 puts the corner at sqrt(14) times the pole, 3.742 kHz
+    values, _ = figures(run_deck(tmp_path, "highpass.sp"))
+    assert values["hp_khz"] == pytest.approx(one_pole_highpass() / 1e3, rel=0.005)
+
+
+def test_highpass_fault_misses(tmp_path):
+    values, _ = figures(run_deck(tmp_path, "highpass.sp", "highpass_sign"))
+    assert "hp_khz" not in values or values["hp_khz"] != pytest.approx(one_pole_highpass() / 1e3, rel=0.1)
+
+
+def test_highpass_without_a_crossing_gives_no_figure(tmp_path):
+    # a loop gain of 0.3 never takes |1 + T| up to sqrt(2), so the measure fails and no figure is printed
+    shutil.copytree(ROOT / "benches", tmp_path / "benches", ignore=shutil.ignore_patterns("*.sp"))
+    shutil.copytree(ROOT / DECKS, tmp_path / DECKS)
+    deck = tmp_path / DECKS / "highpass.sp"
+    deck.write_text(deck.read_text().replace(".param a0=6 ", ".param a0=0.6 "))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert not re.search(r"(?m)^hp_khz = \S", result.stdout)
