@@ -1,8 +1,10 @@
 .subckt limiting_amp inp inn outp outn vbg vbo test vdd vss
 
 * first stage
-* 24 um2 a device holds the input offset near 4 mV at 3 sigma, and the 25 ohm nodes drive its gate capacitance
-* left undegenerated, so its gain of 3.6 keeps the later stages' noise off the input
+* 24 um2 a device holds the first stage to 3.2 mV of input offset at 3 sigma, and the 25 ohm nodes drive its gate capacitance
+* left undegenerated, so its gain of 3.4 keeps the later stages' noise off the input
+* gm1 8.1 mS and R1 440 ohm at tt
+* gain from s1 to the line 35.9 dB at tt, 33.2 dB at ff_hot, 37.4 dB at ff_cold
 * 1.2 mA at tt, 1.8 mA at ff_hot
 xt1 t1 vbg vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.3 nf=24 ad=12.528 as=13.572 pd=93.36 ps=101.14
 xm1p s1n inp t1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
