@@ -6,7 +6,7 @@ phase margin and high-pass corner of the limiting amplifier's offset loop, broke
 xlim bp bn outp outn vbg vbo test vdd 0 limiting_amp
 vtest test 0 0
 
-* loop break between the outputs and the low-pass
+* loop break between the pre-driver and the low-pass
 * the hold switches are held open from their gate net, while test stays low so the injection and the slow low-pass are in use
 vhold xlim.hold 0 {vdd}
 vbrp xlim.lip xlim.pdp dc 0 ac 0
