@@ -3,6 +3,9 @@ acquisition of the limiting-amplifier version's two offset loops from power-up w
 .include ../spice/rx_lim.sp
 .param ipd_p=100u ipd_n=20u
 
+* the line carries the amplifier's input about 200 times over, so the default relative tolerance shows as steps of 20 mV
+.options reltol=1e-5
+
 * supply, references and photocurrents ramp together from zero, so every loop starts discharged
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iiref vdd iref dc 50u pwl(0 0 1u 50u)
