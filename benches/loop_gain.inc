@@ -22,6 +22,8 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac loop_fc when tdb=0 fall=1
 meas ac loop_ph find tph when tdb=0 fall=1
-let loop_pm = 180 + loop_ph
+* a loop that feeds back positively starts near 180 degrees, so its margin is taken from there and comes out negative
+let loop_ph0 = tph[0]
+let loop_pm = 180 + loop_ph - 360*(loop_ph0 gt 90)
 alter $loop_ip acmag = 0
 alter $loop_in acmag = 0

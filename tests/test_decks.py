@@ -11,11 +11,19 @@ DECKS = Path("tests") / "cases" / "decks"
 FAULTS = ROOT / "tests" / "faults"
 
 
-def run_deck(tmp_path, deck, fault=None):
-    """Run a test deck against a copy of the benches' includes, with a planted bug if given; return its figures."""
+def run_deck(tmp_path, deck, fault=None, params=None):
+    """Run a test deck against a copy of the benches' includes, with a planted bug if given; return its figures.
+
+    params replaces the deck's .param line.
+    """
     assert shutil.which("ngspice"), "ngspice not found on PATH"
     shutil.copytree(ROOT / "benches", tmp_path / "benches", ignore=shutil.ignore_patterns("*.sp"))
     shutil.copytree(ROOT / DECKS, tmp_path / DECKS)
+    if params:
+        copy = tmp_path / DECKS / deck
+        text, count = re.subn(r"(?m)^\.param .*$", f".param {params}", copy.read_text(), count=1)
+        assert count == 1, f"{deck} has no .param line"
+        copy.write_text(text)
     if fault:
         patch = (FAULTS / f"{fault}.patch").read_text()
         subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path)], input=patch, text=True, check=True)
@@ -47,6 +55,13 @@ def test_loop_gain_known_phase_margin(tmp_path):
     values, _ = figures(run_deck(tmp_path, "loop_gain.sp"))
     assert values["fc_mhz"] == pytest.approx(fc / 1e6, rel=0.005)
     assert values["pm_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_loop_gain_positive_feedback_has_negative_margin(tmp_path):
+    # the same loop with its gain of the other sign: the phase at crossover is 180 degrees from the known one
+    _, margin = two_pole_loop()
+    values, _ = figures(run_deck(tmp_path, "loop_gain.sp", params="a0=-200 rx=1k rf=1k f1=1meg f2=30meg tau=6.283185307179586k"))
+    assert values["pm_deg"] == pytest.approx(margin - 180, abs=0.3)
 
 
 @pytest.mark.parametrize("fault", ["loop_gain_voltage_only", "loop_gain_sign"])
