@@ -47,9 +47,12 @@ def input_noise_curve(folder):
     return frequency, density / z_ohm * 1e12
 
 
-def eye_traces(folder, span_ui=2):
-    """Traces of the 127-bit record folded over span_ui bits, centred on the best sampling phase, in ps and mV."""
-    figures = read_figures(Path(folder) / "run.log", ["z_ohm", "x_ua"])
+def eye_traces(folder, span_ui=2, limited=False):
+    """Traces of the 127-bit record folded over span_ui bits, centred on the best sampling phase, in ps and mV.
+
+    A limited line has no ideal swing, so its second result is None.
+    """
+    figures = read_figures(Path(folder) / "run.log", ["x_ua"] if limited else ["z_ohm", "x_ua"])
     t, v = load_waveform(Path(folder) / "eye.dat")
     ui = prbs.UI_PS * 1e-12
     first = prbs.START_NS * 1e-9 + prbs.LEAD_BITS * ui
@@ -62,6 +65,8 @@ def eye_traces(folder, span_ui=2):
         if inside.sum() < 2:
             raise MeasureError(f"{folder}: the waveform does not cover bit {index}")
         traces.append(((t[inside] - start - span_ui * ui / 2) * 1e12, v[inside] * 1e3))
+    if limited:
+        return traces, None
     ideal_mv = figures["x_ua"] * 1e-6 * abs(figures["z_ohm"]) * 1e3
     return traces, ideal_mv
 
@@ -221,6 +226,20 @@ def plot_eye(spec, out, source, corners):
     render(out, (300 * len(corners) + 40, 350), "Eye at 20 µA peak-to-peak, 1.25 Gb/s PRBS7, 127 bits", source, panels)
 
 
+def plot_limited_eye(spec, out, source, corner, benches=(("lim_eye", "20 µA"), ("lim_small", "3 µA"))):
+    """Eyes at the line of the limiting-amplifier version, one panel a record, on one scale."""
+    records = [(eye_traces(Path(spec) / bench / corner, limited=True)[0], amplitude) for bench, amplitude in benches]
+    limit = 1.2 * max(float(np.max(np.abs(v))) for traces, _ in records for _, v in traces)
+    panels = []
+    for index, (traces, amplitude) in enumerate(records):
+        panel = Axes((70 + 300 * index, 70, 230, 220), (-prbs.UI_PS, prbs.UI_PS), (-limit, limit))
+        for time, value in traces:
+            panel.line(time, value, COLOURS[corner], width=1, opacity=0.35)
+        panels.append((panel, "time from the sampling phase (ps)", "v_od at the line (mV)", f"{amplitude}, {corner}"))
+    render(out, (300 * len(records) + 40, 350), "Limiting-amplifier version, eye at the line, 1.25 Gb/s PRBS7, 127 bits",
+           source, panels)
+
+
 def plot_staircase(spec, out, source):
     levels = {corner: staircase_levels(Path(spec) / "selftest" / corner) for corner in CORNERS}
     top = max(float(np.max(np.abs(value))) for value in levels.values())
@@ -248,6 +267,7 @@ def main(argv=None):
     parser.add_argument("--bench-run", nargs=2, action="append", default=[], metavar=("BENCH", "WORDS"),
                         help="names a different run for one bench's curves")
     parser.add_argument("--eye-corners", default="tt ss_cold", help="corners of the eye plot")
+    parser.add_argument("--limited-corner", default="ss_hot", help="corner of the limiting-amplifier version's eye plot")
     parser.add_argument("--config", default="signoff/pyrtia.toml", help="configuration whose [[cell]] entries name the drawn blocks")
     parser.add_argument("--drawn", help="drawn blocks, separated by spaces, in place of the configuration's")
     parser.add_argument("--out", default="doc/plots")
@@ -269,10 +289,13 @@ def main(argv=None):
         plot_noise(args.spec, out / "noise.png", source("noise"))
         plot_eye(args.spec, out / "eye.png", source("eye"), eye_corners)
         plot_staircase(args.spec, out / "staircase.png", source("selftest"))
+        for bench in ("lim_eye", "lim_small"):
+            check_extracted(args.spec, bench, [args.limited_corner], drawn)
+        plot_limited_eye(args.spec, out / "lim_eye.png", source("lim_eye"), args.limited_corner)
     except MeasureError as error:
         print(f"error: {error}")
         return 1
-    print(f"wrote four plots in {out}")
+    print(f"wrote five plots in {out}")
     return 0
 
 

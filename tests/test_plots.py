@@ -91,6 +91,35 @@ def test_eye_traces_fold_the_record(tmp_path):
     assert set(np.round(value)) <= {50.0, -50.0}
 
 
+def limited_record(folder, level):
+    bits = prbs.stimulus_bits()
+    t = np.arange(0, prbs.START_NS * 1e-9 + (len(bits) + 4) * UI, 5e-12)
+    index = np.clip(((t - prbs.START_NS * 1e-9 - 300e-12) // UI).astype(int), 0, len(bits) - 1)
+    write_columns(folder / "eye.dat", t, np.where(np.array(bits)[index] == 1, level, -level))
+    (folder / "run.log").write_text("x_ua = 20\n")
+
+
+def test_limited_eye_needs_no_transimpedance(tmp_path):
+    limited_record(tmp_path, 0.2)
+    traces, ideal_mv = plots.eye_traces(tmp_path, limited=True)
+    assert ideal_mv is None
+    assert set(np.round(traces[10][1])) <= {200.0, -200.0}
+    with pytest.raises(MeasureError):
+        plots.eye_traces(tmp_path)
+
+
+def test_limited_eye_plot_of_two_records(tmp_path):
+    if not shutil.which("magick"):
+        pytest.fail("magick not found on PATH")
+    limited_record(tmp_path / "lim_eye" / "tt", 0.2)
+    limited_record(tmp_path / "lim_small" / "tt", 0.15)
+    plots.plot_limited_eye(tmp_path, tmp_path / "lim_eye.png", "test", "tt")
+    assert (tmp_path / "lim_eye.png").stat().st_size > 1000
+    shutil.rmtree(tmp_path / "lim_small")
+    with pytest.raises(MeasureError):
+        plots.plot_limited_eye(tmp_path, tmp_path / "lim_eye.png", "test", "tt")
+
+
 def test_render_writes_a_png(tmp_path):
     panel = plots.Axes((70, 56, 440, 250), (1e6, 1e9), (0, 80), x_log=True)
     panel.line([1e6, 1e9], [68, 60], "#000000")
