@@ -172,3 +172,113 @@ def test_stimulus_include_is_current():
     text = StringIO()
     prbs.write_include(text)
     assert (ROOT / "benches" / "prbs7.inc").read_text() == text.getvalue()
+
+
+def nrz(high=0.3, low=-0.1, rise=100e-12, fall=200e-12, delay=300e-12, slow=None, step=5e-12):
+    """Whole stimulus between unequal levels, each edge a straight 0-100 % ramp that starts at its bit boundary.
+
+    slow = (index, length) gives the edge into that stimulus bit a ramp of its own length.
+    """
+    bits = prbs.stimulus_bits()
+    times, values = [0.0], [low if bits[0] == 0 else high]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        start = prbs.START_NS * 1e-9 + index * UI + delay
+        length = rise if bits[index] else fall
+        if slow and slow[0] == index:
+            length = slow[1]
+        times += [start, start + length]
+        values += [values[-1], high if bits[index] else low]
+    t = np.arange(0, prbs.START_NS * 1e-9 + (len(bits) + 4) * UI, step)
+    return t, np.interp(t, times, values)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 200e-12), (200e-12, 100e-12)])
+def test_edges_keep_their_own_direction(rise, fall):
+    t, v = nrz(rise=rise, fall=fall)
+    result = eye.eye(t, v, BITS, FIRST, UI, absolute=True)
+    assert result["rise_ps"] == pytest.approx(0.6 * rise * 1e12, abs=1)
+    assert result["fall_ps"] == pytest.approx(0.6 * fall * 1e12, abs=1)
+
+
+def test_absolute_opening_and_levels_in_mv():
+    t, v = nrz()
+    result = eye.eye(t, v, BITS, FIRST, UI, absolute=True)
+    assert result["vertical_mv"] == pytest.approx(400, abs=0.5)
+    assert result["high_mv"] == pytest.approx(300, abs=0.5)
+    assert result["low_mv"] == pytest.approx(-100, abs=0.5)
+    assert result["bit_errors"] == 0
+    t, v = nrz(high=0.15, low=-0.05)
+    assert eye.eye(t, v, BITS, FIRST, UI, absolute=True)["vertical_mv"] == pytest.approx(200, abs=0.5)
+
+
+def test_edges_follow_the_record_levels_not_zero():
+    # the same ramps about a level shifted well off zero give the same 20-80 % times
+    t, v = nrz(high=0.35, low=0.05, rise=150e-12, fall=150e-12)
+    shifted = eye.eye(t, v - 0.1, BITS, FIRST, UI, absolute=True)
+    assert shifted["rise_ps"] == pytest.approx(90, abs=1)
+    assert shifted["fall_ps"] == pytest.approx(90, abs=1)
+
+
+@pytest.mark.parametrize("where", ["early", "late"])
+@pytest.mark.parametrize("direction", [1, 0])
+def test_slowest_edge_counts_wherever_it_falls(where, direction):
+    bits = prbs.stimulus_bits()
+    measured = range(prbs.LEAD_BITS + 1, prbs.LEAD_BITS + 127)
+    changes = [index for index in measured if bits[index] != bits[index - 1] and bits[index] == direction]
+    target = changes[0] if where == "early" else changes[-1]
+    t, v = nrz(rise=100e-12, fall=100e-12, slow=(target, 300e-12))
+    result = eye.eye(t, v, BITS, FIRST, UI, absolute=True)
+    slow, fast = ("rise_ps", "fall_ps") if direction else ("fall_ps", "rise_ps")
+    assert result[slow] == pytest.approx(180, abs=1)
+    assert result[fast] == pytest.approx(60, abs=1)
+
+
+def test_closed_eye_has_no_edges():
+    t, v = nrz()
+    with pytest.raises(figures.MeasureError, match="closed"):
+        eye.eye(t, -v, BITS, FIRST, UI, absolute=True)
+
+
+def test_edge_that_never_settles_fails():
+    # an edge whose ramp outlasts two bits never reaches its far level between the two sampling instants
+    bits = prbs.stimulus_bits()
+    index = next(k for k in range(prbs.LEAD_BITS + 10, prbs.LEAD_BITS + 120)
+                 if bits[k] == 1 and bits[k - 1] == 0 and bits[k + 1] == 1 and bits[k + 2] == 1)
+    t, v = nrz(rise=100e-12, fall=100e-12, slow=(index, 1.6e-9))
+    with pytest.raises(figures.MeasureError, match="never passes"):
+        eye.edge_times(t, v, BITS, FIRST + 400e-12, UI, 0.3, -0.1)
+
+
+def test_swapped_levels_fail():
+    t, v = nrz()
+    with pytest.raises(figures.MeasureError, match="not above"):
+        eye.edge_times(t, v, BITS, FIRST + 400e-12, UI, -0.1, 0.3)
+
+
+def test_absolute_measure_reads_amplitude_alone(tmp_path):
+    t, v = nrz()
+    wave = tmp_path / "eye.dat"
+    np.savetxt(wave, np.column_stack([t, v]))
+    log = tmp_path / "run.log"
+    log.write_text("x_ua = 20\n")
+    result = eye.measure(wave, log, absolute=True)
+    assert result["vertical_mv"] == pytest.approx(400, abs=0.5)
+    assert "vertical_pct" not in result
+    log.write_text("z_ohm = 2200\n")
+    with pytest.raises(figures.MeasureError, match="x_ua"):
+        eye.measure(wave, log, absolute=True)
+
+
+def test_command_line_prints_absolute_figures(tmp_path, capsys):
+    t, v = nrz()
+    wave = tmp_path / "eye.dat"
+    np.savetxt(wave, np.column_stack([t, v]))
+    log = tmp_path / "run.log"
+    log.write_text("x_ua = 20\n")
+    assert eye.main(["--wave", str(wave), "--log", str(log), "--absolute"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vertical_mv"]) == pytest.approx(400, abs=0.5)
+    assert float(printed["rise_ps"]) == pytest.approx(60, abs=1)
+    assert float(printed["fall_ps"]) == pytest.approx(120, abs=1)
