@@ -24,14 +24,15 @@ def longest_run(flags):
     return best_start, best_length
 
 
-def eye(t, v, bits, first, ui, swing=None, span_ui=3, steps_per_ui=80, absolute=False):
+def eye(t, v, bits, first, ui, swing=None, span_ui=3, steps_per_ui=80, absolute=False, edges=False):
     """Sample bit k at first + k*ui + phase for phases over span_ui bits, which covers the chain's latency.
 
     vertical_pct: the best opening (lowest one less highest zero) as a share of the ideal swing, where one is given.
     width_ui: the longest stretch of phases at which every one lies above 0 and every zero below.
     bit_errors: wrong decisions at 0, sampled in the middle of that stretch (at the best opening if none).
-    With absolute, vertical_mv is the best opening in mV, and rise_ps and fall_ps the slowest 20-80 % edges
-    between the mean levels of ones and zeros in the middle of the stretch.
+    vertical_mv: with absolute, the best opening in mV.
+    rise_ps, fall_ps: with edges, the slowest 20-80 % edges between the mean levels of ones and zeros in the middle
+    of the stretch.
     """
     bits = np.asarray(bits, dtype=int)
     if swing is not None and swing <= 0:
@@ -61,6 +62,7 @@ def eye(t, v, bits, first, ui, swing=None, span_ui=3, steps_per_ui=80, absolute=
         result["vertical_pct"] = 100.0 * opening[best] / swing
     if absolute:
         result["vertical_mv"] = 1e3 * opening[best]
+    if edges:
         if not length:
             raise MeasureError("the eye is closed, so its edges have no sampling phase to lie between")
         high, low = ones[:, centre].mean(), zeros[:, centre].mean()
@@ -112,7 +114,7 @@ def edge_times(t, v, bits, sample, ui, high, low, lower=0.2, upper=0.8):
     return worst[1], worst[0]
 
 
-def measure(wave, log, selftest=False, absolute=False):
+def measure(wave, log, selftest=False, absolute=False, edges=False):
     """The eye against the ideal swing, in mV for a limited line, or for the chain, whose co-simulation allows no
     .ac, errors alone."""
     if selftest:
@@ -123,7 +125,7 @@ def measure(wave, log, selftest=False, absolute=False):
     t, v = load_waveform(wave)
     first = prbs.START_NS * 1e-9 + prbs.LEAD_BITS * prbs.UI_PS * 1e-12
     swing = None if selftest or absolute else 2 * figures["x_ua"] * 1e-6 * abs(figures["z_ohm"])
-    result = eye(t, v, prbs.prbs7(127), first, prbs.UI_PS * 1e-12, swing, absolute=absolute)
+    result = eye(t, v, prbs.prbs7(127), first, prbs.UI_PS * 1e-12, swing, absolute=absolute, edges=edges)
     if selftest:
         failed = figures["st_done"] < 0.5 or figures["st_pass"] < 0.5
         result["errors"] = result["bit_errors"] + int(failed)
@@ -136,11 +138,12 @@ def main(argv=None):
     parser.add_argument("--log", required=True, help="simulator log with z_ohm and x_ua, or with --selftest st_done and st_pass")
     parser.add_argument("--selftest", action="store_true", help="chain mode: bit errors plus one for a self-test that fails or does not finish")
     parser.add_argument("--absolute", action="store_true",
-                        help="limited line: the opening in mV and the 20-80 %% edges, with x_ua alone from the log")
+                        help="limited line: the opening in mV, with x_ua alone from the log")
+    parser.add_argument("--edges", action="store_true", help="the slowest 20-80 %% rise and fall of the record")
     args = parser.parse_args(argv)
     if args.selftest and args.absolute:
         parser.error("--selftest and --absolute exclude each other")
-    return report(lambda: measure(args.wave, args.log, args.selftest, args.absolute))
+    return report(lambda: measure(args.wave, args.log, args.selftest, args.absolute, args.edges))
 
 
 if __name__ == "__main__":

@@ -197,26 +197,26 @@ def nrz(high=0.3, low=-0.1, rise=100e-12, fall=200e-12, delay=300e-12, slow=None
 @pytest.mark.parametrize("rise, fall", [(100e-12, 200e-12), (200e-12, 100e-12)])
 def test_edges_keep_their_own_direction(rise, fall):
     t, v = nrz(rise=rise, fall=fall)
-    result = eye.eye(t, v, BITS, FIRST, UI, absolute=True)
+    result = eye.eye(t, v, BITS, FIRST, UI, absolute=True, edges=True)
     assert result["rise_ps"] == pytest.approx(0.6 * rise * 1e12, abs=1)
     assert result["fall_ps"] == pytest.approx(0.6 * fall * 1e12, abs=1)
 
 
 def test_absolute_opening_and_levels_in_mv():
     t, v = nrz()
-    result = eye.eye(t, v, BITS, FIRST, UI, absolute=True)
+    result = eye.eye(t, v, BITS, FIRST, UI, absolute=True, edges=True)
     assert result["vertical_mv"] == pytest.approx(400, abs=0.5)
     assert result["high_mv"] == pytest.approx(300, abs=0.5)
     assert result["low_mv"] == pytest.approx(-100, abs=0.5)
     assert result["bit_errors"] == 0
     t, v = nrz(high=0.15, low=-0.05)
-    assert eye.eye(t, v, BITS, FIRST, UI, absolute=True)["vertical_mv"] == pytest.approx(200, abs=0.5)
+    assert eye.eye(t, v, BITS, FIRST, UI, absolute=True, edges=True)["vertical_mv"] == pytest.approx(200, abs=0.5)
 
 
 def test_edges_follow_the_record_levels_not_zero():
     # the same ramps about a level shifted well off zero give the same 20-80 % times
     t, v = nrz(high=0.35, low=0.05, rise=150e-12, fall=150e-12)
-    shifted = eye.eye(t, v - 0.1, BITS, FIRST, UI, absolute=True)
+    shifted = eye.eye(t, v - 0.1, BITS, FIRST, UI, absolute=True, edges=True)
     assert shifted["rise_ps"] == pytest.approx(90, abs=1)
     assert shifted["fall_ps"] == pytest.approx(90, abs=1)
 
@@ -229,7 +229,7 @@ def test_slowest_edge_counts_wherever_it_falls(where, direction):
     changes = [index for index in measured if bits[index] != bits[index - 1] and bits[index] == direction]
     target = changes[0] if where == "early" else changes[-1]
     t, v = nrz(rise=100e-12, fall=100e-12, slow=(target, 300e-12))
-    result = eye.eye(t, v, BITS, FIRST, UI, absolute=True)
+    result = eye.eye(t, v, BITS, FIRST, UI, absolute=True, edges=True)
     slow, fast = ("rise_ps", "fall_ps") if direction else ("fall_ps", "rise_ps")
     assert result[slow] == pytest.approx(180, abs=1)
     assert result[fast] == pytest.approx(60, abs=1)
@@ -238,7 +238,7 @@ def test_slowest_edge_counts_wherever_it_falls(where, direction):
 def test_closed_eye_has_no_edges():
     t, v = nrz()
     with pytest.raises(figures.MeasureError, match="closed"):
-        eye.eye(t, -v, BITS, FIRST, UI, absolute=True)
+        eye.eye(t, -v, BITS, FIRST, UI, absolute=True, edges=True)
 
 
 def test_edge_that_never_settles_fails():
@@ -266,6 +266,7 @@ def test_absolute_measure_reads_amplitude_alone(tmp_path):
     result = eye.measure(wave, log, absolute=True)
     assert result["vertical_mv"] == pytest.approx(400, abs=0.5)
     assert "vertical_pct" not in result
+    assert "rise_ps" not in result
     log.write_text("z_ohm = 2200\n")
     with pytest.raises(figures.MeasureError, match="x_ua"):
         eye.measure(wave, log, absolute=True)
@@ -277,7 +278,7 @@ def test_command_line_prints_absolute_figures(tmp_path, capsys):
     np.savetxt(wave, np.column_stack([t, v]))
     log = tmp_path / "run.log"
     log.write_text("x_ua = 20\n")
-    assert eye.main(["--wave", str(wave), "--log", str(log), "--absolute"]) == 0
+    assert eye.main(["--wave", str(wave), "--log", str(log), "--absolute", "--edges"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vertical_mv"]) == pytest.approx(400, abs=0.5)
     assert float(printed["rise_ps"]) == pytest.approx(60, abs=1)
