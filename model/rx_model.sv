@@ -10,7 +10,8 @@ module rx_model #(
     input  logic       dac_en,
     input  logic [3:0] dac,
     output real        v_od,
-    output logic       q
+    output logic       q,
+    output real        v_line
 );
 
   localparam real PI = 3.14159265358979;
@@ -22,10 +23,12 @@ module rx_model #(
   real noise_a_rms, noise_white_a_rthz, noise_flicker_hz, noise_corner_hz;
   real z_test_ohm, dac_zero_a, dac_bit_a_0, dac_bit_a_1, dac_bit_a_2, dac_bit_a_3;
   real open_offset_a, comparator_noise_v, comparator_delay_s;
+  real lim_gain, lim_f1_hz, lim_f2_hz, lim_fu_hz, lim_vlim_v;
 
   // per die, assigned by a testbench after time 0
   real offset_a;
   real comparator_offset_v;
+  real lim_offset_v;
   integer seed;
   real noise_scale = 1.0;
 
@@ -38,12 +41,17 @@ module rx_model #(
   real flicker_drive[FLICKER_SOURCES];
   logic ready = 1'b0;
 
+  // limiting amplifier state; lim_linear is its output before the limit
+  real lim_pole1, lim_pole2, lim_correction, lim_linear;
+  real lim_decay1, lim_decay2, lim_loop_step;
+
   // a run in receive mode without noise reads neither the noise shape nor the test-mode parameters
   string params_path;
-  bit have_noise, have_test;
+  bit have_noise, have_test, have_lim;
 
   initial begin
     v_od = 0.0;
+    v_line = 0.0;
     q = 1'b0;
   end
 
@@ -63,7 +71,7 @@ module rx_model #(
     string line, name, extra;
     real value;
     integer file, count, number;
-    bit [19:0] found;
+    bit [25:0] found;
     found = '0;
     number = 0;
     if (!$value$plusargs("model_params=%s", params_path)) $fatal(1, "rx_model: no +model_params=PATH");
@@ -94,14 +102,22 @@ module rx_model #(
       else if (name == "comparator_offset_v") begin comparator_offset_v = value; found[16] = 1'b1; end
       else if (name == "comparator_noise_v") begin comparator_noise_v = value; found[17] = 1'b1; end
       else if (name == "comparator_delay_s") begin comparator_delay_s = value; found[18] = 1'b1; end
+      else if (name == "lim_gain") begin lim_gain = value; found[20] = 1'b1; end
+      else if (name == "lim_f1_hz") begin lim_f1_hz = value; found[21] = 1'b1; end
+      else if (name == "lim_f2_hz") begin lim_f2_hz = value; found[22] = 1'b1; end
+      else if (name == "lim_fu_hz") begin lim_fu_hz = value; found[23] = 1'b1; end
+      else if (name == "lim_vlim_v") begin lim_vlim_v = value; found[24] = 1'b1; end
+      else if (name == "lim_offset_v") begin lim_offset_v = value; found[25] = 1'b1; end
     end
     $fclose(file);
     found[19] = 1'b1;
 
-    // the receive path always, the noise shape and the test-mode group each whole or not at all
+    // the receive path always, the noise shape, the test-mode group and the limiting amplifier each whole or not at all
     have_noise = &found[8:5];
     have_test = &found[18:9];
-    if (!(&found[4:0]) || (|found[8:5] && !have_noise) || (|found[18:9] && !have_test))
+    have_lim = &found[25:20];
+    if (!(&found[4:0]) || (|found[8:5] && !have_noise) || (|found[18:9] && !have_test)
+        || (|found[25:20] && !have_lim))
       $fatal(1, "rx_model: %0s lacks parameters (found mask %b, bit 0 is z_ohm)", params_path, found);
     if (z_ohm <= 0 || f1_hz <= 0 || f2_hz <= 0 || fu_hz <= 0 || vlim_v <= 0)
       $fatal(1, "rx_model: gain, poles, corner and limit must be positive");
@@ -111,9 +127,12 @@ module rx_model #(
       $fatal(1, "rx_model: test-mode gain or comparator noise out of range");
     if (have_test && (comparator_delay_s <= 0 || comparator_delay_s >= 5e-9))
       $fatal(1, "rx_model: comparator delay %g s must lie between 0 and 5 ns", comparator_delay_s);
+    if (have_lim && (lim_gain <= 0 || lim_f1_hz <= 0 || lim_f2_hz <= 0 || lim_fu_hz <= 0 || lim_vlim_v <= 0))
+      $fatal(1, "rx_model: limiting amplifier gain, poles, corner and limit must be positive");
   endtask
 
   initial begin
+    real settled;
     read_parameters();
     offset_a = open_offset_a;
     if (seed === 'x) seed = 1;
@@ -142,6 +161,26 @@ module rx_model #(
     pole1 = 0.0;
     pole2 = 0.0;
     correction = (test === 1'b1) ? 0.0 : offset_a;
+
+    // the amplifier's loop starts settled, with the residual offset times the gain at the line
+    // an offset that would need more than the limit starts the output pinned near it
+    if (have_lim) begin
+      lim_decay1 = $exp(-2.0 * PI * lim_f1_hz * STEP);
+      lim_decay2 = $exp(-2.0 * PI * lim_f2_hz * STEP);
+      lim_loop_step = 2.0 * PI * lim_fu_hz * STEP;
+      settled = lim_gain * lim_offset_v / lim_vlim_v;
+      if (settled > 0.999) settled = 0.999;
+      if (settled < -0.999) settled = -0.999;
+      lim_linear = lim_vlim_v * $atanh(settled);
+      v_line = lim_vlim_v * settled;
+    end else begin
+      lim_offset_v = 0.0;
+      lim_linear = 0.0;
+      v_line = 0.0;
+    end
+    lim_pole1 = lim_linear;
+    lim_pole2 = lim_linear;
+    lim_correction = have_lim ? -lim_linear / lim_gain : 0.0;
     ready = 1'b1;
     #(STEP_NS) check_groups();
     step();
@@ -190,6 +229,18 @@ module rx_model #(
     // offset loop: an integrator on the output in receive mode, held at zero in test mode
     if (test === 1'b1) correction = 0.0;
     else correction = correction + loop_step * v_od / gain;
+
+    if (have_lim) lim_step();
+  endtask
+
+  // limiting amplifier after the buffer: gain, two poles, limiter, and its own loop, which servoes the output to
+  // the residual offset times the gain in receive mode and holds its correction in test mode
+  task lim_step;
+    lim_pole1 = lim_decay1 * lim_pole1 + (1.0 - lim_decay1) * lim_gain * (v_od - lim_correction);
+    lim_pole2 = lim_decay2 * lim_pole2 + (1.0 - lim_decay2) * lim_pole1;
+    lim_linear = lim_pole2;
+    v_line = lim_vlim_v * $tanh(lim_linear / lim_vlim_v);
+    if (test !== 1'b1) lim_correction = lim_correction + lim_loop_step * (v_line / lim_gain - lim_offset_v);
   endtask
 
   // comparator, clocked only in test mode

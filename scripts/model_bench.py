@@ -2,8 +2,9 @@
 """The real-number model against the transistor chain at the corner in the environment.
 
 The bandwidth part runs the model's sine sweep against a transistor .ac of the chain; the records part fits the
-model's noise and runs its PRBS records. Names that start with chain_ are transistor figures; the others come from
-a run of the model or from its parameters.
+model's noise and runs its PRBS records. Both do so for the linear version and for the limiting-amplifier version,
+whose figures start with lim_ (chain_lim_ for its transistors). Names that start with chain_ are transistor figures;
+the others come from a run of the model or from its parameters.
 """
 
 import argparse
@@ -30,7 +31,7 @@ LIMIT_CURRENT = 400e-6
 SWEEP_HZ = [10e6] + list(np.logspace(8, math.log10(5e9), 71))
 
 RECEIVER_AC = """iiref vdd iref 50u
-x1 inp inn outp outn iref test dac3 dac2 dac1 dac0 dac_en swap clk q vdd 0 rx_top
+{receiver}
 vtest test 0 0
 vswap swap 0 0
 vclk clk 0 0
@@ -55,9 +56,15 @@ save outp outn
 op
 ac dec 100 1meg 20g
 let zmag = mag(v(outp) - v(outn))
-wrdata chain.dat zmag
+wrdata {name}.dat zmag
 .endc
 .end
+"""
+
+LIM_RECEIVER_AC = """iireflim vdd iref_lim 50u
+x1 inp inn outp outn tbp tbn iref iref_lim test dac3 dac2 dac1 dac0 dac_en swap clk q vdd 0 rx_lim
+ctbp tbp 0 0.5p
+ctbn tbn 0 0.5p
 """
 
 
@@ -70,13 +77,14 @@ def run(command, log, cwd):
 
 
 def parameters(env, noise):
-    """Receive-mode parameters from block simulations, with the noise shape where the part runs noise.
+    """Receive-mode parameters from block simulations, the limiting amplifier's among them, with the noise shape
+    where the part runs noise.
 
     The model stays in receive mode in both parts, so neither simulates the test-mode parameters.
     """
     folder = env["dir"]
     path = folder / "model_params.txt"
-    command = ["python3", "scripts/model_params.py", "--out", str(path)] + ([] if noise else ["--no-noise"])
+    command = ["python3", "scripts/model_params.py", "--out", str(path), "--lim"] + ([] if noise else ["--no-noise"])
     run(command, folder / "model_params.log", ROOT)
     return path, read_parameters(path)
 
@@ -96,11 +104,12 @@ def read_parameters(path):
     return values
 
 
-def parse_sweep(text):
+def parse_sweep(text, kind="sine"):
+    """Frequencies and gains of the sweep's lines of one kind: sine for the buffer's output, line for the amplifier's."""
     names = ("n", "s", "c", "ss", "sc", "cc", "v", "vs", "vc")
     freq, gain = [], []
     for line in text.splitlines():
-        if not line.startswith("sine "):
+        if not line.startswith(kind + " "):
             continue
         words = line.split()
         if len(words) != 11:
@@ -114,16 +123,18 @@ def parse_sweep(text):
     if "model_bench_done" not in text:
         raise MeasureError("the model sweep did not finish")
     if len(freq) != len(SWEEP_HZ):
-        raise MeasureError(f"the model sweep gave {len(freq)} of {len(SWEEP_HZ)} frequencies")
+        raise MeasureError(f"the model sweep gave {len(freq)} of {len(SWEEP_HZ)} {kind} frequencies")
     order = np.argsort(freq)
     return np.array(freq)[order], np.array(gain)[order]
 
 
-def parse_record(text):
+def parse_record(text, kind="phase"):
+    """Eye at the best phase from the record's lines of one kind: phase for the buffer's output, linephase for the
+    amplifier's output before its limit, with the errors of the limited line."""
     names = ("n1", "sum1", "square1", "n0", "sum0", "square0", "errors")
     phases = {}
     for line in text.splitlines():
-        if not line.startswith("phase "):
+        if not line.startswith(kind + " "):
             continue
         words = line.split()
         if len(words) != 9:
@@ -136,7 +147,7 @@ def parse_record(text):
     if "model_bench_done" not in text:
         raise MeasureError("the model record did not finish")
     if len(phases) != 80:
-        raise MeasureError(f"the model record gave {len(phases)} of 80 phases")
+        raise MeasureError(f"the model record gave {len(phases)} of 80 {kind} lines")
     return model_fit.eye_at_best_phase(phases)
 
 
@@ -169,13 +180,26 @@ def measure_bandwidth(env, seed):
     freq, gain = parse_sweep(sweep)
     model_bw = model_fit.bandwidth(freq, gain)
     model_z = model_fit.value_at(freq, gain, model_fit.REFERENCE_HZ)
+    lim_freq, lim_gain = parse_sweep(sweep, "line")
+    lim_bw = model_fit.bandwidth(lim_freq, lim_gain)
+    lim_z = model_fit.value_at(lim_freq, lim_gain, model_fit.REFERENCE_HZ)
 
-    # transistor chain
-    run_decks(env, {"chain": deck_head("transimpedance of the whole receiver on transistors, photodiode model and "
-                                       "100 ohm line", env) + RECEIVER_AC})
+    # transistor chain, then the limiting-amplifier version
+    linear = RECEIVER_AC.format(
+        receiver="x1 inp inn outp outn iref test dac3 dac2 dac1 dac0 dac_en swap clk q vdd 0 rx_top", name="chain")
+    limited = RECEIVER_AC.format(receiver=LIM_RECEIVER_AC.rstrip("\n"), name="chain_lim")
+    run_decks(env, {
+        "chain": deck_head("transimpedance of the whole receiver on transistors, photodiode model and 100 ohm line",
+                           env) + linear,
+        "chain_lim": deck_head("transimpedance of the limiting-amplifier version on transistors, photodiode model and "
+                               "100 ohm line", env, lim=True) + limited,
+    })
     chain = load_columns(folder / "chain.dat", 1)
     chain_bw = model_fit.bandwidth(chain[:, 0], chain[:, 1])
     chain_z = model_fit.value_at(chain[:, 0], chain[:, 1], model_fit.REFERENCE_HZ)
+    chain_lim = load_columns(folder / "chain_lim.dat", 1)
+    chain_lim_bw = model_fit.bandwidth(chain_lim[:, 0], chain_lim[:, 1])
+    chain_lim_z = model_fit.value_at(chain_lim[:, 0], chain_lim[:, 1], model_fit.REFERENCE_HZ)
 
     return {
         "bw_error_pct": model_fit.bw_error_pct(model_bw, chain_bw),
@@ -183,13 +207,19 @@ def measure_bandwidth(env, seed):
         "z_dbohm": 20 * math.log10(model_z),
         "chain_bw_mhz": chain_bw / 1e6,
         "chain_z_dbohm": 20 * math.log10(chain_z),
+        "lim_bw_error_pct": model_fit.bw_error_pct(lim_bw, chain_lim_bw),
+        "lim_bw_mhz": lim_bw / 1e6,
+        "lim_z_dbohm": 20 * math.log10(lim_z),
+        "chain_lim_bw_mhz": chain_lim_bw / 1e6,
+        "chain_lim_z_dbohm": 20 * math.log10(chain_lim_z),
     }
 
 
 def measure_records(env, seed):
     folder = env["dir"]
     params_file, params = parameters(env, noise=True)
-    missing = [name for name in ("noise_a_rms", "noise_wide_a_rms", "z_ohm") if name not in params]
+    missing = [name for name in ("noise_a_rms", "noise_wide_a_rms", "z_ohm", "lim_gain", "lim_noise_wide_a_rms")
+               if name not in params]
     if missing:
         raise MeasureError(f"{params_file} lacks {', '.join(missing)}")
     sigma = params["noise_a_rms"]
@@ -197,15 +227,21 @@ def measure_records(env, seed):
     image = build(folder)
 
     # a record at the specification's estimate, then one at the amplitude it gives for Q = 6, then the limiter
-    eye = parse_record(model_run(image, params_file, seed, "record", folder, "+prbs=15", f"+bits={PRBS_BITS}",
-                                 f"+amplitude={sensitivity:.9g}", "+noise=1"))
+    # the first record gives the limiting-amplifier version's eye too, whose levels before the limit scale alike
+    first = model_run(image, params_file, seed, "record", folder, "+prbs=15", f"+bits={PRBS_BITS}",
+                      f"+amplitude={sensitivity:.9g}", "+noise=1")
+    eye = parse_record(first)
+    lim_eye = parse_record(first, "linephase")
     needed = model_fit.record_sensitivity(sensitivity, eye)
+    lim_needed = model_fit.record_sensitivity(sensitivity, lim_eye)
     check = parse_record(model_run(image, params_file, seed, "check", folder, "+prbs=15", f"+bits={PRBS_BITS}",
                                    f"+amplitude={needed:.9g}", "+noise=1"))
     limit = parse_record(model_run(image, params_file, seed, "limit", folder, "+prbs=7", "+bits=1334",
                                    f"+amplitude={LIMIT_CURRENT:.9g}", "+noise=0"))
     wide = params["noise_wide_a_rms"]
     record_sigma = (eye["sigma1"] + eye["sigma0"]) / 2 / params["z_ohm"]
+    lim_wide = params["lim_noise_wide_a_rms"]
+    lim_sigma = (lim_eye["sigma1"] + lim_eye["sigma0"]) / 2 / (params["z_ohm"] * params["lim_gain"])
 
     return {
         "sigma_ua": sigma * 1e6,
@@ -225,6 +261,14 @@ def measure_records(env, seed):
         "record_check_errors": check["errors"],
         "limit_high_mv": limit["high"] * 1e3,
         "limit_low_mv": limit["low"] * 1e3,
+        "lim_prbs_q": lim_eye["q"],
+        "lim_prbs_errors": lim_eye["errors"],
+        "lim_prbs_phase_ps": (lim_eye["phase"] + 0.5) * 20.0,
+        "lim_prbs_sigma_ua": lim_sigma * 1e6,
+        "chain_lim_sigma_wide_ua": lim_wide * 1e6,
+        "lim_noise_error_pct": 100 * abs(lim_sigma - lim_wide) / lim_wide,
+        "lim_record_sensitivity_ua": lim_needed * 1e6,
+        "lim_record_sensitivity_dbm": model_fit.optical_dbm(lim_needed),
     }
 
 

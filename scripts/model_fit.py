@@ -65,6 +65,24 @@ def bandwidth(freq, magnitude, reference=REFERENCE_HZ):
     return falls_to(freq, magnitude, 3.0, reference)
 
 
+def high_pass_corner(freq, magnitude, reference=REFERENCE_HZ, drop_db=3.0):
+    """Highest frequency below the reference where the magnitude has fallen drop_db below its value there."""
+    freq, magnitude = check_curve(freq, np.abs(magnitude), "response")
+    if np.any(magnitude <= 0):
+        raise MeasureError("response has a zero magnitude")
+    level = 20 * np.log10(magnitude)
+    edge = 20 * math.log10(value_at(freq, magnitude, reference)) - drop_db
+    below = np.nonzero((freq < reference) & (level < edge))[0]
+    if len(below) == 0:
+        raise MeasureError(f"response never falls {drop_db:g} dB below its {reference:g} Hz value at low frequency")
+    k = below[-1]
+    if freq[k + 1] > reference:
+        raise MeasureError(f"response is {drop_db:g} dB down at its reference frequency")
+    x0, x1 = math.log10(freq[k]), math.log10(freq[k + 1])
+    y0, y1 = level[k], level[k + 1]
+    return 10 ** (x0 + (edge - y0) * (x1 - x0) / (y1 - y0))
+
+
 def two_pole_edge(ratio, drop_db):
     """Frequency, in units of the lower pole, where poles at 1 and ratio have fallen drop_db."""
     loss = 10 ** (drop_db / 10)

@@ -50,11 +50,33 @@ def environment():
     return found
 
 
-def deck_head(title, env, top=True):
+def deck_head(title, env, top=True, lim=False):
     lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
     if top:
         lines.append(f".include {ROOT / 'spice' / 'rx_top.sp'}")
+    if lim:
+        lines.append(f".include {ROOT / 'spice' / 'rx_lim.sp'}")
     return "\n".join(lines) + "\n\nvdd vdd 0 {vdd}\n"
+
+
+def lim_load(path=ROOT / "spice" / "rx_lim.sp"):
+    """rx_lim without rx_top, as a subcircuit on bp and bn: the termination, the test pads and the amplifier."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no file {path}")
+    lines = path.read_text().splitlines()
+    header = [line for line in lines if line.lower().startswith(".subckt rx_lim ")]
+    top = [line for line in lines if line.split()[:1] and line.split()[-1] == "rx_top"]
+    if len(header) != 1 or len(top) != 1:
+        raise MeasureError(f"{path}: expected one .subckt rx_lim and one rx_top instance")
+    ports = header[0].split()[2:]
+    inner = top[0].split()[1:-1]
+    if "bp" not in inner or "bn" not in inner:
+        raise MeasureError(f"{path}: the rx_top instance does not drive bp and bn")
+    kept = [line for line in lines if line not in header and line not in top and line.strip().lower() != ".ends"]
+    used = " ".join(line for line in kept if not line.lstrip().startswith("*")).split()
+    wanted = [port for port in ports if port in used]
+    return "\n".join([f".subckt lim_load bp bn {' '.join(wanted)}", *kept, ".ends"]) + "\n", wanted
 
 
 def run_decks(env, decks):
@@ -78,8 +100,60 @@ def run_decks(env, decks):
     return logs
 
 
-def blocks_deck(env):
-    """Each signal-path block with its real neighbours; the next block's input copies the previous output."""
+LIM_BLOCK = """
+* buffer driven by a copy of the post-amplifier output, into the limiting-amplifier version's termination, test pads
+* and amplifier, which drives the line
+iiref4 vdd iref4 50u
+xbias4 iref4 vbn4 ibin4 ibota4 ibdac4 vdd 0 bias
+e4p b4p 0 o2p 0 1
+e4n b4n 0 o2n 0 1
+xbuf4 b4p b4n bp bn vbn4 vdd 0 tia_buffer
+xcmp4 bp bn 0 0 0 q4 vdd 0 comparator
+cwbp bp 0 20f
+cwbn bn 0 20f
+iireflim vdd iref_lim 50u
+xload bp bn {nodes} lim_load
+rlim lp ln 100
+ctbp tbp 0 0.5p
+ctbn tbn 0 0.5p
+"""
+
+LIM_PORTS = {"outp": "lp", "outn": "ln", "tbp": "tbp", "tbn": "tbn", "iref_lim": "iref_lim", "test": "0",
+             "vdd": "vdd", "vss": "0"}
+
+
+def lim_block():
+    subckt, ports = lim_load()
+    unknown = [port for port in ports if port not in LIM_PORTS]
+    if unknown:
+        raise MeasureError(f"spice/rx_lim.sp: no bench node for {', '.join(unknown)}")
+    return subckt + LIM_BLOCK.format(nodes=" ".join(LIM_PORTS[port] for port in ports))
+
+
+def blocks_deck(env, lim=False):
+    """Each signal-path block with its real neighbours; the next block's input copies the previous output.
+
+    With lim, a fourth copy of the buffer drives the limiting amplifier as rx_lim places it, and a second .ac
+    from 10 Hz finds the amplifier's high-pass corner.
+    """
+    extra = lim_block() if lim else ""
+    saved = " bp bn lp ln" if lim else ""
+    lim_control = """let alim = (v(lp) - v(ln))/(v(o2p) - v(o2n))
+let alim_re = real(alim)
+let alim_im = imag(alim)
+let ab = (v(bp) - v(bn))/(v(o2p) - v(o2n))
+let ab_re = real(ab)
+let ab_im = imag(ab)
+wrdata lim_blocks.dat a3_re a3_im alim_re alim_im ab_re ab_im
+ac dec 20 10 20meg
+let a3 = (v(outp) - v(outn))/(v(o2p) - v(o2n))
+let alim = (v(lp) - v(ln))/(v(o2p) - v(o2n))
+let a3_re = real(a3)
+let a3_im = imag(a3)
+let alim_re = real(alim)
+let alim_im = imag(alim)
+wrdata lim_low.dat a3_re a3_im alim_re alim_im
+""" if lim else ""
     return deck_head("signal-path blocks of the receiver with their neighbours, for the model's gain and poles", env, top=False) + f"""
 * input stage, photodiode model at its inputs, post-amplifier as its load
 iiref1 vdd iref1 50u
@@ -118,12 +192,12 @@ xcmp outp outn 0 0 0 q3 vdd 0 comparator
 cwop outp 0 20f
 cwon outn 0 20f
 rload outp outn 100
-
+{extra}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save o1p o1n o2p o2n outp outn
+save o1p o1n o2p o2n outp outn{saved}
 op
 ac dec 50 1meg 20g
 let z1 = v(o1p) - v(o1n)
@@ -136,7 +210,7 @@ let a2_im = imag(a2)
 let a3_re = real(a3)
 let a3_im = imag(a3)
 wrdata blocks.dat z1_re z1_im a2_re a2_im a3_re a3_im
-echo "blocks_done = 1"
+{lim_control}echo "blocks_done = 1"
 .endc
 .end
 """
@@ -263,6 +337,75 @@ save outp outn
 """ + "\n".join(steps) + "\n.endc\n.end\n"
 
 
+LIM_RECEIVER = """iiref vdd iref 50u
+iireflim vdd iref_lim 50u
+x1 inp inn outp outn tbp tbn iref iref_lim test dac3 dac2 dac1 dac0 dac_en swap clk q vdd 0 rx_lim
+ctbp tbp 0 0.5p
+ctbn tbn 0 0.5p
+rload outp outn 100
+"""
+
+
+def lim_dc_deck(env):
+    """The limiting-amplifier version at DC: its residual offset in receive mode, then its limit in test mode.
+
+    Test mode opens the front loop and holds the amplifier's own, so +-400 uA about a mean of 200 uA on each
+    input drives the amplifier far into its limit.
+    """
+    half = LIMIT_CURRENT / 2
+    cases = [("zero", half, half), ("high", LIMIT_CURRENT, 0.0), ("low", 0.0, LIMIT_CURRENT)]
+    steps = []
+    for name, current_p, current_n in cases:
+        steps.append(f"alter ipdp dc = {current_p:.9g}\nalter ipdn dc = {current_n:.9g}\nop\n"
+                     f"let line_{name} = v(outp) - v(outn)\nlet in_{name} = v(x1.bp) - v(x1.bn)\n"
+                     f"echo \"line_{name} = $&line_{name}\"\necho \"in_{name} = $&in_{name}\"")
+    return deck_head("the limiting-amplifier version at DC, receive mode and then test mode", env, lim=True) + f"""{LIM_RECEIVER}vtest test 0 0
+vswap swap 0 0
+vclk clk 0 0
+vdacen dac_en 0 0
+vdac3 dac3 0 0
+vdac2 dac2 0 0
+vdac1 dac1 0 0
+vdac0 dac0 0 0
+ipdp vdd inp {half:.9g}
+ipdn vdd inn {half:.9g}
+cpdp inp 0 150f
+cpadp inp 0 50f
+cpdn inn 0 150f
+cpadn inn 0 50f
+
+.control
+set num_threads=1
+save outp outn x1.bp x1.bn vdd
+op
+let line_receive = v(outp) - v(outn)
+let in_receive = v(x1.bp) - v(x1.bn)
+echo "line_receive = $&line_receive"
+echo "in_receive = $&in_receive"
+let supply = v(vdd)
+alter vtest dc = $&supply
+""" + "\n".join(steps) + "\n.endc\n.end\n"
+
+
+def lim_noise_deck(env):
+    return deck_head("output noise of the limiting-amplifier version to 20 GHz, photodiode model and 100 ohm line", env,
+                     lim=True) + f"""{LIM_RECEIVER}{RECEIVE}
+{PHOTODIODES.format(dc_p=0, dc_n=0)}
+.control
+set num_threads=1
+op
+noise v(outp,outn) ipdp dec 20 1k 20g
+setplot noise2
+let total_wide = onoise_total
+echo "lim_onoise_total_wide = $&total_wide"
+ac lin 1 10meg 10meg
+let z = mag(v(outp) - v(outn))
+echo "lim_z_ohm = $&z"
+.endc
+.end
+"""
+
+
 def load_columns(path, columns, minimum=10):
     """Columns of a wrdata file written with one scale and a header line of names."""
     path = Path(path)
@@ -341,10 +484,58 @@ def noise_figures(folder, log, f1, f2, fu):
     return {"sigma": sigma, "wide": wide, "z_ohm": z10, **noise}
 
 
-def measure(env, noise=True):
-    decks = {"blocks": blocks_deck(env), "loop": loop_deck(env), "limit": limit_deck(env)}
+def lim_stage(lim_blocks, lim_low, dc):
+    """The limiting amplifier as the model places it behind the linear line.
+
+    Its response is the limiting-amplifier version's line over the linear line, both driven by copies of one
+    post-amplifier output, so the termination and the amplifier's load on the buffer are in it. Gain and poles
+    come from the sweep from 1 MHz, the high-pass corner from the sweep from 10 Hz, the limit and the residual
+    offset from the DC runs.
+    """
+    values, checks = {}, {}
+    freq, ratio = lim_ratio(lim_blocks)
+    gain = model_fit.value_at(freq, np.abs(ratio), model_fit.REFERENCE_HZ)
+    f1, f2 = model_fit.fit_two_poles(freq, ratio)
+    low_freq, low_ratio = lim_ratio(lim_low)
+    corner = model_fit.high_pass_corner(low_freq, low_ratio)
+    for name in ("line_high", "line_zero", "line_low"):
+        if name not in dc:
+            raise MeasureError(f"the DC runs give no {name}")
+    if not dc["line_high"] > dc["line_zero"] > dc["line_low"]:
+        raise MeasureError("the amplifier's DC transfer does not rise from -400 to +400 uA")
+    if not dc["in_high"] > dc["in_low"]:
+        raise MeasureError("the amplifier's input does not rise from -400 to +400 uA")
+    saturated = (dc["line_high"] - dc["line_low"]) / 2
+    vlim = model_fit.limit_level(saturated, gain, (dc["in_high"] - dc["in_low"]) / 2)
+    offset = dc["line_receive"] / gain - dc["in_receive"]
+    values.update({"lim_gain": gain, "lim_f1_hz": f1, "lim_f2_hz": f2, "lim_fu_hz": corner, "lim_vlim_v": vlim,
+                   "lim_offset_v": offset})
+
+    # the buffer's gain into the termination and the amplifier over its gain into the line
+    a3 = lim_blocks[:, 1] + 1j * lim_blocks[:, 2]
+    loaded = lim_blocks[:, 5] + 1j * lim_blocks[:, 6]
+    checks["lim_load_ratio"] = model_fit.value_at(freq, np.abs(loaded / a3), model_fit.REFERENCE_HZ)
+    checks["lim_alone_gain"] = model_fit.value_at(freq, np.abs(ratio * a3 / loaded), model_fit.REFERENCE_HZ)
+    return values, checks
+
+
+def lim_ratio(data):
+    """Frequencies and the line of the limiting-amplifier version over the linear line, from a3 and alim columns."""
+    a3 = data[:, 1] + 1j * data[:, 2]
+    alim = data[:, 3] + 1j * data[:, 4]
+    if np.any(np.abs(a3) == 0):
+        raise MeasureError("the linear buffer's response has a zero")
+    return data[:, 0], alim / a3
+
+
+def measure(env, noise=True, lim=False):
+    decks = {"blocks": blocks_deck(env, lim), "loop": loop_deck(env), "limit": limit_deck(env)}
     if noise:
         decks["noise"] = noise_deck(env)
+    if lim:
+        decks["lim_dc"] = lim_dc_deck(env)
+        if noise:
+            decks["lim_noise"] = lim_noise_deck(env)
     logs = run_decks(env, decks)
     folder = env["dir"]
 
@@ -362,6 +553,21 @@ def measure(env, noise=True):
     vlim, slope = limiter(read_figures(logs["limit"], ["vod_zero", "vod_up", "vod_down", "vod_high", "vod_low"]))
     values = {"z_ohm": z_ohm, "f1_hz": f1, "f2_hz": f2, "fu_hz": fu, "vlim_v": vlim}
     checks = {"limit_slope_ohm": slope}
+
+    # limiting amplifier
+    if lim:
+        dc = read_figures(logs["lim_dc"], ["line_receive", "in_receive", "line_zero", "in_zero", "line_high",
+                                           "in_high", "line_low", "in_low"])
+        lim_values, lim_checks = lim_stage(load_columns(folder / "lim_blocks.dat", 6),
+                                           load_columns(folder / "lim_low.dat", 4), dc)
+        values.update(lim_values)
+        checks.update(lim_checks)
+        if noise:
+            totals = read_figures(logs["lim_noise"], ["lim_onoise_total_wide", "lim_z_ohm"])
+            if not totals["lim_onoise_total_wide"] > 0 or not totals["lim_z_ohm"] > 0:
+                raise MeasureError("the limiting-amplifier version's noise or transimpedance is not positive")
+            values["lim_noise_wide_a_rms"] = totals["lim_onoise_total_wide"] / totals["lim_z_ohm"]
+            checks["lim_z_ohm"] = totals["lim_z_ohm"]
     if not noise:
         return values, checks
 
@@ -379,10 +585,12 @@ def main():
     parser.add_argument("--out", required=True, type=Path, help="parameter file to write")
     parser.add_argument("--no-noise", action="store_true",
                         help="gain, poles, high-pass corner and limiter only, without the noise deck and its fit")
+    parser.add_argument("--lim", action="store_true",
+                        help="the limiting amplifier too, from rx_lim; the netlist must hold lim_bias and limiting_amp")
     args = parser.parse_args()
     try:
         env = environment()
-        values, checks = measure(env, noise=not args.no_noise)
+        values, checks = measure(env, noise=not args.no_noise, lim=args.lim)
     except MeasureError as error:
         print(f"error: {error}")
         return 1

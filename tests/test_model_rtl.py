@@ -192,3 +192,115 @@ def test_comparator_decides_on_the_falling_edge(tmp_path):
     assert done.returncode == 0 and "edge_done" in done.stdout, done.stdout + done.stderr
     changes = [(float(time), value) for time, value in re.findall(r"^change (\S+) (\S)$", done.stdout, re.M)]
     assert changes == [(0.0, "0"), (pytest.approx(30.2, abs=1e-3), "1"), (pytest.approx(50.2, abs=1e-3), "0")]
+
+
+def sweep_gains(done, kind):
+    freq, gain = [], []
+    for line in done.stdout.splitlines():
+        if line.startswith(kind + " "):
+            numbers = [float(word) for word in line.split()[1:]]
+            freq.append(numbers[0])
+            gain.append(model_fit.sine_amplitude(dict(zip(("n", "s", "c", "ss", "sc", "cc", "v", "vs", "vc"),
+                                                          numbers[1:]))))
+    return freq, gain
+
+
+def test_amplifier_sweep_adds_its_gain_and_poles(bench_image, tmp_path):
+    # two poles at 1 GHz and two at 2 GHz from 2500 ohm and a gain of 50: 102 dBohm and 570 MHz
+    frequencies = [10e6] + list(np.logspace(8.5, 9.3, 25))
+    sweep = tmp_path / "sweep.txt"
+    sweep.write_text("".join(f"{f:.9e}\n" for f in frequencies))
+    done = simulate(bench_image, f"+model_params={CASES / 'lim.txt'}", f"+sweep={sweep}", folder=bench_image.parent)
+    assert done.returncode == 0 and "model_bench_done" in done.stdout, done.stdout
+    freq, gain = sweep_gains(done, "line")
+    assert len(freq) == len(frequencies)
+    assert model_fit.value_at(freq, gain, 10e6) == pytest.approx(2500 * 50, rel=1e-3)
+    fine = np.logspace(8, 10, 20001)
+    response = np.abs(model_fit.two_pole(fine, 1e9, 1e9) * model_fit.two_pole(fine, 2e9, 2e9))
+    expected = fine[np.argmax(response < 10 ** (-3 / 20) * np.abs(model_fit.two_pole(10e6, 1e9, 1e9)
+                                                                   * model_fit.two_pole(10e6, 2e9, 2e9)))]
+    assert model_fit.bandwidth(freq, gain) == pytest.approx(expected, rel=5e-3)
+    # the buffer's own sweep keeps its two poles at 1 GHz
+    freq, gain = sweep_gains(done, "sine")
+    assert model_fit.bandwidth(freq, gain) == pytest.approx(1e9 * math.sqrt(math.sqrt(10 ** 0.3 * (1 + 1e-4) ** 2) - 1),
+                                                            rel=5e-3)
+
+
+def test_linear_sweep_prints_no_amplifier(bench_image, tmp_path):
+    sweep = tmp_path / "sweep.txt"
+    sweep.write_text("1e7\n6e8\n")
+    done = simulate(bench_image, f"+model_params={CASES / 'receive.txt'}", f"+sweep={sweep}", folder=bench_image.parent)
+    assert "line " not in done.stdout and len(sweep_gains(done, "sine")[0]) == 2
+
+
+def test_amplifier_limits_at_its_own_level(tmp_path):
+    # at rest the residual 1 mV times 50 sits at the output; 20 uA gives 49 mV at the buffer and about 2.5 V
+    # before the amplifier's limit, held at 0.3 V, not at the buffer's 0.2 V
+    image = build(tmp_path, MODEL, CASES / "lim_tb.sv")
+    done = simulate(image, f"+model_params={CASES / 'lim_fast.txt'}", folder=tmp_path)
+    assert done.returncode == 0 and "lim_done" in done.stdout, done.stdout + done.stderr
+    levels = {name: (float(buffer), float(line))
+              for name, buffer, line in re.findall(r"^(rest|high|low) (\S+) (\S+)$", done.stdout, re.M)}
+    assert levels["rest"][1] == pytest.approx(0.05, rel=1e-4)
+    assert levels["high"][0] == pytest.approx(0.2 * math.tanh(0.25), rel=5e-3)
+    assert levels["high"][1] == pytest.approx(0.3, rel=1e-4)
+    assert levels["low"][1] == pytest.approx(-0.3, rel=1e-4)
+
+
+def test_amplifier_levels_follow_its_gain(bench_image):
+    # 1 uA gives +-2.5 mV at the buffer, +-125 mV before the limit about the residual offset times the gain
+    done = simulate(bench_image, f"+model_params={CASES / 'lim_fast.txt'}", "+prbs=7", "+bits=600",
+                    "+amplitude=1e-6", "+noise=0", folder=bench_image.parent)
+    assert done.returncode == 0, done.stdout
+    buffer = model_bench.parse_record(done.stdout)
+    line = model_bench.parse_record(done.stdout, "linephase")
+    assert line["errors"] == 0
+    assert line["high"] - line["low"] == pytest.approx(50 * (buffer["high"] - buffer["low"]), rel=0.01)
+    assert 0.04 < (line["high"] + line["low"]) / 2 < 0.07
+
+
+def test_amplifier_high_pass_follows_its_corner(bench_image, tmp_path):
+    # a sine at the amplifier's 2 MHz corner comes out 3 dB below one at 200 MHz, against the buffer's own
+    sweep = tmp_path / "sweep.txt"
+    sweep.write_text("2e6\n2e8\n")
+    done = simulate(bench_image, f"+model_params={CASES / 'lim_fast.txt'}", f"+sweep={sweep}",
+                    folder=bench_image.parent)
+    _, gain = sweep_gains(done, "line")
+    _, buffer = sweep_gains(done, "sine")
+    assert (gain[0] / gain[1]) / (buffer[0] / buffer[1]) == pytest.approx(1 / math.sqrt(2), rel=0.02)
+
+
+def pooled_sigma(text, kind):
+    """rms spread of ones and zeros about their own means, pooled over the record's 80 phases."""
+    total, count = 0.0, 0
+    for line in text.splitlines():
+        if line.startswith(kind + " "):
+            n1, sum1, square1, n0, sum0, square0 = (float(word) for word in line.split()[2:8])
+            total += square1 - sum1 ** 2 / n1 + square0 - sum0 ** 2 / n0
+            count += n1 + n0
+    return math.sqrt(total / count)
+
+
+def test_amplifier_record_spread_follows_its_poles(bench_image):
+    # the same draws behind the chain alone and behind the amplifier's two poles at 2 GHz as well
+    done = simulate(bench_image, f"+model_params={CASES / 'lim_noisy.txt'}", "+prbs=7", "+bits=1500",
+                    "+amplitude=1e-12", "+noise=1", "+seed=3", folder=bench_image.parent)
+    assert done.returncode == 0, done.stdout
+    freq = np.logspace(3, math.log10(25e9), 20000)
+    chain = model_fit.model_response(freq, 1e9, 1e9, 2e5) ** 2 * (1 + model_fit.rising_shape(freq, 1e9))
+    both = chain * model_fit.model_response(freq, 2e9, 2e9, 5e4) ** 2
+    expected = math.sqrt(np.trapezoid(both, freq) / np.trapezoid(chain, freq))
+    ratio = pooled_sigma(done.stdout, "linephase") / pooled_sigma(done.stdout, "phase") / 50
+    assert ratio == pytest.approx(expected, rel=0.03)
+
+
+def test_amplifier_group_in_part_is_fatal(bench_image):
+    done = simulate(bench_image, f"+model_params={CASES / 'lim_partial.txt'}", "+prbs=7", "+bits=200",
+                    "+amplitude=1e-6", "+noise=0", folder=bench_image.parent)
+    assert "FATAL" in done.stdout + done.stderr and "lacks parameters" in done.stdout + done.stderr
+    assert "model_bench_done" not in done.stdout
+
+
+def test_record_without_amplifier_prints_no_line():
+    with pytest.raises(MeasureError, match="0 of 80 linephase"):
+        model_bench.parse_record("phase 0 1 2 3 4 5 6 7\nmodel_bench_done\n", "linephase")
