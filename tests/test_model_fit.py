@@ -222,3 +222,22 @@ def test_eye_with_missing_levels_fails():
         model_fit.eye_at_best_phase({0: phase_row(1.0, -1.0, 0.1, 0.1, count=1)})
     with pytest.raises(MeasureError):
         model_fit.eye_at_best_phase({})
+
+
+def test_high_pass_corner_of_one_pole():
+    freq = np.logspace(1, 7.5, 400)
+    response = np.abs(model_fit.high_pass(freq, 60e3) * model_fit.two_pole(freq, 2e9, 2e9))
+    assert model_fit.high_pass_corner(freq, response) == pytest.approx(60e3, rel=5e-3)
+
+
+def test_high_pass_corner_above_a_shelf():
+    # a loop of finite gain leaves a shelf 40 dB down at DC, which does not move the 3 dB corner
+    freq = np.logspace(1, 7.5, 400)
+    response = np.abs(model_fit.high_pass(freq, 80e3) + 0.01)
+    assert model_fit.high_pass_corner(freq, response) == pytest.approx(80e3, rel=0.02)
+
+
+def test_high_pass_corner_without_a_fall_fails():
+    freq = np.logspace(1, 7.5, 100)
+    with pytest.raises(MeasureError, match="never falls"):
+        model_fit.high_pass_corner(freq, np.abs(model_fit.two_pole(freq, 2e9, 2e9)))

@@ -232,3 +232,89 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys, part):
 def test_unknown_bench_part_fails():
     with pytest.raises(SystemExit):
         model_bench.main(["sweep"])
+
+
+def test_amplifier_load_is_rx_lim_without_rx_top():
+    subckt, ports = model_params.lim_load()
+    assert ports == ["outp", "outn", "tbp", "tbn", "iref_lim", "test", "vdd", "vss"]
+    assert subckt.startswith(".subckt lim_load bp bn outp outn ")
+    assert "rx_top" not in subckt.replace("* linear receiver", "")
+    for name in ("xtrm1", "xtrm2", "xtsp", "xtsn", "xlbias", "xlim"):
+        assert f"\n{name} " in subckt
+    assert "limiting_amp" in model_params.lim_block()
+
+
+def test_amplifier_load_without_rx_top_fails(tmp_path):
+    path = tmp_path / "rx_lim.sp"
+    path.write_text(".subckt rx_lim bp bn outp outn vdd vss\nxlim bp bn outp outn vdd vss limiting_amp\n.ends\n")
+    with pytest.raises(MeasureError, match="one rx_top instance"):
+        model_params.lim_load(path)
+    with pytest.raises(MeasureError, match="no file"):
+        model_params.lim_load(tmp_path / "absent.sp")
+
+
+def amplifier_data(folder, gain=200.0, pole=3e9, corner=50e3, buffer=0.8, loaded=0.78):
+    """lim_blocks.dat and lim_low.dat of an amplifier behind a buffer whose gain the termination moves."""
+    def rows(freq):
+        line = gain * buffer * model_fit.two_pole(freq, pole, pole) * model_fit.high_pass(freq, corner)
+        return [[f, buffer, 0.0, z.real, z.imag, loaded, 0.0] for f, z in zip(freq, line)]
+    write_data(folder / "lim_blocks.dat", ["a3_re", "a3_im", "alim_re", "alim_im", "ab_re", "ab_im"],
+               rows(np.logspace(6, math.log10(20e9), 200)))
+    write_data(folder / "lim_low.dat", ["a3_re", "a3_im", "alim_re", "alim_im"],
+               [row[:5] for row in rows(np.logspace(1, math.log10(20e6), 127))])
+    return (model_params.load_columns(folder / "lim_blocks.dat", 6),
+            model_params.load_columns(folder / "lim_low.dat", 4))
+
+
+DC = {"line_receive": 0.01, "in_receive": 1e-5, "line_zero": 0.002, "in_zero": 1e-4, "line_high": 0.24,
+      "in_high": 0.13, "line_low": -0.238, "in_low": -0.131}
+
+
+def test_amplifier_stage_from_known_responses(tmp_path):
+    values, checks = model_params.lim_stage(*amplifier_data(tmp_path), DC)
+    assert values["lim_gain"] == pytest.approx(200, rel=1e-3)
+    assert values["lim_f1_hz"] == pytest.approx(3e9, rel=0.01)
+    assert values["lim_f2_hz"] == pytest.approx(3e9, rel=0.01)
+    assert values["lim_fu_hz"] == pytest.approx(50e3, rel=0.01)
+    assert values["lim_vlim_v"] == pytest.approx(0.239, rel=1e-3)
+    assert values["lim_offset_v"] == pytest.approx(0.01 / 200 - 1e-5, rel=1e-3)
+    assert checks["lim_load_ratio"] == pytest.approx(0.78 / 0.8, rel=1e-6)
+    assert checks["lim_alone_gain"] == pytest.approx(200 * 0.8 / 0.78, rel=1e-3)
+
+
+@pytest.mark.parametrize("swap", [("line_high", "line_low"), ("in_high", "in_low"), ("line_zero", "line_high")])
+def test_amplifier_transfer_out_of_order_fails(tmp_path, swap):
+    dc = dict(DC)
+    dc[swap[0]], dc[swap[1]] = dc[swap[1]], dc[swap[0]]
+    with pytest.raises(MeasureError, match="does not rise"):
+        model_params.lim_stage(*amplifier_data(tmp_path), dc)
+
+
+def test_amplifier_without_high_pass_fails(tmp_path):
+    with pytest.raises(MeasureError, match="never falls"):
+        model_params.lim_stage(*amplifier_data(tmp_path, corner=1e-3), DC)
+
+
+def test_amplifier_decks_only_where_asked(tmp_path, monkeypatch):
+    ran = []
+    receive = fake_decks(tmp_path, ran)
+
+    def run_decks(env, decks):
+        logs = receive(env, decks)
+        amplifier_data(tmp_path)
+        logs["lim_dc"] = tmp_path / "lim_dc.log"
+        logs["lim_dc"].write_text("".join(f"{name} = {value!r}\n" for name, value in DC.items()))
+        logs["lim_noise"] = tmp_path / "lim_noise.log"
+        logs["lim_noise"].write_text("lim_onoise_total_wide = 0.0216\nlim_z_ohm = 4e5\n")
+        return logs
+
+    monkeypatch.setattr(model_params, "run_decks", run_decks)
+    env = {"dir": tmp_path, "header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
+    values, _ = model_params.measure(env, noise=True, lim=True)
+    assert set(ran) == {"blocks", "loop", "limit", "noise", "lim_dc", "lim_noise"}
+    assert values["lim_noise_wide_a_rms"] == pytest.approx(0.054e-6, rel=1e-9)
+    assert values["lim_gain"] == pytest.approx(200, rel=1e-3)
+    ran.clear()
+    values, _ = model_params.measure(env, noise=False, lim=True)
+    assert set(ran) == {"blocks", "loop", "limit", "lim_dc"}
+    assert "lim_noise_wide_a_rms" not in values

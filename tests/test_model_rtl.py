@@ -304,3 +304,10 @@ def test_amplifier_group_in_part_is_fatal(bench_image):
 def test_record_without_amplifier_prints_no_line():
     with pytest.raises(MeasureError, match="0 of 80 linephase"):
         model_bench.parse_record("phase 0 1 2 3 4 5 6 7\nmodel_bench_done\n", "linephase")
+
+
+def test_sweep_without_amplifier_lines_fails():
+    text = "".join(f"sine {f:.9e} 100 0 0 50 0 50 0 50 0\n" for f in model_bench.SWEEP_HZ) + "model_bench_done\n"
+    assert len(model_bench.parse_sweep(text)[0]) == len(model_bench.SWEEP_HZ)
+    with pytest.raises(MeasureError, match="gave 0 of 72 line frequencies"):
+        model_bench.parse_sweep(text, "line")
