@@ -23,7 +23,7 @@ module rx_model #(
   real noise_a_rms, noise_white_a_rthz, noise_flicker_hz, noise_corner_hz;
   real z_test_ohm, dac_zero_a, dac_bit_a_0, dac_bit_a_1, dac_bit_a_2, dac_bit_a_3;
   real open_offset_a, comparator_noise_v, comparator_delay_s;
-  real lim_gain, lim_f1_hz, lim_f2_hz, lim_fu_hz, lim_vlim_v;
+  real lim_gain, lim_f1_hz, lim_f2_hz, lim_fu_hz, lim_vlim_v, lim_noise_v_rthz;
 
   // per die, assigned by a testbench after time 0
   real offset_a;
@@ -43,11 +43,11 @@ module rx_model #(
 
   // limiting amplifier state; lim_linear is its output before the limit
   real lim_pole1, lim_pole2, lim_correction, lim_linear;
-  real lim_decay1, lim_decay2, lim_loop_step;
+  real lim_decay1, lim_decay2, lim_loop_step, lim_noise_sigma;
 
   // a run in receive mode without noise reads neither the noise shape nor the test-mode parameters
   string params_path;
-  bit have_noise, have_test, have_lim;
+  bit have_noise, have_test, have_lim, have_lim_noise;
 
   initial begin
     v_od = 0.0;
@@ -55,13 +55,14 @@ module rx_model #(
     q = 1'b0;
   end
 
-  // seeded gaussian sources, one for the input noise and one for the comparator
+  // seeded gaussian sources, one for the input noise, one for the comparator and one for the amplifier's own noise
   // $dist_normal is integer-valued, so it draws in millionths of a sigma
-  integer input_seed, comparator_seed;
+  integer input_seed, comparator_seed, lim_seed;
 
   task reseed;
     input_seed = 2 * seed + 1;
     comparator_seed = 2 * seed + 2;
+    lim_seed = 2 * seed + 1000001;
   endtask
 
   always @(seed) reseed();
@@ -71,7 +72,7 @@ module rx_model #(
     string line, name, extra;
     real value;
     integer file, count, number;
-    bit [25:0] found;
+    bit [26:0] found;
     found = '0;
     number = 0;
     if (!$value$plusargs("model_params=%s", params_path)) $fatal(1, "rx_model: no +model_params=PATH");
@@ -108,6 +109,7 @@ module rx_model #(
       else if (name == "lim_fu_hz") begin lim_fu_hz = value; found[23] = 1'b1; end
       else if (name == "lim_vlim_v") begin lim_vlim_v = value; found[24] = 1'b1; end
       else if (name == "lim_offset_v") begin lim_offset_v = value; found[25] = 1'b1; end
+      else if (name == "lim_noise_v_rthz") begin lim_noise_v_rthz = value; found[26] = 1'b1; end
     end
     $fclose(file);
     found[19] = 1'b1;
@@ -116,8 +118,9 @@ module rx_model #(
     have_noise = &found[8:5];
     have_test = &found[18:9];
     have_lim = &found[25:20];
+    have_lim_noise = have_lim && found[26];
     if (!(&found[4:0]) || (|found[8:5] && !have_noise) || (|found[18:9] && !have_test)
-        || (|found[25:20] && !have_lim))
+        || (|found[26:20] && !have_lim))
       $fatal(1, "rx_model: %0s lacks parameters (found mask %b, bit 0 is z_ohm)", params_path, found);
     if (z_ohm <= 0 || f1_hz <= 0 || f2_hz <= 0 || fu_hz <= 0 || vlim_v <= 0)
       $fatal(1, "rx_model: gain, poles, corner and limit must be positive");
@@ -129,6 +132,8 @@ module rx_model #(
       $fatal(1, "rx_model: comparator delay %g s must lie between 0 and 5 ns", comparator_delay_s);
     if (have_lim && (lim_gain <= 0 || lim_f1_hz <= 0 || lim_f2_hz <= 0 || lim_fu_hz <= 0 || lim_vlim_v <= 0))
       $fatal(1, "rx_model: limiting amplifier gain, poles, corner and limit must be positive");
+    if (have_lim_noise && lim_noise_v_rthz < 0)
+      $fatal(1, "rx_model: limiting amplifier noise out of range");
   endtask
 
   initial begin
@@ -168,6 +173,7 @@ module rx_model #(
       lim_decay1 = $exp(-2.0 * PI * lim_f1_hz * STEP);
       lim_decay2 = $exp(-2.0 * PI * lim_f2_hz * STEP);
       lim_loop_step = 2.0 * PI * lim_fu_hz * STEP;
+      lim_noise_sigma = have_lim_noise ? lim_noise_v_rthz / $sqrt(2.0 * STEP) : 0.0;
       settled = lim_gain * lim_offset_v / lim_vlim_v;
       if (settled > 0.999) settled = 0.999;
       if (settled < -0.999) settled = -0.999;
@@ -193,6 +199,8 @@ module rx_model #(
       $fatal(1, "rx_model: test mode or the DAC is on, but %0s holds no test-mode parameters", params_path);
     if (!have_noise && noise_scale != 0.0)
       $fatal(1, "rx_model: noise is on, but %0s holds no noise shape", params_path);
+    if (have_lim && !have_lim_noise && noise_scale != 0.0)
+      $fatal(1, "rx_model: noise is on, but %0s holds no noise of the limiting amplifier", params_path);
   endtask
 
   always @(test, dac_en, noise_scale) if (ready && $realtime >= STEP_NS) check_groups();
@@ -236,7 +244,9 @@ module rx_model #(
   // limiting amplifier after the buffer: gain, two poles, limiter, and its own loop, which servoes the output to
   // the residual offset times the gain in receive mode and holds its correction in test mode
   task lim_step;
-    lim_pole1 = lim_decay1 * lim_pole1 + (1.0 - lim_decay1) * lim_gain * (v_od - lim_correction);
+    real own;
+    own = (noise_scale != 0.0) ? noise_scale * lim_noise_sigma * 1e-6 * $dist_normal(lim_seed, 0, 1000000) : 0.0;
+    lim_pole1 = lim_decay1 * lim_pole1 + (1.0 - lim_decay1) * lim_gain * (v_od + own - lim_correction);
     lim_pole2 = lim_decay2 * lim_pole2 + (1.0 - lim_decay2) * lim_pole1;
     lim_linear = lim_pole2;
     v_line = lim_vlim_v * $tanh(lim_linear / lim_vlim_v);

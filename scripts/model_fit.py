@@ -194,6 +194,26 @@ def noise_white_level(sigma, f1, f2, fu, flicker, corner, low=1e3, high=WIDE_HZ,
     return sigma / unit
 
 
+def amplifier_noise_level(target, z_ohm, chain, amplifier, low=1e3, high=WIDE_HZ, step=STEP_S):
+    """White voltage density at the amplifier's input that brings the model's noise behind it to target.
+
+    chain holds the model's noise parameters (white, f1, f2, fu, flicker, corner) and amplifier its poles and
+    high-pass (f1, f2, fu). target is the limiting-amplifier version's output noise from low to high over its
+    transimpedance at 10 MHz. Returns the density in V/rtHz and the chain's share of target, both in A; a chain that
+    already exceeds target gets no noise of its own.
+    """
+    white, f1, f2, fu, flicker, corner = chain
+    if target <= 0 or z_ohm <= 0:
+        raise MeasureError("the amplifier's noise target and the transimpedance must be positive")
+
+    def behind(f):
+        return model_response(f, *amplifier, step)
+
+    carried = integrate(lambda f: model_output_noise(f, white, f1, f2, fu, flicker, corner, step) * behind(f), low, high)
+    own = max(target ** 2 - carried ** 2, 0.0)
+    return z_ohm * math.sqrt(own) / integrate(behind, low, high), carried
+
+
 def noise_fit_error(freq, target, model, low=1e6, high=WIDE_HZ):
     """Largest relative distance of two noise densities from low to high."""
     freq, target = check_curve(freq, target, "noise density")

@@ -577,6 +577,15 @@ def measure(env, noise=True, lim=False):
                    "noise_white_a_rthz": fitted["white"], "noise_flicker_hz": fitted["flicker"],
                    "noise_corner_hz": fitted["corner"]})
     checks.update({"noise_z_ohm": fitted["z_ohm"], "noise_fit_error_pct": fitted["error_pct"]})
+
+    # the amplifier's own noise, whatever the limiting-amplifier version holds beyond the chain's noise behind it
+    if lim:
+        target = values["lim_noise_wide_a_rms"]
+        own, carried = model_fit.amplifier_noise_level(
+            target, z_ohm, (fitted["white"], f1, f2, fu, fitted["flicker"], fitted["corner"]),
+            (values["lim_f1_hz"], values["lim_f2_hz"], values["lim_fu_hz"]))
+        values["lim_noise_v_rthz"] = own
+        checks["lim_noise_own_pct"] = 100 * (1 - (carried / target) ** 2)
     return values, checks
 
 

@@ -241,3 +241,23 @@ def test_high_pass_corner_without_a_fall_fails():
     freq = np.logspace(1, 7.5, 100)
     with pytest.raises(MeasureError, match="never falls"):
         model_fit.high_pass_corner(freq, np.abs(model_fit.two_pole(freq, 2e9, 2e9)))
+
+
+def test_amplifier_noise_fills_up_to_the_target():
+    chain = (7e-12, 1.6e9, 1.6e9, 2e5, 3e7, 2.3e9)
+    amplifier = (2.5e9, 2.5e9, 6e4)
+
+    def behind(f):
+        return model_fit.model_response(f, *amplifier)
+
+    carried = model_fit.integrate(lambda f: model_fit.model_output_noise(f, *chain[:4], *chain[4:]) * behind(f),
+                                  1e3, 20e9)
+    target = 1.1 * carried
+    own, found = model_fit.amplifier_noise_level(target, 2000, chain, amplifier)
+    assert found == pytest.approx(carried, rel=1e-9)
+    total = math.sqrt(carried ** 2 + (own / 2000) ** 2 * model_fit.integrate(behind, 1e3, 20e9) ** 2)
+    assert total == pytest.approx(target, rel=1e-9)
+    # a chain that already carries more than the target leaves the amplifier silent
+    assert model_fit.amplifier_noise_level(0.9 * carried, 2000, chain, amplifier)[0] == 0
+    with pytest.raises(MeasureError, match="positive"):
+        model_fit.amplifier_noise_level(0, 2000, chain, amplifier)

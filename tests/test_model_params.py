@@ -313,6 +313,7 @@ def test_amplifier_decks_only_where_asked(tmp_path, monkeypatch):
     values, _ = model_params.measure(env, noise=True, lim=True)
     assert set(ran) == {"blocks", "loop", "limit", "noise", "lim_dc", "lim_noise"}
     assert values["lim_noise_wide_a_rms"] == pytest.approx(0.054e-6, rel=1e-9)
+    assert values["lim_noise_v_rthz"] >= 0
     assert values["lim_gain"] == pytest.approx(200, rel=1e-3)
     ran.clear()
     values, _ = model_params.measure(env, noise=False, lim=True)

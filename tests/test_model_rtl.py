@@ -281,17 +281,29 @@ def pooled_sigma(text, kind):
     return math.sqrt(total / count)
 
 
-def test_amplifier_record_spread_follows_its_poles(bench_image):
-    # the same draws behind the chain alone and behind the amplifier's two poles at 2 GHz as well
+def test_amplifier_record_spread_follows_its_poles_and_own_noise(bench_image):
+    # the chain's draws behind the amplifier's two poles at 2 GHz, and its own 10 nV/rtHz behind the same poles
     done = simulate(bench_image, f"+model_params={CASES / 'lim_noisy.txt'}", "+prbs=7", "+bits=1500",
                     "+amplitude=1e-12", "+noise=1", "+seed=3", folder=bench_image.parent)
     assert done.returncode == 0, done.stdout
     freq = np.logspace(3, math.log10(25e9), 20000)
-    chain = model_fit.model_response(freq, 1e9, 1e9, 2e5) ** 2 * (1 + model_fit.rising_shape(freq, 1e9))
-    both = chain * model_fit.model_response(freq, 2e9, 2e9, 5e4) ** 2
-    expected = math.sqrt(np.trapezoid(both, freq) / np.trapezoid(chain, freq))
+    amplifier = model_fit.model_response(freq, 2e9, 2e9, 5e4) ** 2
+    chain = (2500 * 7e-12) ** 2 * model_fit.model_response(freq, 1e9, 1e9, 2e5) ** 2 \
+        * (1 + model_fit.rising_shape(freq, 1e9))
+    expected = math.sqrt(np.trapezoid(chain * amplifier + 1e-16 * amplifier, freq) / np.trapezoid(chain, freq))
     ratio = pooled_sigma(done.stdout, "linephase") / pooled_sigma(done.stdout, "phase") / 50
     assert ratio == pytest.approx(expected, rel=0.03)
+
+
+def test_amplifier_noise_missing_is_fatal(bench_image, tmp_path):
+    quiet = tmp_path / "quiet.txt"
+    quiet.write_text((CASES / "lim_noisy.txt").read_text().replace("lim_noise_v_rthz", "# lim_noise_v_rthz"))
+    done = simulate(bench_image, f"+model_params={quiet}", "+prbs=7", "+bits=200", "+amplitude=1e-6", "+noise=1",
+                    folder=bench_image.parent)
+    assert "FATAL" in done.stdout + done.stderr and "no noise of the limiting amplifier" in done.stdout + done.stderr
+    done = simulate(bench_image, f"+model_params={quiet}", "+prbs=7", "+bits=200", "+amplitude=1e-6", "+noise=0",
+                    folder=bench_image.parent)
+    assert "model_bench_done" in done.stdout
 
 
 def test_amplifier_group_in_part_is_fatal(bench_image):
