@@ -13,8 +13,13 @@ model/rx_model.sv is a real-number SystemVerilog model of the receiver for recor
 | offset loop, test mode | correction held at 0 |
 | DAC | i_dac = dac_zero_a + Σ dac_bit_a_k over the raised bits, while dac_en is 1 |
 | comparator | on a falling clk in test mode, q = (±v_od + comparator_offset_v + noise > 0) after comparator_delay_s, with − while swap is high |
+| limiting amplifier | v_lin = A · (v_od + v_n − c) / ((1 + s/2πg1)(1 + s/2πg2)), v_line = vlim_a · tanh(v_lin / vlim_a) |
+| its offset loop, receive mode | dc/dt = 2π·fa · (v_line / A − lim_offset_v), so it is high-passed at fa and settles with lim_offset_v at its input |
+| its offset loop, test mode | c held |
 
 Z is z_ohm in receive mode and z_test_ohm in test mode. Receive mode starts from its operating point, so the correction starts at offset_a. The limiter is memoryless, so it keeps the zero crossings and the model cannot close a horizontal eye. The comparator is not clocked in receive mode and q holds.
+
+The limiting amplifier of the limiting-amplifier version follows the buffer and drives v_line. It is present when its parameters are given, and v_od keeps the linear version's line in every case, so the comparator and the test-mode path are unchanged. A is lim_gain, g1 and g2 are lim_f1_hz and lim_f2_hz, fa is lim_fu_hz and vlim_a is lim_vlim_v. v_n is the amplifier's own input noise. Its loop senses the limited output, so a limited output slews its correction at the rate that the limit allows, as the circuit's low-pass does. Receive mode starts with the amplifier's loop settled, with A · lim_offset_v at the line.
 
 ## Ports and per-die variables
 
@@ -22,16 +27,18 @@ Z is z_ohm in receive mode and z_test_ohm in test mode. Receive mode starts from
 |---|---|---|
 | i_d | input real | i_p − i_n in A |
 | clk, test, swap, dac_en, dac[3:0] | input logic | as at rx_top |
-| v_od | output real | outp − outn in V |
+| v_od | output real | outp − outn of the linear version (bp − bn of the limiting-amplifier version) in V |
+| v_line | output real | outp − outn of the limiting-amplifier version in V, 0 without its parameters |
 | q | output logic | comparator decision, changes comparator_delay_s after the falling clk edge |
 | offset_a | real | input-referred chain offset in test mode, starts at open_offset_a |
 | comparator_offset_v | real | starts at the parameter |
+| lim_offset_v | real | residual offset at the amplifier's input, starts at the parameter |
 | seed | integer | restarts both noise sources when assigned, 1 by default |
 | noise_scale | real | 1 by default, 0 silences both noise sources |
 
 ## Parameters
 
-The model reads `name value` lines, in SI units, from the file named by +model_params=PATH at time 0. scripts/model_params.py writes the receive-mode parameters, and scripts/test_params.py the test-mode ones (z_test_ohm, dac_zero_a, dac_bit_a_0 to dac_bit_a_3, open_offset_a, comparator_offset_v, comparator_noise_v, comparator_delay_s). The receive path (z_ohm, f1_hz, f2_hz, fu_hz, vlim_v) must always be given. The noise shape (noise_a_rms and the three shape parameters) and the test-mode group may each be left out, but only whole, so a run in receive mode with noise off reads five parameters. A missing file, a missing name of the receive path, a group given in part, or a line that is not a name and a number ends the run with $fatal, and names it does not know are skipped. A run that switches on noise without the noise shape, or raises test or dac_en without the test-mode group, stops with $fatal at the next step. Without the test-mode group open_offset_a is zero, which receive mode cancels from its first step in any case.
+The model reads `name value` lines, in SI units, from the file named by +model_params=PATH at time 0. scripts/model_params.py writes the receive-mode parameters, and scripts/test_params.py the test-mode ones (z_test_ohm, dac_zero_a, dac_bit_a_0 to dac_bit_a_3, open_offset_a, comparator_offset_v, comparator_noise_v, comparator_delay_s). The receive path (z_ohm, f1_hz, f2_hz, fu_hz, vlim_v) must always be given. The noise shape (noise_a_rms and the three shape parameters) and the test-mode group may each be left out, but only whole, so a run in receive mode with noise off reads five parameters. A missing file, a missing name of the receive path, a group given in part, or a line that is not a name and a number ends the run with $fatal, and names it does not know are skipped. The limiting amplifier (lim_gain, lim_f1_hz, lim_f2_hz, lim_fu_hz, lim_vlim_v, lim_offset_v) is a third group of the same kind, and its noise lim_noise_v_rthz may be added to it. A run that switches on noise without the noise shape, or without the amplifier's noise while the amplifier is present, or raises test or dac_en without the test-mode group, stops with $fatal at the next step. Without the test-mode group open_offset_a is zero, which receive mode cancels from its first step in any case.
 
 | parameter | source, at the corner of the run |
 |---|---|
@@ -42,8 +49,17 @@ The model reads `name value` lines, in SI units, from the file named by +model_p
 | noise_a_rms | differential output noise from .noise, 1 kHz to 1 GHz, over the transimpedance at 10 MHz |
 | noise_wide_a_rms | the same from 1 kHz to 20 GHz |
 | noise_white_a_rthz, noise_flicker_hz, noise_corner_hz | shape of the model's input noise, see below |
+| lim_gain | the limiting-amplifier version's line over the linear line at 10 MHz, see below |
+| lim_f1_hz, lim_f2_hz | two real poles fitted to that ratio as f1_hz and f2_hz are to the chain |
+| lim_fu_hz | the frequency below 10 MHz where that ratio has fallen 3 dB |
+| lim_vlim_v | tanh through the DC transfer of rx_lim in test mode at ±400 µA, with the slope lim_gain |
+| lim_offset_v | DC line of rx_lim in receive mode over lim_gain, less bp − bn |
+| lim_noise_wide_a_rms | differential line noise of rx_lim from .noise, 1 kHz to 20 GHz, over its transimpedance at 10 MHz |
+| lim_noise_v_rthz | white density at the amplifier's input that brings the model's noise behind the amplifier to lim_noise_wide_a_rms |
 
 The block responses come from one deck. tia_input has the photodiode model and the wire estimates at its inputs, the disabled DAC, the sinks at zero correction and tia_post as its load. A second tia_post is driven by a voltage-controlled copy of the first stage's output and loaded by tia_buffer and the 100 Ω line, and a second tia_buffer is driven by a copy of that post-amplifier output and loaded by the line, its wire estimates and the comparator. Every block has its own bias cell. The product of the three ratios is the composed transimpedance.
+
+The limiting amplifier's responses come from a fourth section of the same deck. A fourth tia_buffer, driven by a copy of the post-amplifier output, drives bp and bn as rx_lim places them: the comparator, the wire estimates, and rx_lim without rx_top, which scripts/model_params.py builds as a subcircuit from spice/rx_lim.sp at each run (the termination, the test pads behind their resistors with 0.5 pF each, lim_bias from 50 µA and limiting_amp), with the amplifier into the 100 Ω line. The ratio of that line to the linear section's line, both over the same post-amplifier output, is the amplifier as the model places it behind v_od, and it holds the termination in place of the line and the amplifier's load on the buffer (lim_load_ratio, the buffer's gain into the termination over its gain into the line, is printed with it). Gain and poles come from the deck's .ac from 1 MHz, and the high-pass corner from a second .ac from 10 Hz. The limit and the residual offset come from a DC deck of the whole rx_lim: one operating point in receive mode with both loops active, then test mode, which opens the front loop and the amplifier's injection, at 200 µA on each input and at ±400 µA about that mean.
 
 ## Noise
 
@@ -53,7 +69,9 @@ The noise deck runs .noise of the whole receiver twice, from 1 kHz to 1 GHz for 
 - the difference of successive white samples scaled by 1/(2π·fc·step), whose density is S0·sin²(πf·step)/(π·step·fc)², (f/fc)² well below the step rate;
 - four first-order filtered sources with corners at 100 kHz, 1 MHz, 10 MHz and 100 MHz, each of variance S0·fk·ln 10, whose sum follows S0·fk/f within 10% between the first and the last corner.
 
-The shape is fitted so that the model's output density follows the transistor output density. The target is the transistor output density over |Z(10 MHz)|, divided by the model's own stepped poles and high-pass, and it is fitted in relative terms from 1 MHz to 20 GHz. S0 is then scaled so that the model's output integrates from 1 kHz to 20 GHz to noise_wide_a_rms exactly. scripts/model_params.py prints noise_fit_error_pct, the largest distance of the two output densities from 1 MHz to 20 GHz. model-wide-noise.md gives the reason for this fit and its figures at tt.
+The shape is fitted so that the model's output density follows the transistor output density. The target is the transistor output density over |Z(10 MHz)|, divided by the model's own stepped poles and high-pass, and it is fitted in relative terms from 1 MHz to 20 GHz. S0 is then scaled so that the model's output integrates from 1 kHz to 20 GHz to noise_wide_a_rms exactly.
+
+The limiting-amplifier version's own .noise runs in a deck of its own, from 1 kHz to 20 GHz at its line, with its transimpedance at 10 MHz. The model's noise behind the amplifier's poles and high-pass is integrated to 20 GHz, and whatever the transistor figure holds beyond it is given to the amplifier as white noise at its input (lim_noise_v_rthz), drawn from a seeded source of its own. That part is the amplifier's own noise together with the termination's in place of the line, and scripts/model_params.py prints its share of the noise power as lim_noise_own_pct. scripts/model_params.py prints noise_fit_error_pct, the largest distance of the two output densities from 1 MHz to 20 GHz. model-wide-noise.md gives the reason for this fit and its figures at tt.
 
 ## Bench
 
@@ -80,8 +98,17 @@ The model bench is the short one (about 21 s of CPU at tt against 3 minutes for 
 | record_sensitivity_ua, record_sensitivity_dbm | model, amplitude at which the record reaches Q = 6, and the same in dBm |
 | record_check_q, record_check_errors | model, a second PRBS15 record at record_sensitivity_ua |
 | limit_high_mv, limit_low_mv | model, mean levels of ones and zeros at the best phase of a PRBS7 record at 400 µA peak-to-peak, noise off |
+| lim_bw_mhz, lim_z_dbohm | model, the same sweep read at v_line |
+| chain_lim_bw_mhz, chain_lim_z_dbohm | transistor .ac of rx_lim, photodiode model, test pads and 100 Ω line |
+| lim_bw_error_pct | \|lim_bw_mhz − chain_lim_bw_mhz\| / chain_lim_bw_mhz |
+| lim_prbs_q, lim_prbs_errors, lim_prbs_phase_ps, lim_prbs_sigma_ua | model, the first PRBS15 record read at the amplifier's output before its limit, errors counted at v_line |
+| chain_lim_sigma_wide_ua | lim_noise_wide_a_rms, from .noise of rx_lim on transistors |
+| lim_noise_error_pct | \|lim_prbs_sigma_ua − chain_lim_sigma_wide_ua\| / chain_lim_sigma_wide_ua |
+| lim_record_sensitivity_ua, lim_record_sensitivity_dbm | model, amplitude at which that record reaches Q = 6, and the same in dBm |
 
 The eye's Q is (mean of ones − mean of zeros) / (σ of ones + σ of zeros), so it holds both noise and intersymbol interference. prbs_sigma_ua is the mean of the two level spreads referred to the input through z_ohm. record_sensitivity_ua is the record's amplitude scaled by 6·(σ of ones + σ of zeros) / (mean of ones − mean of zeros) at the best phase, so the levels scale with the amplitude and the spread is held. Each bench prints every figure of its own, and the rows model_noise (noise_error_pct at most 10%) and model_record_check (record_check_q within 10% of 6) judge the two checks of the record. A miss of either is printed as a line that starts with miss: and leaves the other figures standing. The bandwidth is judged against the transistor .ac, which is not used to make any parameter, so the model is not fitted to the figure it is judged on.
+
+The limiting-amplifier version's figures come from the same runs. The sweep prints the amplifier's line beside the buffer's at each frequency, with the drive cut so that the amplifier's output stays 1000 times below its limit, as the buffer's did before (the buffer's figures moved by less than 2 parts in a million at tt). The row model_lim_bw holds lim_bw_error_pct to 10 %. The first PRBS15 record also sums the amplifier's output before its limit. A memoryless limit keeps the sign of every sample, so the errors at the line are those before the limit, while the limit would compress the levels and spreads from which Q is taken. The record's amplitude is the linear version's estimate, and the limiting-amplifier version's record sensitivity scales it to Q = 6 as the linear one does, which is exact while the levels before the limit are linear in the amplitude.
 
 ## Results
 
