@@ -23,7 +23,7 @@ module rx_model #(
   real noise_a_rms, noise_white_a_rthz, noise_flicker_hz, noise_corner_hz;
   real z_test_ohm, dac_zero_a, dac_bit_a_0, dac_bit_a_1, dac_bit_a_2, dac_bit_a_3;
   real open_offset_a, comparator_noise_v, comparator_delay_s;
-  real lim_gain, lim_f1_hz, lim_f2_hz, lim_fu_hz, lim_vlim_v, lim_noise_v_rthz;
+  real lim_gain, lim_f0_hz, lim_q, lim_fu_hz, lim_vlim_v, lim_noise_v_rthz;
 
   // per die, assigned by a testbench after time 0
   real offset_a;
@@ -42,8 +42,12 @@ module rx_model #(
   logic ready = 1'b0;
 
   // limiting amplifier state; lim_linear is its output before the limit
-  real lim_pole1, lim_pole2, lim_correction, lim_linear;
-  real lim_decay1, lim_decay2, lim_loop_step, lim_noise_sigma;
+  real lim_state1, lim_state2, lim_correction, lim_linear;
+  real lim_loop_step, lim_noise_sigma;
+
+  // one step of its second-order section, state (y, y'/w0): x <= phi x + gamma u
+  real phi[2][2];
+  real gamma[2];
 
   // a run in receive mode without noise reads neither the noise shape nor the test-mode parameters
   string params_path;
@@ -104,8 +108,8 @@ module rx_model #(
       else if (name == "comparator_noise_v") begin comparator_noise_v = value; found[17] = 1'b1; end
       else if (name == "comparator_delay_s") begin comparator_delay_s = value; found[18] = 1'b1; end
       else if (name == "lim_gain") begin lim_gain = value; found[20] = 1'b1; end
-      else if (name == "lim_f1_hz") begin lim_f1_hz = value; found[21] = 1'b1; end
-      else if (name == "lim_f2_hz") begin lim_f2_hz = value; found[22] = 1'b1; end
+      else if (name == "lim_f0_hz") begin lim_f0_hz = value; found[21] = 1'b1; end
+      else if (name == "lim_q") begin lim_q = value; found[22] = 1'b1; end
       else if (name == "lim_fu_hz") begin lim_fu_hz = value; found[23] = 1'b1; end
       else if (name == "lim_vlim_v") begin lim_vlim_v = value; found[24] = 1'b1; end
       else if (name == "lim_offset_v") begin lim_offset_v = value; found[25] = 1'b1; end
@@ -130,8 +134,8 @@ module rx_model #(
       $fatal(1, "rx_model: test-mode gain or comparator noise out of range");
     if (have_test && (comparator_delay_s <= 0 || comparator_delay_s >= 5e-9))
       $fatal(1, "rx_model: comparator delay %g s must lie between 0 and 5 ns", comparator_delay_s);
-    if (have_lim && (lim_gain <= 0 || lim_f1_hz <= 0 || lim_f2_hz <= 0 || lim_fu_hz <= 0 || lim_vlim_v <= 0))
-      $fatal(1, "rx_model: limiting amplifier gain, poles, corner and limit must be positive");
+    if (have_lim && (lim_gain <= 0 || lim_f0_hz <= 0 || lim_q <= 0 || lim_fu_hz <= 0 || lim_vlim_v <= 0))
+      $fatal(1, "rx_model: limiting amplifier gain, pole pair, corner and limit must be positive");
     if (have_lim_noise && lim_noise_v_rthz < 0)
       $fatal(1, "rx_model: limiting amplifier noise out of range");
   endtask
@@ -170,8 +174,7 @@ module rx_model #(
     // the amplifier's loop starts settled, with the residual offset times the gain at the line
     // an offset that would need more than the limit starts the output pinned near it
     if (have_lim) begin
-      lim_decay1 = $exp(-2.0 * PI * lim_f1_hz * STEP);
-      lim_decay2 = $exp(-2.0 * PI * lim_f2_hz * STEP);
+      second_order_step();
       lim_loop_step = 2.0 * PI * lim_fu_hz * STEP;
       lim_noise_sigma = have_lim_noise ? lim_noise_v_rthz / $sqrt(2.0 * STEP) : 0.0;
       settled = lim_gain * lim_offset_v / lim_vlim_v;
@@ -184,8 +187,8 @@ module rx_model #(
       lim_linear = 0.0;
       v_line = 0.0;
     end
-    lim_pole1 = lim_linear;
-    lim_pole2 = lim_linear;
+    lim_state1 = lim_linear;
+    lim_state2 = 0.0;
     lim_correction = have_lim ? -lim_linear / lim_gain : 0.0;
     ready = 1'b1;
     #(STEP_NS) check_groups();
@@ -241,14 +244,50 @@ module rx_model #(
     if (have_lim) lim_step();
   endtask
 
-  // limiting amplifier after the buffer: gain, two poles, limiter, and its own loop, which servoes the output to
+  // exact step of y'' = w0^2 (u - y) - (w0/q) y' with u held over the step, from the exponential of the augmented
+  // matrix; its norm stays near w0 * STEP / q, so a plain series converges
+  task second_order_step;
+    real m[3][3], term[3][3], sum[3][3], next[3][3];
+    real w;
+    w = 2.0 * PI * lim_f0_hz * STEP;
+    if (w / lim_q > 8.0) $fatal(1, "rx_model: limiting amplifier pole pair too fast for the step");
+    for (int i = 0; i < 3; i++)
+      for (int j = 0; j < 3; j++) begin
+        m[i][j] = 0.0;
+        term[i][j] = (i == j) ? 1.0 : 0.0;
+        sum[i][j] = term[i][j];
+      end
+    m[0][1] = w;
+    m[1][0] = -w;
+    m[1][1] = -w / lim_q;
+    m[1][2] = w;
+    for (int k = 1; k <= 40; k++) begin
+      for (int i = 0; i < 3; i++)
+        for (int j = 0; j < 3; j++)
+          next[i][j] = (term[i][0] * m[0][j] + term[i][1] * m[1][j] + term[i][2] * m[2][j]) / k;
+      for (int i = 0; i < 3; i++)
+        for (int j = 0; j < 3; j++) begin
+          term[i][j] = next[i][j];
+          sum[i][j] += next[i][j];
+        end
+    end
+    for (int i = 0; i < 2; i++) begin
+      phi[i][0] = sum[i][0];
+      phi[i][1] = sum[i][1];
+      gamma[i] = sum[i][2];
+    end
+  endtask
+
+  // limiting amplifier after the buffer: gain, a pole pair, limiter, and its own loop, which servoes the output to
   // the residual offset times the gain in receive mode and holds its correction in test mode
   task lim_step;
-    real own;
+    real own, drive, next1;
     own = (noise_scale != 0.0) ? noise_scale * lim_noise_sigma * 1e-6 * $dist_normal(lim_seed, 0, 1000000) : 0.0;
-    lim_pole1 = lim_decay1 * lim_pole1 + (1.0 - lim_decay1) * lim_gain * (v_od + own - lim_correction);
-    lim_pole2 = lim_decay2 * lim_pole2 + (1.0 - lim_decay2) * lim_pole1;
-    lim_linear = lim_pole2;
+    drive = lim_gain * (v_od + own - lim_correction);
+    next1 = phi[0][0] * lim_state1 + phi[0][1] * lim_state2 + gamma[0] * drive;
+    lim_state2 = phi[1][0] * lim_state1 + phi[1][1] * lim_state2 + gamma[1] * drive;
+    lim_state1 = next1;
+    lim_linear = lim_state1;
     v_line = lim_vlim_v * $tanh(lim_linear / lim_vlim_v);
     if (test !== 1'b1) lim_correction = lim_correction + lim_loop_step * (v_line / lim_gain - lim_offset_v);
   endtask

@@ -119,11 +119,68 @@ def fit_two_poles(freq, response, reference=REFERENCE_HZ, steep_db=10.0):
     return f1, f1 * ratio
 
 
+def second_order(freq, f0, q):
+    """Complex response of a pole pair at f0 with quality q, unity at DC; q up to 0.5 is two real poles."""
+    x = np.asarray(freq, dtype=float) / f0
+    return 1.0 / (1 - x * x + 1j * x / q)
+
+
+def second_order_edge(q, drop_db):
+    """Frequency, in units of f0, where the pole pair has fallen drop_db."""
+    loss = 10 ** (drop_db / 10)
+    b = 2 - 1 / q ** 2
+    return math.sqrt((b + math.sqrt(b * b - 4 * (1 - loss))) / 2)
+
+
+def fit_second_order(freq, response, reference=REFERENCE_HZ, steep_db=10.0):
+    """Pole pair with the response's -3 dB frequency and its ratio of the -steep_db to the -3 dB frequency.
+
+    Real poles (q up to 0.5) follow a response as slow as two poles, and a complex pair one that falls faster.
+    """
+    f3 = falls_to(freq, response, 3.0, reference)
+    target = falls_to(freq, response, steep_db, reference) / f3
+
+    def spread(q):
+        return second_order_edge(q, steep_db) / second_order_edge(q, 3.0)
+
+    low, high = 0.02, 2.0
+    if not spread(high) < target < spread(low):
+        raise MeasureError(f"the response's ratio of its {steep_db:g} to its 3 dB frequency ({target:g}) is out of "
+                           f"reach of a pole pair")
+    for _ in range(200):
+        middle = (low + high) / 2
+        if spread(middle) > target:
+            low = middle
+        else:
+            high = middle
+    q = (low + high) / 2
+    return f3 / second_order_edge(q, 3.0), q
+
+
 # the model makes its 1/f part from one first-order filtered source a decade, weighted to sum to fk/f
 FLICKER_CORNERS_HZ = (1e5, 1e6, 1e7, 1e8)
 FLICKER_WEIGHT = 2 * math.log(10) / math.pi
 STEP_S = 20e-12
 WIDE_HZ = 20e9
+
+
+def second_order_step(f0, q, step=STEP_S):
+    """phi and gamma of the model's exact step of the pole pair, state (y, y'/w0), input held over the step."""
+    w = 2 * math.pi * f0 * step
+    m = np.array([[0.0, w, 0.0], [-w, -w / q, w], [0.0, 0.0, 0.0]])
+    term, total = np.eye(3), np.eye(3)
+    for k in range(1, 41):
+        term = term @ m / k
+        total = total + term
+    return total[:2, :2], total[:2, 2]
+
+
+def second_order_stepped(freq, f0, q, step=STEP_S):
+    """Magnitude of the model's stepped pole pair."""
+    phi, gamma = second_order_step(f0, q, step)
+    z = np.exp(2j * math.pi * np.asarray(freq, dtype=float) * step)
+    det = (z - phi[0, 0]) * (z - phi[1, 1]) - phi[0, 1] * phi[1, 0]
+    return np.abs(((z - phi[1, 1]) * gamma[0] + phi[0, 1] * gamma[1]) / det)
 
 
 def model_response(freq, f1, f2, fu, step=STEP_S):
@@ -194,11 +251,16 @@ def noise_white_level(sigma, f1, f2, fu, flicker, corner, low=1e3, high=WIDE_HZ,
     return sigma / unit
 
 
+def amplifier_response(freq, f0, q, fu, step=STEP_S):
+    """Magnitude of the model's amplifier, its stepped pole pair and its high-pass, unity in the passband."""
+    return second_order_stepped(freq, f0, q, step) * np.abs(high_pass(freq, fu))
+
+
 def amplifier_noise_level(target, z_ohm, chain, amplifier, low=1e3, high=WIDE_HZ, step=STEP_S):
     """White voltage density at the amplifier's input that brings the model's noise behind it to target.
 
-    chain holds the model's noise parameters (white, f1, f2, fu, flicker, corner) and amplifier its poles and
-    high-pass (f1, f2, fu). target is the limiting-amplifier version's output noise from low to high over its
+    chain holds the model's noise parameters (white, f1, f2, fu, flicker, corner) and amplifier its pole pair and
+    high-pass (f0, q, fu). target is the limiting-amplifier version's output noise from low to high over its
     transimpedance at 10 MHz. Returns the density in V/rtHz and the chain's share of target, both in A; a chain that
     already exceeds target gets no noise of its own.
     """
@@ -207,7 +269,7 @@ def amplifier_noise_level(target, z_ohm, chain, amplifier, low=1e3, high=WIDE_HZ
         raise MeasureError("the amplifier's noise target and the transimpedance must be positive")
 
     def behind(f):
-        return model_response(f, *amplifier, step)
+        return amplifier_response(f, *amplifier, step)
 
     carried = integrate(lambda f: model_output_noise(f, white, f1, f2, fu, flicker, corner, step) * behind(f), low, high)
     own = max(target ** 2 - carried ** 2, 0.0)

@@ -488,14 +488,14 @@ def lim_stage(lim_blocks, lim_low, dc):
     """The limiting amplifier as the model places it behind the linear line.
 
     Its response is the limiting-amplifier version's line over the linear line, both driven by copies of one
-    post-amplifier output, so the termination and the amplifier's load on the buffer are in it. Gain and poles
+    post-amplifier output, so the termination and the amplifier's load on the buffer are in it. Gain and pole pair
     come from the sweep from 1 MHz, the high-pass corner from the sweep from 10 Hz, the limit and the residual
     offset from the DC runs.
     """
     values, checks = {}, {}
     freq, ratio = lim_ratio(lim_blocks)
     gain = model_fit.value_at(freq, np.abs(ratio), model_fit.REFERENCE_HZ)
-    f1, f2 = model_fit.fit_two_poles(freq, ratio)
+    f0, q = model_fit.fit_second_order(freq, ratio)
     low_freq, low_ratio = lim_ratio(lim_low)
     corner = model_fit.high_pass_corner(low_freq, low_ratio)
     for name in ("line_high", "line_zero", "line_low"):
@@ -508,7 +508,7 @@ def lim_stage(lim_blocks, lim_low, dc):
     saturated = (dc["line_high"] - dc["line_low"]) / 2
     vlim = model_fit.limit_level(saturated, gain, (dc["in_high"] - dc["in_low"]) / 2)
     offset = dc["line_receive"] / gain - dc["in_receive"]
-    values.update({"lim_gain": gain, "lim_f1_hz": f1, "lim_f2_hz": f2, "lim_fu_hz": corner, "lim_vlim_v": vlim,
+    values.update({"lim_gain": gain, "lim_f0_hz": f0, "lim_q": q, "lim_fu_hz": corner, "lim_vlim_v": vlim,
                    "lim_offset_v": offset})
 
     # the buffer's gain into the termination and the amplifier over its gain into the line
@@ -583,7 +583,7 @@ def measure(env, noise=True, lim=False):
         target = values["lim_noise_wide_a_rms"]
         own, carried = model_fit.amplifier_noise_level(
             target, z_ohm, (fitted["white"], f1, f2, fu, fitted["flicker"], fitted["corner"]),
-            (values["lim_f1_hz"], values["lim_f2_hz"], values["lim_fu_hz"]))
+            (values["lim_f0_hz"], values["lim_q"], values["lim_fu_hz"]))
         values["lim_noise_v_rthz"] = own
         checks["lim_noise_own_pct"] = 100 * (1 - (carried / target) ** 2)
     return values, checks

@@ -245,10 +245,10 @@ def test_high_pass_corner_without_a_fall_fails():
 
 def test_amplifier_noise_fills_up_to_the_target():
     chain = (7e-12, 1.6e9, 1.6e9, 2e5, 3e7, 2.3e9)
-    amplifier = (2.5e9, 2.5e9, 6e4)
+    amplifier = (2.5e9, 0.65, 6e4)
 
     def behind(f):
-        return model_fit.model_response(f, *amplifier)
+        return model_fit.amplifier_response(f, *amplifier)
 
     carried = model_fit.integrate(lambda f: model_fit.model_output_noise(f, *chain[:4], *chain[4:]) * behind(f),
                                   1e3, 20e9)
@@ -261,3 +261,32 @@ def test_amplifier_noise_fills_up_to_the_target():
     assert model_fit.amplifier_noise_level(0.9 * carried, 2000, chain, amplifier)[0] == 0
     with pytest.raises(MeasureError, match="positive"):
         model_fit.amplifier_noise_level(0, 2000, chain, amplifier)
+
+
+@pytest.mark.parametrize("f0, q", [(2.2e9, 0.68), (3e9, 0.5), (2e9, 0.4)])
+def test_pole_pair_fit_recovers_the_pair(f0, q):
+    freq = np.logspace(6, 10.3, 300)
+    found = model_fit.fit_second_order(freq, model_fit.second_order(freq, f0, q))
+    assert found == (pytest.approx(f0, rel=1e-3), pytest.approx(q, rel=1e-3))
+
+
+@pytest.mark.parametrize("low, high", [(1e9, 4e9), (4e9, 1e9)])
+def test_pole_pair_fit_of_two_real_poles_in_either_order(low, high):
+    # two real poles are a pair at their geometric mean with q = sqrt(f1 f2) / (f1 + f2)
+    freq = np.logspace(6, 10.3, 300)
+    f0, q = model_fit.fit_second_order(freq, model_fit.two_pole(freq, low, high))
+    assert f0 == pytest.approx(2e9, rel=1e-3)
+    assert q == pytest.approx(0.4, rel=1e-3)
+
+
+def test_pole_pair_fit_of_a_single_pole_fails():
+    freq = np.logspace(6, 11, 300)
+    with pytest.raises(MeasureError, match="out of reach"):
+        model_fit.fit_second_order(freq, 1 / (1 + 1j * freq / 1e9))
+
+
+def test_stepped_pole_pair_matches_the_continuous_one_in_band():
+    freq = np.array([1e3, 1e8, 1e9, 2e9])
+    stepped = model_fit.second_order_stepped(freq, 2.2e9, 0.68)
+    assert stepped == pytest.approx(np.abs(model_fit.second_order(freq, 2.2e9, 0.68)), rel=0.01)
+    assert stepped[0] == pytest.approx(1, rel=1e-9)

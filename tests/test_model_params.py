@@ -273,8 +273,8 @@ DC = {"line_receive": 0.01, "in_receive": 1e-5, "line_zero": 0.002, "in_zero": 1
 def test_amplifier_stage_from_known_responses(tmp_path):
     values, checks = model_params.lim_stage(*amplifier_data(tmp_path), DC)
     assert values["lim_gain"] == pytest.approx(200, rel=1e-3)
-    assert values["lim_f1_hz"] == pytest.approx(3e9, rel=0.01)
-    assert values["lim_f2_hz"] == pytest.approx(3e9, rel=0.01)
+    assert values["lim_f0_hz"] == pytest.approx(3e9, rel=0.01)
+    assert values["lim_q"] == pytest.approx(0.5, rel=0.01)
     assert values["lim_fu_hz"] == pytest.approx(50e3, rel=0.01)
     assert values["lim_vlim_v"] == pytest.approx(0.239, rel=1e-3)
     assert values["lim_offset_v"] == pytest.approx(0.01 / 200 - 1e-5, rel=1e-3)

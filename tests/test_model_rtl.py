@@ -287,7 +287,7 @@ def test_amplifier_record_spread_follows_its_poles_and_own_noise(bench_image):
                     "+amplitude=1e-12", "+noise=1", "+seed=3", folder=bench_image.parent)
     assert done.returncode == 0, done.stdout
     freq = np.logspace(3, math.log10(25e9), 20000)
-    amplifier = model_fit.model_response(freq, 2e9, 2e9, 5e4) ** 2
+    amplifier = model_fit.amplifier_response(freq, 2e9, 0.5, 5e4) ** 2
     chain = (2500 * 7e-12) ** 2 * model_fit.model_response(freq, 1e9, 1e9, 2e5) ** 2 \
         * (1 + model_fit.rising_shape(freq, 1e9))
     expected = math.sqrt(np.trapezoid(chain * amplifier + 1e-16 * amplifier, freq) / np.trapezoid(chain, freq))
@@ -323,3 +323,22 @@ def test_sweep_without_amplifier_lines_fails():
     assert len(model_bench.parse_sweep(text)[0]) == len(model_bench.SWEEP_HZ)
     with pytest.raises(MeasureError, match="gave 0 of 72 line frequencies"):
         model_bench.parse_sweep(text, "line")
+
+
+def test_amplifier_pole_pair_with_peaking(bench_image, tmp_path):
+    # a pair at 1.5 GHz with q of 0.9 peaks by 0.7 dB near 0.93 GHz; the chain's poles at 20 GHz stay out of the way,
+    # and no offset, whose operating point on the limit would lower the gain
+    params = tmp_path / "peaking.txt"
+    params.write_text((CASES / "lim_fast.txt").read_text().replace("lim_f0_hz 20e9", "lim_f0_hz 1.5e9")
+                      .replace("lim_q 0.5", "lim_q 0.9").replace("lim_fu_hz 2e6", "lim_fu_hz 5e4")
+                      .replace("lim_offset_v 1e-3", "lim_offset_v 0"))
+    frequencies = [1e7, 5e8, 1.1e9, 1.5e9, 3e9]
+    sweep = tmp_path / "sweep.txt"
+    sweep.write_text("".join(f"{f:.9e}\n" for f in frequencies))
+    done = simulate(bench_image, f"+model_params={params}", f"+sweep={sweep}", folder=bench_image.parent)
+    _, line = sweep_gains(done, "line")
+    _, buffer = sweep_gains(done, "sine")
+    measured = np.array(line) / np.array(buffer) / 50
+    expected = model_fit.second_order_stepped(frequencies, 1.5e9, 0.9)
+    assert measured == pytest.approx(expected, rel=2e-3)
+    assert measured[2] > 1.05

@@ -13,13 +13,13 @@ model/rx_model.sv is a real-number SystemVerilog model of the receiver for recor
 | offset loop, test mode | correction held at 0 |
 | DAC | i_dac = dac_zero_a + Σ dac_bit_a_k over the raised bits, while dac_en is 1 |
 | comparator | on a falling clk in test mode, q = (±v_od + comparator_offset_v + noise > 0) after comparator_delay_s, with − while swap is high |
-| limiting amplifier | v_lin = A · (v_od + v_n − c) / ((1 + s/2πg1)(1 + s/2πg2)), v_line = vlim_a · tanh(v_lin / vlim_a) |
+| limiting amplifier | v_lin = A · (v_od + v_n − c) / (1 + s/(ω0·Q) + s²/ω0²), v_line = vlim_a · tanh(v_lin / vlim_a) |
 | its offset loop, receive mode | dc/dt = 2π·fa · (v_line / A − lim_offset_v), so it is high-passed at fa and settles with lim_offset_v at its input |
 | its offset loop, test mode | c held |
 
 Z is z_ohm in receive mode and z_test_ohm in test mode. Receive mode starts from its operating point, so the correction starts at offset_a. The limiter is memoryless, so it keeps the zero crossings and the model cannot close a horizontal eye. The comparator is not clocked in receive mode and q holds.
 
-The limiting amplifier of the limiting-amplifier version follows the buffer and drives v_line. It is present when its parameters are given, and v_od keeps the linear version's line in every case, so the comparator and the test-mode path are unchanged. A is lim_gain, g1 and g2 are lim_f1_hz and lim_f2_hz, fa is lim_fu_hz and vlim_a is lim_vlim_v. v_n is the amplifier's own input noise. Its loop senses the limited output, so a limited output slews its correction at the rate that the limit allows, as the circuit's low-pass does. Receive mode starts with the amplifier's loop settled, with A · lim_offset_v at the line.
+The limiting amplifier of the limiting-amplifier version follows the buffer and drives v_line. It is present when its parameters are given, and v_od keeps the linear version's line in every case, so the comparator and the test-mode path are unchanged. A is lim_gain, ω0 is 2π·lim_f0_hz, Q is lim_q, fa is lim_fu_hz and vlim_a is lim_vlim_v. v_n is the amplifier's own input noise. The pole pair is two real poles for Q up to 0.5 and a complex pair above, and it is stepped exactly for an input held over the step, from the exponential of its state matrix. Its loop senses the limited output, so a limited output slews its correction at the rate that the limit allows, as the circuit's low-pass does. Receive mode starts with the amplifier's loop settled, with A · lim_offset_v at the line.
 
 ## Ports and per-die variables
 
@@ -38,7 +38,7 @@ The limiting amplifier of the limiting-amplifier version follows the buffer and 
 
 ## Parameters
 
-The model reads `name value` lines, in SI units, from the file named by +model_params=PATH at time 0. scripts/model_params.py writes the receive-mode parameters, and scripts/test_params.py the test-mode ones (z_test_ohm, dac_zero_a, dac_bit_a_0 to dac_bit_a_3, open_offset_a, comparator_offset_v, comparator_noise_v, comparator_delay_s). The receive path (z_ohm, f1_hz, f2_hz, fu_hz, vlim_v) must always be given. The noise shape (noise_a_rms and the three shape parameters) and the test-mode group may each be left out, but only whole, so a run in receive mode with noise off reads five parameters. A missing file, a missing name of the receive path, a group given in part, or a line that is not a name and a number ends the run with $fatal, and names it does not know are skipped. The limiting amplifier (lim_gain, lim_f1_hz, lim_f2_hz, lim_fu_hz, lim_vlim_v, lim_offset_v) is a third group of the same kind, and its noise lim_noise_v_rthz may be added to it. A run that switches on noise without the noise shape, or without the amplifier's noise while the amplifier is present, or raises test or dac_en without the test-mode group, stops with $fatal at the next step. Without the test-mode group open_offset_a is zero, which receive mode cancels from its first step in any case.
+The model reads `name value` lines, in SI units, from the file named by +model_params=PATH at time 0. scripts/model_params.py writes the receive-mode parameters, and scripts/test_params.py the test-mode ones (z_test_ohm, dac_zero_a, dac_bit_a_0 to dac_bit_a_3, open_offset_a, comparator_offset_v, comparator_noise_v, comparator_delay_s). The receive path (z_ohm, f1_hz, f2_hz, fu_hz, vlim_v) must always be given. The noise shape (noise_a_rms and the three shape parameters) and the test-mode group may each be left out, but only whole, so a run in receive mode with noise off reads five parameters. A missing file, a missing name of the receive path, a group given in part, or a line that is not a name and a number ends the run with $fatal, and names it does not know are skipped. The limiting amplifier (lim_gain, lim_f0_hz, lim_q, lim_fu_hz, lim_vlim_v, lim_offset_v) is a third group of the same kind, and its noise lim_noise_v_rthz may be added to it. A run that switches on noise without the noise shape, or without the amplifier's noise while the amplifier is present, or raises test or dac_en without the test-mode group, stops with $fatal at the next step. Without the test-mode group open_offset_a is zero, which receive mode cancels from its first step in any case.
 
 | parameter | source, at the corner of the run |
 |---|---|
@@ -50,7 +50,7 @@ The model reads `name value` lines, in SI units, from the file named by +model_p
 | noise_wide_a_rms | the same from 1 kHz to 20 GHz |
 | noise_white_a_rthz, noise_flicker_hz, noise_corner_hz | shape of the model's input noise, see below |
 | lim_gain | the limiting-amplifier version's line over the linear line at 10 MHz, see below |
-| lim_f1_hz, lim_f2_hz | two real poles fitted to that ratio as f1_hz and f2_hz are to the chain |
+| lim_f0_hz, lim_q | a pole pair with that ratio's −3 dB frequency and its ratio of the −10 dB to the −3 dB frequency |
 | lim_fu_hz | the frequency below 10 MHz where that ratio has fallen 3 dB |
 | lim_vlim_v | tanh through the DC transfer of rx_lim in test mode at ±400 µA, with the slope lim_gain |
 | lim_offset_v | DC line of rx_lim in receive mode over lim_gain, less bp − bn |
@@ -59,7 +59,7 @@ The model reads `name value` lines, in SI units, from the file named by +model_p
 
 The block responses come from one deck. tia_input has the photodiode model and the wire estimates at its inputs, the disabled DAC, the sinks at zero correction and tia_post as its load. A second tia_post is driven by a voltage-controlled copy of the first stage's output and loaded by tia_buffer and the 100 Ω line, and a second tia_buffer is driven by a copy of that post-amplifier output and loaded by the line, its wire estimates and the comparator. Every block has its own bias cell. The product of the three ratios is the composed transimpedance.
 
-The limiting amplifier's responses come from a fourth section of the same deck. A fourth tia_buffer, driven by a copy of the post-amplifier output, drives bp and bn as rx_lim places them: the comparator, the wire estimates, and rx_lim without rx_top, which scripts/model_params.py builds as a subcircuit from spice/rx_lim.sp at each run (the termination, the test pads behind their resistors with 0.5 pF each, lim_bias from 50 µA and limiting_amp), with the amplifier into the 100 Ω line. The ratio of that line to the linear section's line, both over the same post-amplifier output, is the amplifier as the model places it behind v_od, and it holds the termination in place of the line and the amplifier's load on the buffer (lim_load_ratio, the buffer's gain into the termination over its gain into the line, is printed with it). Gain and poles come from the deck's .ac from 1 MHz, and the high-pass corner from a second .ac from 10 Hz. The limit and the residual offset come from a DC deck of the whole rx_lim: one operating point in receive mode with both loops active, then test mode, which opens the front loop and the amplifier's injection, at 200 µA on each input and at ±400 µA about that mean.
+The limiting amplifier's responses come from a fourth section of the same deck. A fourth tia_buffer, driven by a copy of the post-amplifier output, drives bp and bn as rx_lim places them: the comparator, the wire estimates, and rx_lim without rx_top, which scripts/model_params.py builds as a subcircuit from spice/rx_lim.sp at each run (the termination, the test pads behind their resistors with 0.5 pF each, lim_bias from 50 µA and limiting_amp), with the amplifier into the 100 Ω line. The ratio of that line to the linear section's line, both over the same post-amplifier output, is the amplifier as the model places it behind v_od, and it holds the termination in place of the line and the amplifier's load on the buffer (lim_load_ratio, the buffer's gain into the termination over its gain into the line, is printed with it). Gain and pole pair come from the deck's .ac from 1 MHz, and the high-pass corner from a second .ac from 10 Hz. The limit and the residual offset come from a DC deck of the whole rx_lim: one operating point in receive mode with both loops active, then test mode, which opens the front loop and the amplifier's injection, at 200 µA on each input and at ±400 µA about that mean.
 
 ## Noise
 
