@@ -1,5 +1,6 @@
 eye of the limiting-amplifier version at overload, 400 uA peak-to-peak, 1.25 Gb/s PRBS7
 .param amplitude=400u
-.param record_step=10p
+* the row reads the width alone, which a 20 ps step gave as a 10 ps step did
+.param record_step=20p
 .include lim_record.inc
 .end
