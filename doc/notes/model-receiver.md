@@ -108,7 +108,7 @@ The model bench is the short one (about 21 s of CPU at tt against 3 minutes for 
 
 The eye's Q is (mean of ones − mean of zeros) / (σ of ones + σ of zeros), so it holds both noise and intersymbol interference. prbs_sigma_ua is the mean of the two level spreads referred to the input through z_ohm. record_sensitivity_ua is the record's amplitude scaled by 6·(σ of ones + σ of zeros) / (mean of ones − mean of zeros) at the best phase, so the levels scale with the amplitude and the spread is held. Each bench prints every figure of its own, and the rows model_noise (noise_error_pct at most 10%) and model_record_check (record_check_q within 10% of 6) judge the two checks of the record. A miss of either is printed as a line that starts with miss: and leaves the other figures standing. The bandwidth is judged against the transistor .ac, which is not used to make any parameter, so the model is not fitted to the figure it is judged on.
 
-The limiting-amplifier version's figures come from the same runs. The sweep prints the amplifier's line beside the buffer's at each frequency, with the drive cut so that the amplifier's output stays 1000 times below its limit, as the buffer's did before (the buffer's figures moved by less than 2 parts in a million at tt). The row model_lim_bw holds lim_bw_error_pct to 10 %. The first PRBS15 record also sums the amplifier's output before its limit. A memoryless limit keeps the sign of every sample, so the errors at the line are those before the limit, while the limit would compress the levels and spreads from which Q is taken. The record's amplitude is the linear version's estimate, and the limiting-amplifier version's record sensitivity scales it to Q = 6 as the linear one does, which is exact while the levels before the limit are linear in the amplitude.
+The limiting-amplifier version's figures come from the same runs. The sweep prints the amplifier's line beside the buffer's at each frequency, with the drive cut so that the amplifier's output stays 1000 times below its limit, as the buffer's did before (at tt bw_mhz moved from 980.735 to 980.734 MHz and bw_error_pct from 3.04333 to 3.04331 %, with the larger block deck, and the records' figures did not move). The row model_lim_bw holds lim_bw_error_pct to 10 %. The first PRBS15 record also sums the amplifier's output before its limit. A memoryless limit keeps the sign of every sample, so the errors at the line are those before the limit, while the limit would compress the levels and spreads from which Q is taken. The record's amplitude is the linear version's estimate, and the limiting-amplifier version's record sensitivity scales it to Q = 6 as the linear one does, which is exact while the levels before the limit are linear in the amplitude.
 
 ## Results
 
@@ -152,3 +152,32 @@ The datasheet can state two sensitivities, and they answer different questions.
 | record_sensitivity_ua, record_sensitivity_dbm | model | amplitude at which the model's PRBS15 record reaches Q = 6 at its best sampling phase |
 
 The record counts what the specification's estimate leaves out. The chain does not cut its noise at 1 GHz, and the transistor .noise to 20 GHz puts 48% of the noise power above 1 GHz at tt, 45% at ss_hot and 53% at ff_hot. The record also holds the intersymbol interference of the poles and of the offset loop's high-pass. At tt the wide noise alone raises σ by 0.336/0.242, or 1.43 dB in optical power, and the record needs 1.49 dB more than the estimate. At ss_hot and ff_hot the record needs 1.36 and 1.68 dB more, against 1.28 and 1.62 dB from the noise alone. The remaining 0.06 to 0.08 dB is the intersymbol interference together with the record's spread lying about 1% above the transistor σ. The model's noise is fitted to the transistor density to 20 GHz, and its record spread lies within 1.1% of the transistor's σ to 20 GHz at all three corners, so the record figure rests on the transistor noise and not on the model's shape alone.
+
+## The limiting-amplifier version
+
+Both benches were run once at each corner with `signoff sim signoff/pyrtia.toml model --corner C -j 1` and `signoff sim signoff/pyrtia.toml model_records --corner C -j 1`, one run at a time, at commit 13b1e2b, with the four drawn blocks from their merged extractions and lim_bias, limiting_amp, bias, idac and comparator on their schematics. The linear version's figures of these runs equal those of the sign-off run of 772e6f6 in the README to its printed digits.
+
+| parameter or figure | source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| lim_gain | blocks | 205.4 | 186.5 | 222.8 | 235.3 | 144.5 |
+| lim_f0_hz | blocks | 2.16 GHz | 1.85 GHz | 1.76 GHz | 2.70 GHz | 2.63 GHz |
+| lim_q | blocks | 0.684 | 0.691 | 0.695 | 0.669 | 0.672 |
+| lim_fu_hz | blocks, from 10 Hz | 45.5 kHz | 28.4 kHz | 34.8 kHz | 73.6 kHz | 51.5 kHz |
+| lim_vlim_v | DC deck | 235 mV | 248 mV | 247 mV | 217 mV | 207 mV |
+| lim_offset_v | DC deck | 35 µV | −15 µV | −3 µV | 76 µV | 97 µV |
+| lim_load_ratio | blocks | 1.002 | 1.055 | 1.080 | 0.927 | 0.945 |
+| lim_noise_v_rthz | noise fit | 4.19 nV/√Hz | 3.98 nV/√Hz | 5.06 nV/√Hz | 3.02 nV/√Hz | 4.33 nV/√Hz |
+| lim_noise_own_pct | noise fit | 9.7 | 10.8 | 12.1 | 4.6 | 11.1 |
+| lim_bw_mhz | model | 930 | 904 | 804 | 1156 | 967 |
+| chain_lim_bw_mhz | transistors | 914 | 899 | 797 | 1125 | 942 |
+| lim_bw_error_pct | both | 1.71 | 0.50 | 0.77 | 2.79 | 2.64 |
+| lim_z_dbohm, chain_lim_z_dbohm | model, transistors | 112.62, 112.65 | 112.13, 112.14 | 113.58, 113.59 | 114.89, 114.99 | 108.14, 108.19 |
+| lim_prbs_q, lim_prbs_errors | model | 4.79, 0 | 4.91, 0 | 4.97, 0 | 4.50, 1 | 4.56, 2 |
+| lim_prbs_sigma_ua | model | 0.311 | 0.254 | 0.301 | 0.319 | 0.387 |
+| chain_lim_sigma_wide_ua | transistors, .noise to 20 GHz | 0.309 | 0.251 | 0.297 | 0.313 | 0.384 |
+| lim_noise_error_pct | both | 0.71 | 1.28 | 1.14 | 1.83 | 0.66 |
+| lim_record_sensitivity_dbm | model | −22.94 | −23.83 | −23.05 | −22.86 | −22.00 |
+| record_sensitivity_dbm, linear version | model | −22.52 | −23.42 | −22.63 | −22.46 | −21.61 |
+| CPU time of model and model_records, s | | 29, 147 | 28, 140 | 28, 154 | 33, 183 | 38, 187 |
+
+lim_load_ratio follows the kit resistors of the termination, which stand in for the line's ideal 100 Ω and move with the resistor corner, so the ratio of the two lines holds a few percent that the amplifier alone does not have. The amplifier cuts the noise that the linear line carries above its band, and the limiting-amplifier version needs 0.38 to 0.42 dB less light than the linear version for Q = 6 at every corner. Its pole pair lies at about twice the chain's bandwidth, so it trims the noise above 1 GHz rather than removing it, and the version's record still needs 0.8 to 1.3 dB more light than the specification's estimate to 1 GHz. The amplifier's own noise with the termination's makes 5 to 12 % of the version's noise power to 20 GHz.
