@@ -155,7 +155,7 @@ model/rx_model.sv is a real-number SystemVerilog model of the receiver for recor
 
 The sensitivity is the specification's estimate, 6·σ with σ from .noise to 1 GHz. About half of the chain's output noise power lies above 1 GHz, so the model's record needs 1.3 to 1.6 dB more light for Q = 6. The datasheet states both. The model's memoryless limiter keeps the zero crossings, so overload comes from a transistor amplitude sweep of the overload bench (`make overload-sweep`, recorded in doc/overload.md).
 
-The model also holds the limiting amplifier of the limiting-amplifier version behind the buffer, with its gain, a pole pair, its limit, the high-pass and residual offset of its own loop, and its own input noise. Both command benches simulate its parameters from rx_lim at the same corner: the amplifier behind a copy of the buffer in the block deck, a DC deck of rx_lim in receive and test mode, and in model_records the .noise of rx_lim to 20 GHz. The bench `model` reads the same sine sweep at the amplifier's line and compares its bandwidth from the photodiodes to the line with a transistor .ac of rx_lim (row model_lim_bw). model_records reads its first PRBS15 record before the amplifier's limit as well, which gives the limiting-amplifier version's record sensitivity (lim_record_sensitivity_dbm) beside the linear version's. The amplifier band-limits the noise that the linear line carries to 20 GHz, so the limiting-amplifier version needs less light for the same Q.
+The model also holds the limiting amplifier of the limiting-amplifier version behind the buffer, with its gain, a pole pair, its limit, the high-pass and residual offset of its own loop, and its own input noise. Both command benches simulate its parameters from rx_lim at the same corner: the amplifier behind a copy of the buffer in the block deck, a DC deck of rx_lim in receive and test mode, and in model_records the .noise of rx_lim to 20 GHz. The bench `model` reads the same sine sweep at the amplifier's line and compares its bandwidth from the photodiodes to the line with a transistor .ac of rx_lim (row model_lim_bw). model_records reads its first PRBS15 record before the amplifier's limit as well, which gives the limiting-amplifier version's record sensitivity (lim_record_sensitivity_dbm) beside the linear version's. The amplifier band-limits the noise that the linear line carries to 20 GHz, so the limiting-amplifier version needs 0.38 to 0.42 dB less light than the linear version for Q = 6 (doc/notes/model-receiver.md gives both at every corner).
 
 ## Sequencer logic and flow
 
@@ -216,6 +216,6 @@ Each bench is a plain ngspice deck under benches/, except the command benches mo
 
 The planted faults reran the logic bench (3.7 CPU minutes), the short model bench at every corner (1.7) and the dcshift bench (0.2), and the two layout faults were caught by LVS in seconds. The sign-off run of 9ba58f1, the first with every block drawn, took 146.9 CPU minutes of benches, since the offset loop's extraction slows every transient by about half. The chain deck then stepped at 20 ps, the selftest deck at 50 ps and the eye record at 5 ps, and the comparator's decision time ran in the comparator bench's 30 mismatch samples (doc/notes/ci-time.md gives both runs of each changed deck).
 
-The limiting-amplifier version's eye benches (lim_eye at 20 µA, lim_small at 3 µA, lim_overload at 400 µA) record the line of rx_lim over the same PRBS7 pattern, with iref and iref_lim at 50 µA each, the test pads at 0.5 pF each and the 100 Ω line, in receive mode with the 100 MHz test clock running from 50 Ω. scripts/eye.py gives the vertical eye of the limited line in mV (--absolute), and for lim_eye the slowest 20–80 % rise and fall between the mean levels of ones and zeros at the middle of the eye (--edges). lim_function counts the bit errors of the lim_eye record. The 20 and 400 µA records step at 10 ps at most and the 3 µA record at 20 ps. At ss_cold the edges of the 20 µA record lay within 2 % of a 5 ps run at 10 ps and 8 % above it at 20 ps, the 400 µA width moved by one 10 ps step of the phase grid at 20 ps at ss_cold and ff_hot, and the 3 µA width did not move there. Run one at a time at the five corners on the current circuit, lim_eye took 4.5 CPU minutes, lim_small 2.9 and lim_overload 4.4, and the model benches 2.6 (model) and 13.5 (model_records) with the amplifier in them.
+The limiting-amplifier version's eye benches (lim_eye at 20 µA, lim_small at 3 µA, lim_overload at 400 µA) record the line of rx_lim over the same PRBS7 pattern, with iref and iref_lim at 50 µA each, the test pads at 0.5 pF each and the 100 Ω line, in receive mode with the 100 MHz test clock running from 50 Ω. scripts/eye.py gives the vertical eye of the limited line in mV (--absolute), and for lim_eye the slowest 20–80 % rise and fall between the mean levels of ones and zeros at the middle of the eye (--edges). lim_function counts the bit errors of the lim_eye record. The 20 and 400 µA records step at 10 ps at most and the 3 µA record at 20 ps. At ss_cold the edges of the 20 µA record lay within 2 % of a 5 ps run at 10 ps and 8 % above it at 20 ps (with the amplifier of commit 117da14), the 400 µA width moved by one 10 ps step of the phase grid at 20 ps at ss_cold and ff_hot, and the 3 µA width did not move there. Run one at a time at the five corners on the current circuit, lim_eye took 4.5 CPU minutes, lim_small 2.9 and lim_overload 4.4, and the model benches 2.6 (model) and 13.5 (model_records) with the amplifier in them.
 
 The transient benches start from the operating point at each input's mean level. The eye record steps at 10 ps at most and the overload record at 5 ps, whose eye width moved by one 10 ps step of the phase grid at 10 ps. The chain bench steps at 50 ps at most, because Icarus runs once in an ngspice process and its one transient holds the data record and the self-test together. The selftest deck holds test mode alone and steps at 100 ps at most, which resolves the 100 ps clock edges and the comparator's decisions. The selftest decks integrate with Gear, since trapezoidal steps stall at 1.62 V where force raises test again.
