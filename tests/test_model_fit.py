@@ -222,3 +222,71 @@ def test_eye_with_missing_levels_fails():
         model_fit.eye_at_best_phase({0: phase_row(1.0, -1.0, 0.1, 0.1, count=1)})
     with pytest.raises(MeasureError):
         model_fit.eye_at_best_phase({})
+
+
+def test_high_pass_corner_of_one_pole():
+    freq = np.logspace(1, 7.5, 400)
+    response = np.abs(model_fit.high_pass(freq, 60e3) * model_fit.two_pole(freq, 2e9, 2e9))
+    assert model_fit.high_pass_corner(freq, response) == pytest.approx(60e3, rel=5e-3)
+
+
+def test_high_pass_corner_above_a_shelf():
+    # a loop of finite gain leaves a shelf 40 dB down at DC, which does not move the 3 dB corner
+    freq = np.logspace(1, 7.5, 400)
+    response = np.abs(model_fit.high_pass(freq, 80e3) + 0.01)
+    assert model_fit.high_pass_corner(freq, response) == pytest.approx(80e3, rel=0.02)
+
+
+def test_high_pass_corner_without_a_fall_fails():
+    freq = np.logspace(1, 7.5, 100)
+    with pytest.raises(MeasureError, match="never falls"):
+        model_fit.high_pass_corner(freq, np.abs(model_fit.two_pole(freq, 2e9, 2e9)))
+
+
+def test_amplifier_noise_fills_up_to_the_target():
+    chain = (7e-12, 1.6e9, 1.6e9, 2e5, 3e7, 2.3e9)
+    amplifier = (2.5e9, 0.65, 6e4)
+
+    def behind(f):
+        return model_fit.amplifier_response(f, *amplifier)
+
+    carried = model_fit.integrate(lambda f: model_fit.model_output_noise(f, *chain[:4], *chain[4:]) * behind(f),
+                                  1e3, 20e9)
+    target = 1.1 * carried
+    own, found = model_fit.amplifier_noise_level(target, 2000, chain, amplifier)
+    assert found == pytest.approx(carried, rel=1e-9)
+    total = math.sqrt(carried ** 2 + (own / 2000) ** 2 * model_fit.integrate(behind, 1e3, 20e9) ** 2)
+    assert total == pytest.approx(target, rel=1e-9)
+    # a chain that already carries more than the target leaves the amplifier silent
+    assert model_fit.amplifier_noise_level(0.9 * carried, 2000, chain, amplifier)[0] == 0
+    with pytest.raises(MeasureError, match="positive"):
+        model_fit.amplifier_noise_level(0, 2000, chain, amplifier)
+
+
+@pytest.mark.parametrize("f0, q", [(2.2e9, 0.68), (3e9, 0.5), (2e9, 0.4)])
+def test_pole_pair_fit_recovers_the_pair(f0, q):
+    freq = np.logspace(6, 10.3, 300)
+    found = model_fit.fit_second_order(freq, model_fit.second_order(freq, f0, q))
+    assert found == (pytest.approx(f0, rel=1e-3), pytest.approx(q, rel=1e-3))
+
+
+@pytest.mark.parametrize("low, high", [(1e9, 4e9), (4e9, 1e9)])
+def test_pole_pair_fit_of_two_real_poles_in_either_order(low, high):
+    # two real poles are a pair at their geometric mean with q = sqrt(f1 f2) / (f1 + f2)
+    freq = np.logspace(6, 10.3, 300)
+    f0, q = model_fit.fit_second_order(freq, model_fit.two_pole(freq, low, high))
+    assert f0 == pytest.approx(2e9, rel=1e-3)
+    assert q == pytest.approx(0.4, rel=1e-3)
+
+
+def test_pole_pair_fit_of_a_single_pole_fails():
+    freq = np.logspace(6, 11, 300)
+    with pytest.raises(MeasureError, match="out of reach"):
+        model_fit.fit_second_order(freq, 1 / (1 + 1j * freq / 1e9))
+
+
+def test_stepped_pole_pair_matches_the_continuous_one_in_band():
+    freq = np.array([1e3, 1e8, 1e9, 2e9])
+    stepped = model_fit.second_order_stepped(freq, 2.2e9, 0.68)
+    assert stepped == pytest.approx(np.abs(model_fit.second_order(freq, 2.2e9, 0.68)), rel=0.01)
+    assert stepped[0] == pytest.approx(1, rel=1e-9)
