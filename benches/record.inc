@@ -22,6 +22,7 @@ vdac1 dac1 0 0
 vdac0 dac0 0 0
 
 .control
+set num_threads=1
 save outp outn
 ac lin 1 10meg 10meg
 let z = mag(v(outp) - v(outn))
