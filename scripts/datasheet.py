@@ -27,8 +27,12 @@ TESTER_CODES = (4, 11)
 MODEL_FIGURES = {
     "model": ["bw_mhz", "bw_error_pct", "chain_bw_mhz"],
     "model_records": ["sensitivity_ua", "sensitivity_dbm", "sigma_ua", "sigma_wide_ua", "record_sensitivity_ua",
-                      "record_sensitivity_dbm", "prbs_q", "limit_high_mv"],
+                      "record_sensitivity_dbm", "prbs_q", "limit_high_mv", "lim_record_sensitivity_ua",
+                      "lim_record_sensitivity_dbm"],
 }
+LIMITED_PREFIXES = ("lim_", "model_lim_")
+LIMITED_PLOT = ("lim_eye.png", "Limiting-amplifier version, eye at the line at 20 and 3 µA")
+OVERLOAD_UA = 400
 
 # a command bench gets the netlist too, so its source is told by its kind
 COMMAND_SOURCES = {"model": "model", "model_records": "model", "logic": "sequencer in Icarus, around the model",
@@ -574,7 +578,7 @@ def model_figures(spec, corners, pending_model):
                 raise MeasureError(f"no run folder {folder} of the {bench} bench")
             figures[corner].update(read_figures(folder / "command.log", names))
         folder = Path(spec) / "model_records" / corner
-        for name in ("sensitivity", "record_sensitivity"):
+        for name in ("sensitivity", "record_sensitivity", "lim_record_sensitivity"):
             printed, computed = figures[corner][f"{name}_dbm"], optical_dbm(figures[corner][f"{name}_ua"])
             if abs(printed - computed) > 0.05:
                 raise MeasureError(f"{folder}: {name}_dbm = {printed} but {figures[corner][f'{name}_ua']} uA "
@@ -692,6 +696,63 @@ def drawn_section(blocks, corners, run, runs):
     return lines[:-1]
 
 
+def is_limited(row):
+    return row["name"].startswith(LIMITED_PREFIXES)
+
+
+def limited_section(rows, corners, model, run):
+    """The limiting-amplifier version: its rows, its record sensitivity beside the linear one's, overload and eyes.
+
+    rows holds (row, cells, source, status) of the version's own rows, and overload is the lim_overload row at
+    OVERLOAD_UA, the only amplitude it runs.
+    """
+    lines = [
+        "",
+        "## Limiting-amplifier version",
+        "",
+        "rx_lim holds rx_top unchanged, with an on-chip 100 Ω termination of the kit's resistors on the buffer's "
+        "outputs (bp, bn), the limiting amplifier behind them into the 100 Ω line, and the test pads tbp and tbn on bp "
+        "and bn behind 1.9 kΩ each, where a tester reads the gain, since the limited line carries no DC gain. The "
+        f"version's own rows at every corner come from {run}.",
+        "",
+    ]
+    lines += table(["row", "limit"] + corners + ["source", "status"],
+                   [[row["name"], limit_text(row)] + [cells.get(corner, "–") for corner in corners] + [source, status]
+                    for row, cells, source, status in rows])
+    width = {row["name"]: cells for row, cells, _, _ in rows}.get("lim_overload")
+    if width is None:
+        raise MeasureError("the limiting-amplifier version has no row lim_overload")
+    lines += [
+        "",
+        "The record sensitivity is the light at which the model's PRBS15 record of each version reaches Q = 6, with the "
+        "noise of its own transistor .noise to 20 GHz, the linear version's at its line and the limiting-amplifier "
+        "version's before the amplifier's limit. Overload is the horizontal eye of the transistor lim_overload bench at "
+        f"{OVERLOAD_UA} µA, which is the only amplitude it runs, so a met row gives a bound.",
+        "",
+    ]
+    body = []
+    for corner in corners:
+        if model is None:
+            sensitivity = ["pending"] * 3
+            low = None
+        else:
+            figure = model[corner]
+            low = figure["lim_record_sensitivity_ua"]
+            sensitivity = [f"{optical_dbm(figure['record_sensitivity_ua']):+.1f}", fmt(low), f"{optical_dbm(low):+.1f}"]
+        if corner not in width:
+            over, span = ["–", "–"], "–"
+        elif float(width[corner]) >= HORIZONTAL_EYE_MIN_UI:
+            over = [f"≥ {OVERLOAD_UA}", f"≥ {optical_dbm(OVERLOAD_UA):+.1f}"]
+            span = "pending" if low is None else f"≥ {optical_dbm(OVERLOAD_UA) - optical_dbm(low):.1f}"
+        else:
+            over, span = [f"below {OVERLOAD_UA}", f"below {optical_dbm(OVERLOAD_UA):+.1f}"], "–"
+        body.append([corner] + sensitivity + over + [span])
+    lines += table(["corner", "linear record sensitivity (dBm)", "record sensitivity (µA)", "record sensitivity (dBm)",
+                    "overload (µA)", "overload (dBm)", "dynamic range (dB)"], body)
+    lines += ["", f"![{LIMITED_PLOT[1]}](plots/{LIMITED_PLOT[0]})"]
+    return lines
+
+
 def datasheet(spec, config, pending_path, overload_path, plots, commit, date, run_name=None, *, runs, pictures,
               selftest_low, drawn=None):
     spec = Path(spec)
@@ -706,7 +767,7 @@ def datasheet(spec, config, pending_path, overload_path, plots, commit, date, ru
     statuses = load_statuses(spec / "table.md", rows)
     pending = load_pending(pending_path)
     overload, overload_run = read_overload(overload_path)
-    for name, _ in PLOTS:
+    for name, _ in PLOTS + [LIMITED_PLOT]:
         if not (Path(plots) / name).is_file():
             raise MeasureError(f"no plot {Path(plots) / name}; run scripts/plots.py")
     if not Path(selftest_low).is_file():
@@ -750,6 +811,7 @@ def datasheet(spec, config, pending_path, overload_path, plots, commit, date, ru
     ]
     body = []
     notes = []
+    limited = []
     for row in rows:
         name = row["name"]
         if name in pending_rows and name not in values:
@@ -765,8 +827,12 @@ def datasheet(spec, config, pending_path, overload_path, plots, commit, date, ru
                 raise MeasureError(f"row {name} has mixed sources {sorted(sources)}")
             source = sources.pop()
         status = statuses[name] + (", stretch" if row.get("stretch") and "stretch" not in statuses[name] else "")
+        if is_limited(row):
+            limited.append((row, cells, source, status))
+            continue
         body.append([name, limit_text(row)] + [cells.get(corner, "–") for corner in corners] + [source, status])
     lines += table(["row", "limit"] + corners + ["source", "status"], body)
+    lines += ["", "The limiting-amplifier version's rows are given in its own section."]
     if notes:
         lines += ["", "Rows not yet built, as signoff/pending gives them:", ""]
         lines += [f"- {note}" for note in notes]
@@ -896,6 +962,8 @@ def datasheet(spec, config, pending_path, overload_path, plots, commit, date, ru
         f"{Path(selftest_low).name}, gives the code error (stretch row selftest_accuracy_low) and the tester's gain "
         "at every corner and names its run.",
     ]
+
+    lines += limited_section(limited, corners, model, run)
 
     # drawn blocks
     if blocks:

@@ -111,7 +111,7 @@ def sheet(tmp_path, spec=None, overload=CASE / "overload.md", pending=CASE / "pe
     folder = tmp_path / "plots"
     folder.mkdir(exist_ok=True)
     if plots:
-        for name, _ in datasheet.PLOTS:
+        for name, _ in datasheet.PLOTS + [datasheet.LIMITED_PLOT]:
             (folder / name).write_bytes(b"png")
     pictures_folder = pictures(tmp_path) if pictures_folder is None else pictures_folder
     return datasheet.datasheet(spec, CASE / "config.toml", pending, overload, folder, "abc1234", "2026-12-21",
@@ -160,6 +160,52 @@ def test_sheet_record_sensitivity_and_model(tmp_path):
     assert "| tt | 1028 | 995 | 3.50 | 136 | – |" in text
 
 
+def test_sheet_limited_version_in_its_own_section(tmp_path):
+    text = sheet(tmp_path)
+    main, limited = text.split("## Limiting-amplifier version\n", 1)
+    assert "| lim_eye |" not in main.split("## Sensitivity and overload")[0]
+    assert table_row(text, "lim_eye", "Limiting-amplifier version")[2:5] == ["470", "413", "drawn blocks extracted"]
+    assert table_row(text, "model_lim_bw", "Limiting-amplifier version")[2:5] == ["1.71", "2.64", "model"]
+    assert "](plots/lim_eye.png)" in limited
+
+
+def test_sheet_limited_sensitivity_and_overload(tmp_path):
+    text = sheet(tmp_path)
+    # 2.0 uA is -22.67 dBm and 400 uA +0.33 dBm; at ff_hot the 400 uA eye is 0.55 UI, so overload lies below it
+    assert table_row(text, "tt", "Limiting-amplifier version")[1:7] == ["-21.7", "2.00", "-22.7", "≥ 400", "≥ +0.3",
+                                                                         "≥ 23.0"]
+    assert table_row(text, "ff_hot", "Limiting-amplifier version")[1:7] == ["-20.8", "2.80", "-21.2", "below 400",
+                                                                             "below +0.3", "–"]
+
+
+def test_limited_version_without_overload_row_fails(tmp_path):
+    spec = case_spec(tmp_path)
+    values = spec / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("lim_overload")))
+    with pytest.raises(MeasureError):
+        sheet(tmp_path, spec=spec)
+
+
+def test_missing_limited_record_sensitivity_fails(tmp_path):
+    spec = case_spec(tmp_path)
+    log = spec / "model_records" / "tt" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("lim_record")))
+    with pytest.raises(MeasureError):
+        sheet(tmp_path, spec=spec)
+
+
+def test_missing_limited_eye_plot_fails(tmp_path):
+    text_plots = tmp_path / "plots"
+    text_plots.mkdir()
+    for name, _ in datasheet.PLOTS:
+        (text_plots / name).write_bytes(b"png")
+    spec = case_spec(tmp_path)
+    with pytest.raises(MeasureError):
+        datasheet.datasheet(spec, CASE / "config.toml", CASE / "pending", CASE / "overload.md", text_plots, "abc1234",
+                            "2026-12-21", runs=CASE / "blocks", pictures=pictures(tmp_path),
+                            selftest_low=CASE / "selftest-low.md")
+
+
 def test_sheet_yield(tmp_path):
     text = sheet(tmp_path)
     lines = [line for line in text.splitlines() if line.startswith("| tt | 4.50 |")]
@@ -178,12 +224,15 @@ def test_model_pending_is_printed_as_pending(tmp_path):
     spec = case_spec(tmp_path)
     shutil.rmtree(spec / "model")
     values = (spec / "values.csv").read_text().splitlines()
-    (spec / "values.csv").write_text("\n".join(line for line in values if not line.startswith("model_bw")) + "\n")
+    (spec / "values.csv").write_text("\n".join(line for line in values if not line.startswith(("model_bw", "model_lim_bw")))
+                                     + "\n")
     pending = tmp_path / "pending"
-    pending.write_text("pyrtia:spec:model_bw    the model is not built\n")
+    pending.write_text("pyrtia:spec:model_bw    the model is not built\npyrtia:spec:model_lim_bw    the model is not built\n")
     text = sheet(tmp_path, spec=spec, pending=pending)
     assert table_row(text, "model_bw")[2:5] == ["pending", "pending", "not built"]
     assert table_row(text, "ff_hot")[1:7] == ["pending"] * 3 + ["1200", "+5.1", "pending"]
+    assert table_row(text, "model_lim_bw", "Limiting-amplifier version")[2:5] == ["pending", "pending", "not built"]
+    assert table_row(text, "tt", "Limiting-amplifier version")[1:7] == ["pending"] * 3 + ["≥ 400", "≥ +0.3", "pending"]
 
 
 def test_missing_row_at_a_corner_fails(tmp_path):

@@ -115,3 +115,22 @@ figure = "power.p_mw"
 max = 27
 unit = "mW"
 stretch = true
+
+[[spec]]
+name = "lim_eye"
+figure = "lim_eye.vertical_mv"
+min = 300
+unit = "mV"
+
+[[spec]]
+name = "lim_overload"
+figure = "lim_overload.width_ui"
+min = 0.6
+unit = "UI"
+
+[[spec]]
+name = "model_lim_bw"
+figure = "model.lim_bw_error_pct"
+min = 0
+max = 10
+unit = "%"

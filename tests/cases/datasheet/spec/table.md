@@ -10,3 +10,6 @@
 | acquisition_powerup | at most 50 | 23.07 | us | tt | 21.188 | 23.07 | met on the schematic |
 | acquisition_test_exit | at most 20 | 6.6218 | us | tt | 5.9255 | 6.6218 | met on the schematic |
 | power_corners | at most 27 | 33.611 | mW | ff_hot | 21.309 | 33.611 | missed on the schematic (stretch) |
+| lim_eye | at least 300 | 413.4 | mV | ff_hot | 413.4 | 470.5 | met on the schematic |
+| lim_overload | at least 0.6 | 0.55 | UI | ff_hot | 0.55 | 1 | missed on the schematic |
+| model_lim_bw | at least 0, at most 10 | 2.64 | % | ff_hot | 1.71 | 2.64 | met on the schematic |
