@@ -9,6 +9,10 @@ vtest test 0 0
 * loop break between the pre-driver and the low-pass
 * the hold switches are held open from their gate net, while test stays low so the injection and the slow low-pass are in use
 vhold xlim.hold 0 {vdd}
+
+* start timer, run out for the slow low-pass and then held for the fast one
+.param timer=0
+vtimer xlim.tmr 0 {timer*vdd}
 vbrp xlim.lip xlim.pdp dc 0 ac 0
 vbrn xlim.lin xlim.pdn dc 0 ac 0
 ibrp 0 xlim.lip dc 0 ac 0
@@ -39,5 +43,18 @@ echo "loop_gain_dc_db = $&gain_dc"
 echo "fu_khz = $&fu_khz"
 echo "hp_khz = $&hp_khz"
 echo "pm_deg = $&pm_deg"
+
+* fast start
+alterparam timer = 1
+reset
+op
+.include loop_gain.inc
+.include highpass.inc
+let fast_fu_khz = loop_fc/1e3
+let fast_hp_khz = loop_hp/1e3
+let fast_pm_deg = loop_pm
+echo "fast_fu_khz = $&fast_fu_khz"
+echo "fast_hp_khz = $&fast_hp_khz"
+echo "fast_pm_deg = $&fast_pm_deg"
 .endc
 .end
