@@ -6,7 +6,7 @@
 * gm1 8.1 mS and R1 440 ohm at tt
 * gain from s1 to the line 35.9 dB at tt, 33.2 dB at ff_hot, 37.4 dB at ff_cold
 * 1.2 mA at tt, 1.8 mA at ff_hot
-xt1 t1 vbg vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.3 nf=24 ad=12.528 as=13.572 pd=93.36 ps=101.14
+xt1 t1 vbg vss vss sky130_fd_pr__nfet_01v8 w=345.6 l=1.2 nf=48 ad=50.112 as=52.2 pd=359.52 ps=374.5
 xm1p s1n inp t1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xm1n s1p inn t1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xr1p vdd s1p vss sky130_fd_pr__res_high_po_5p73 l=6.5
@@ -16,8 +16,8 @@ xr1n vdd s1n vss sky130_fd_pr__res_high_po_5p73 l=6.5
 * 28 um at 16 uA/um stays close enough to the reference device's density that gm times R holds within 3 dB over the corners
 * 0.92 mA at tt, 1.4 mA at ff_hot, into 470 ohm
 * the second stage has split tails with 164 ohm and 0.8 pF between the sources, which lifts its gain above 1 GHz and keeps the cascade past 1.5 GHz at ss_hot
-xt2p t2p vbg vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.3 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68
-xt2n t2n vbg vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.3 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68
+xt2p t2p vbg vss vss sky130_fd_pr__nfet_01v8 w=144 l=1.2 nf=20 ad=20.88 as=22.968 pd=149.8 ps=164.78
+xt2n t2n vbg vss vss sky130_fd_pr__nfet_01v8 w=144 l=1.2 nf=20 ad=20.88 as=22.968 pd=149.8 ps=164.78
 xm2p s2n s1p t2p vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xm2n s2p s1n t2n vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xrs2 t2p t2n vss sky130_fd_pr__res_high_po_5p73 l=1.6
@@ -25,25 +25,25 @@ xcs2 t2p t2n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xr2p vdd s2p vss sky130_fd_pr__res_high_po_5p73 l=7
 xr2n vdd s2n vss sky130_fd_pr__res_high_po_5p73 l=7
 
-xt3 t3 vbg vss vss sky130_fd_pr__nfet_01v8 w=68.4 l=0.3 nf=19 ad=10.44 as=10.44 pd=77.8 ps=77.8
+xt3 t3 vbg vss vss sky130_fd_pr__nfet_01v8 w=273.6 l=1.2 nf=38 ad=39.672 as=41.76 pd=284.62 ps=299.6
 xm3p s3n s2p t3 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xm3n s3p s2n t3 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xr3p vdd s3p vss sky130_fd_pr__res_high_po_5p73 l=7
 xr3n vdd s3n vss sky130_fd_pr__res_high_po_5p73 l=7
 
-xt4 t4 vbg vss vss sky130_fd_pr__nfet_01v8 w=68.4 l=0.3 nf=19 ad=10.44 as=10.44 pd=77.8 ps=77.8
+xt4 t4 vbg vss vss sky130_fd_pr__nfet_01v8 w=273.6 l=1.2 nf=38 ad=39.672 as=41.76 pd=284.62 ps=299.6
 xm4p s4n s3p t4 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xm4n s4p s3n t4 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xr4p vdd s4p vss sky130_fd_pr__res_high_po_5p73 l=7
 xr4n vdd s4n vss sky130_fd_pr__res_high_po_5p73 l=7
 
-xt5 t5 vbg vss vss sky130_fd_pr__nfet_01v8 w=68.4 l=0.3 nf=19 ad=10.44 as=10.44 pd=77.8 ps=77.8
+xt5 t5 vbg vss vss sky130_fd_pr__nfet_01v8 w=273.6 l=1.2 nf=38 ad=39.672 as=41.76 pd=284.62 ps=299.6
 xm5p s5n s4p t5 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xm5n s5p s4n t5 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xr5p vdd s5p vss sky130_fd_pr__res_high_po_5p73 l=7
 xr5n vdd s5n vss sky130_fd_pr__res_high_po_5p73 l=7
 
-xt6 t6 vbg vss vss sky130_fd_pr__nfet_01v8 w=68.4 l=0.3 nf=19 ad=10.44 as=10.44 pd=77.8 ps=77.8
+xt6 t6 vbg vss vss sky130_fd_pr__nfet_01v8 w=273.6 l=1.2 nf=38 ad=39.672 as=41.76 pd=284.62 ps=299.6
 xm6p s6n s5p t6 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xm6n s6p s5n t6 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xr6p vdd s6p vss sky130_fd_pr__res_high_po_5p73 l=7
@@ -170,7 +170,7 @@ xlc9 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlgp s1p lpp lcs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16
 xlgn s1n lpn lcs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16
 * three units of the constant-gm reference device, 0.15 mA at tt, which lowers the common mode of s1 by 32 mV
-xlgt lcs vbg lts vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.3 nf=3 ad=1.566 as=2.088 pd=12.16 ps=16.58
+xlgt lcs vbg lts vss sky130_fd_pr__nfet_01v8 w=43.2 l=1.2 nf=6 ad=6.264 as=8.352 pd=44.94 ps=59.92
 * opens the injection in test mode
 xlgs lts testb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
