@@ -3,9 +3,10 @@
 * first stage
 * 24 um2 a device holds the first stage to 3.2 mV of input offset at 3 sigma, and the 25 ohm nodes drive its gate capacitance
 * left undegenerated, so its gain of 3.4 keeps the later stages' noise off the input
-* gm1 8.1 mS and R1 440 ohm at tt
-* gain from s1 to the line 35.9 dB at tt, 33.2 dB at ff_hot, 37.4 dB at ff_cold
-* 1.2 mA at tt, 1.8 mA at ff_hot
+* gm1 7.8 mS and R1 440 ohm at tt
+* gain from s1 to the line 34.9 dB at tt, 31.2 dB at ff_hot, 36.2 dB at ss_hot
+* every tail is a whole number of units of xmc1 in lim_bias, w 14.4 at l 1.2, so it copies the reference at its own density
+* 24 units, 1.1 mA at tt, 1.6 mA at ff_hot
 xt1 t1 vbg vss vss sky130_fd_pr__nfet_01v8 w=345.6 l=1.2 nf=48 ad=50.112 as=52.2 pd=359.52 ps=374.5
 xm1p s1n inp t1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xm1n s1p inn t1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
@@ -13,8 +14,8 @@ xr1p vdd s1p vss sky130_fd_pr__res_high_po_5p73 l=6.5
 xr1n vdd s1n vss sky130_fd_pr__res_high_po_5p73 l=6.5
 
 * gain stages
-* 28 um at 16 uA/um stays close enough to the reference device's density that gm times R holds within 3 dB over the corners
-* 0.92 mA at tt, 1.4 mA at ff_hot, into 470 ohm
+* 28 um at 16 uA/um holds the five stages' gain within 2.1 dB over the corners
+* 19 units, 0.89 mA at tt, 1.3 mA at ff_hot, into 470 ohm
 * the second stage has split tails with 164 ohm and 0.8 pF between the sources, which lifts its gain above 1 GHz and keeps the cascade past 1.5 GHz at ss_hot
 xt2p t2p vbg vss vss sky130_fd_pr__nfet_01v8 w=144 l=1.2 nf=20 ad=20.88 as=22.968 pd=149.8 ps=164.78
 xt2n t2n vbg vss vss sky130_fd_pr__nfet_01v8 w=144 l=1.2 nf=20 ad=20.88 as=22.968 pd=149.8 ps=164.78
