@@ -166,11 +166,11 @@ xlc9 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * transconductor
 * a high pdp pulls s1p down
-* sized for a loop gain of 21 to 35 over the corners, with little drain capacitance on s1
+* a loop gain of 19 to 27 over the corners, with little drain capacitance on s1
 * its own offset reaches the input divided by the gain to pdp, about 250, so a small pair will do
 xlgp s1p lpp lcs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16
 xlgn s1n lpn lcs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16
-* three units of the constant-gm reference device, 0.15 mA at tt, which lowers the common mode of s1 by 32 mV
+* three units of the constant-gm reference device, about 0.1 mA at tt behind the test switch, which lowers the common mode of s1 by about 30 mV
 xlgt lcs vbg lts vss sky130_fd_pr__nfet_01v8 w=43.2 l=1.2 nf=6 ad=6.264 as=8.352 pd=44.94 ps=59.92
 * opens the injection in test mode
 xlgs lts testb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

@@ -10,4 +10,4 @@ At ss_cold the front loop holds bp/bn at +88 mV for 12 µs and at -89 mV for ano
 
 ## Fix
 
-A start timer bypasses 26 of the 27 resistor units of each side of the low-pass for the first 70 µs after power-up and after test mode, so the loop unwinds 27 times faster while the front loop is still settling. The timer is a capacitor to vdd discharged by a small copy of vbo and reset by test. In steady state the full resistor sets a corner of 28 to 73 kHz. With it the line settles at ss_cold 1.7 µs after the front loop does (46.0 µs against 44.3 µs), and the change to the slow low-pass at about 70 µs stays well inside the 20 mV band.
+A start timer bypasses 26 of the 27 resistor units of each side of the low-pass for the first 70 µs after power-up and after test mode, so the loop unwinds 27 times faster while the front loop is still settling. The timer is a capacitor to vdd discharged by a small copy of vbo and reset by test. In steady state the full resistor sets a corner of 32 to 58 kHz over the corners with no mismatch. With it the line settles at ss_cold 1.7 µs after the front loop does (46.0 µs against 44.3 µs), and the change to the slow low-pass at about 70 µs stays well inside the 20 mV band.
