@@ -359,15 +359,7 @@ def lim_dc_deck(env):
         steps.append(f"alter ipdp dc = {current_p:.9g}\nalter ipdn dc = {current_n:.9g}\nop\n"
                      f"let line_{name} = v(outp) - v(outn)\nlet in_{name} = v(x1.bp) - v(x1.bn)\n"
                      f"echo \"line_{name} = $&line_{name}\"\necho \"in_{name} = $&in_{name}\"")
-    return deck_head("the limiting-amplifier version at DC, receive mode and then test mode", env, lim=True) + f"""{LIM_RECEIVER}vtest test 0 0
-vswap swap 0 0
-vclk clk 0 0
-vdacen dac_en 0 0
-vdac3 dac3 0 0
-vdac2 dac2 0 0
-vdac1 dac1 0 0
-vdac0 dac0 0 0
-ipdp vdd inp {half:.9g}
+    return deck_head("the limiting-amplifier version at DC, receive mode and then test mode", env, lim=True) + f"""{LIM_RECEIVER}{RECEIVE}ipdp vdd inp {half:.9g}
 ipdn vdd inn {half:.9g}
 cpdp inp 0 150f
 cpadp inp 0 50f
