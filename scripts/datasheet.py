@@ -232,8 +232,11 @@ def row_cells(row, values, corners):
                 raise MeasureError(f"row {row['name']} at {corner}: {len(here)} figures where a 3-sigma span has 2")
             cells[corner] = f"{fmt(min(here))} / {fmt(max(here))}"
         elif row.get("samples") and not row.get("statistic"):
-            worst = max(here) if "max" in row else min(here)
-            cells[corner] = f"{fmt(worst)} ({len(here)} samples)"
+            if "min" in row and "max" in row:
+                cells[corner] = f"{fmt(min(here))} to {fmt(max(here))} ({len(here)} samples)"
+            else:
+                worst = max(here) if "max" in row else min(here)
+                cells[corner] = f"{fmt(worst)} ({len(here)} samples)"
         else:
             if len(here) != 1:
                 raise MeasureError(f"row {row['name']} at {corner}: {len(here)} figures where one is expected")

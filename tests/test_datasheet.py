@@ -206,6 +206,14 @@ def test_missing_limited_eye_plot_fails(tmp_path):
                             selftest_low=CASE / "selftest-low.md")
 
 
+def test_sampled_row_with_both_limits_gives_its_range():
+    row = {"name": "window", "min": 10, "max": 100, "samples": 3}
+    values = {"window": [("tt sample 1", 22.0, "kHz"), ("tt sample 2", 38.9, "kHz"), ("tt sample 3", 30.0, "kHz")]}
+    assert datasheet.row_cells(row, values, ["tt"]) == {"tt": "22.0 to 38.9 (3 samples)"}
+    values = {"window": [("tt sample 1", 38.9, "kHz"), ("tt sample 2", 22.0, "kHz")]}
+    assert datasheet.row_cells(row, values, ["tt"]) == {"tt": "22.0 to 38.9 (2 samples)"}
+
+
 def test_sheet_yield(tmp_path):
     text = sheet(tmp_path)
     lines = [line for line in text.splitlines() if line.startswith("| tt | 4.50 |")]
