@@ -175,7 +175,7 @@ Review of the first circuit
 Review of the drawn core, model, logic flow and datasheet
 ---------------------------------------------------------
 
-The sign-off run of f2849eb was repeated on a clean clone and its netlists, layout, fault patches, pending list, README, datasheet and waveforms were read, further cases were simulated on the extracted core, and the new plan sections (every block drawn, CI time, the limiting-amplifier version) went to one more reviewer. V1 to V3 belong to the limiting-amplifier version, which is not built yet, and are listed with it in signoff/pending.
+The sign-off run of f2849eb was repeated on a clean clone and its netlists, layout, fault patches, pending list, README, datasheet and waveforms were read, further cases were simulated on the extracted core, and the new plan sections (every block drawn, CI time, the limiting-amplifier version) went to one more reviewer. V1 to V3 belong to the limiting-amplifier version and are covered by its sign-off run, that of b1fa846.
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +209,23 @@ The sign-off run of f2849eb was repeated on a clean clone and its netlists, layo
    * - U5
      - About half of the linear chain's output noise power lies above 1 GHz, so the record sensitivity trails the specification's estimate by 1.3 to 1.6 dB.
      - minor
-     - The limiting-amplifier version band-limits the receive path, and its record sensitivity from the model is its headline figure. It is not built yet (signoff/pending, limiting-amplifier).
-     - model_records bench: the specification's sensitivity estimate is -24.7 (ss_cold) to -23.2 dBm (ff_hot) and the model's record with the noise to 20 GHz needs -23.4 to -21.6 dBm, 1.3 to 1.6 dB more light.
+     - The limiting-amplifier version band-limits the receive path with the amplifier's pole pair, and its record sensitivity from the model, with the amplifier in the model, is its headline figure beside the linear version's. The amplifier alone must keep 1.5 GHz at every corner (the architecture's budget), so its poles lie at 1.8 to 2.7 GHz and remove only part of the noise above 1 GHz.
+     - model_records bench in the sign-off run of b1fa846: the linear version's record needs -23.4 (ss_cold) to -21.6 dBm (ff_hot) and the limiting-amplifier version's -23.8 to -22.0 dBm, 0.4 dB less at every corner, still 0.9 to 1.2 dB more light than the specification's estimate of -24.7 to -23.2 dBm with the noise to 1 GHz. The row model_lim_noise holds the record's noise to the transistors' .noise to 20 GHz (0.52 to 1.34 percent).
+   * - V1
+     - The limited line carries no DC gain: at codes 4 and 11 the bp/bn difference of about 15 mV becomes about 0.9 V behind 36 dB and sits at the limit, so a tester reading the line cannot see a die with half the gain.
+     - serious
+     - bp and bn leave rx_lim through the test pads tbp and tbn behind 1.9 kOhm of res_high_po each, which keeps the pad and probe capacitance off the 25 Ohm nodes, and the amplifier's loop is held in test mode. The row lim_tester_gain reads the gain at the pads at forced codes 4 and 11.
+     - lim_tester bench in the sign-off run of b1fa846: 1.74 (ff_hot) to 2.49 kOhm (ff_cold) at the pads, 2.09 kOhm at tt against 2.11 kOhm that the receiver's selftest bench reads at its line, with 0.5 pF on each pad.
+   * - V2
+     - An output tail of at least 8 mA at the lowest constant-gm reference comes to 18.8 mA at ff_hot, and the version to about 53 mW against the 45 mW first planned.
+     - serious
+     - The pre-driver (2.5 mA) and the output stage (9.5 mA) copy the iref_lim diode of lim_bias, which holds over the corners, and the budget is 50 mW at tt. The back-termination falls to about 40 Ohm at the low resistor corners, so the output tail is sized for 400 mV there.
+     - lim_power bench: 48.6 mW at tt. lim_eye bench: a vertical eye at the line of 413 (ff_hot) to 497 mV (ss_cold) at 20 uA, with 20-80 percent edges of 27 to 40 ps, no bit error at any corner.
+   * - V3
+     - The amplifier's own offset loop slews whenever its output limits: its own offset or a forced code wound into it pins the output, so its RC node moves at the open-loop rate, about 90 us from power-up and 140 us after code 11 with a 5 kHz corner.
+     - serious
+     - The loop is held in test mode (its input switches open and the injection is cut in the transconductor's tail), its corner lies within 10 to 100 kHz, and a start timer bypasses 26 of the 27 low-pass units for about 70 us after power-up and after test mode, so the loop follows the front loop while that one still holds bp and bn at a limit (doc/notes/lim-loop-windup.md). The two loops are in cascade. The gain-stage tails copy a long 1:16 constant-gm reference, so the corner holds its window over mismatch (doc/notes/lim-gain-mismatch.md).
+     - lim_acquisition bench in the sign-off run of b1fa846: the line within 20 mV of its final value 17.2 to 45.9 us (ss_cold) after power-up and 3.8 to 7.9 us (ss_hot) after test mode, with 100 and 20 uA on the inputs in the worse order. lim_stab bench: phase margin 91.1 degrees or more with the timer run out and 92.0 with it on, corner 32.1 to 58.1 kHz, and 22.0 to 66.7 kHz over 30 samples at ss_cold and ff_cold. lim_offset: 0.316 mV at 3 sigma at ff_hot. The planted fault lim_injection_sign (the injection's sign exchanged) is caught by lim_stability, whose margin comes out at -87.5 to -88.9 degrees at the five corners in that run.
    * - V4
      - Straps of the constant-gm stages were planned for the typical tail, and would run 49 percent over the 1 mA/um rule with the ff_hot tail in one side.
      - serious
