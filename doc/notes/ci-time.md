@@ -155,3 +155,9 @@ The eye bench's record steps at 10 ps. The overload bench keeps 5 ps, since at 1
 The comparator's decision time moved into a nominal bench of its own, comparator_timing, at every corner, so the 30 mismatch samples of the comparator bench at ff_hot run the offset search alone, with 11 steps in each order as before. The decision time and its margin are the same as in the combined bench (4.4639 and 5.5361 ns at ss_cold).
 
 The sign-off run after these changes is given in the README with its CPU minutes.
+
+## Limiting-amplifier version
+
+The limiting-amplifier version adds eleven benches to signoff/pyrtia.toml and one planted fault. In the sign-off run of b1fa846 (`.ci/run` in a clean clone with an empty HOME and the system python first on the PATH) they took 16.3 CPU minutes of the 85.9 in that configuration, most of it in the three PRBS7 records of rx_lim (lim_eye 4.0, lim_small 2.2 and lim_overload 4.5 CPU minutes over the five corners) and the acquisition bench (1.7). The model benches gained the amplifier's block decks and took 2.2 (model) and 11.5 (model_records) CPU minutes. The planted fault of the amplifier reruns lim_stab at every corner in 0.1 CPU minutes. The whole run took 17.7 minutes on 8 cores with 86.6 CPU minutes of benches and 4.9 of faults, within the 30 minutes that CI aims at.
+
+The 20 µA record of rx_lim steps at 10 ps, because its 20–80 % edges read 8 % slow at 20 ps at ss_cold. The 400 µA record steps at 10 ps, since its eye width moved by one 10 ps step of the phase grid at 20 ps at ss_cold and ff_hot, and the 3 µA record at 20 ps, whose width was that of a 10 ps run at both corners.
