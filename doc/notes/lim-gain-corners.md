@@ -10,4 +10,4 @@ The 24 µm pairs ran at 28 µA/µm at tt and 42 µA/µm at ff_hot, twice the den
 
 ## Fix
 
-Five gain stages of 28 µm pairs at 0.92 mA (16 µA/µm) into 470 Ω, closer to the reference's density, so the gain spread between ss_hot and ff_hot fell from 4.6 dB to 2.5 dB. The second stage has split tails with 164 Ω and 0.8 pF between its sources, a zero near 1.2 GHz that lifts the cascade's high end with less than 0.1 dB of peaking. With `signoff sim signoff/pyrtia.toml lim_ac --corner C` the gain is 43.9 dB at ff_hot and the amplifier alone 1811 MHz at ss_hot.
+Five gain stages of 28 µm pairs at 0.92 mA (16 µA/µm) into 470 Ω, closer to the reference's density, so the gain spread between ss_hot and ff_hot fell from 4.6 dB to 2.5 dB. The second stage has split tails with 164 Ω and 0.8 pF between its sources, a zero near 1.2 GHz that lifts the cascade's high end with less than 0.1 dB of peaking. With `signoff sim signoff/pyrtia.toml lim_ac --corner C` the gain is 43.9 dB at ff_hot and the amplifier alone 1811 MHz at ss_hot. The longer constant-gm reference of doc/notes/lim-gain-mismatch.md later gave the tails 0.89 mA at tt and lowered the gain at ff_hot to 41.2 dB.

@@ -10,4 +10,4 @@ The output stage's gain into 25 Ω is below one and falls at ff_hot, and it lies
 
 ## Fix
 
-The loop senses pdp/pdn, which raised the loop gain by 4 dB at ff_hot with the same transconductor. Once the amplifier had six stages, the extra gain allowed a transconductor of 8 µm by 0.15 µm at 0.15 mA, which costs 1.4% of the amplifier's bandwidth at ss_hot (1811 to 1787 MHz) instead of 5%, with a loop gain of 26 to 31 dB over the corners and a residual of -0.23 / 0.25 mV at ff_hot.
+The loop senses pdp/pdn, which raised the loop gain by 4 dB at ff_hot with the same transconductor. Once the amplifier had six stages, the extra gain allowed a transconductor of 8 µm by 0.15 µm at 0.15 mA, which costs 1.4% of the amplifier's bandwidth at ss_hot (1811 to 1787 MHz) instead of 5%, with a loop gain of 26 to 31 dB over the corners and a residual of -0.23 / 0.25 mV at ff_hot. The longer constant-gm reference of doc/notes/lim-gain-mismatch.md later brought the loop gain to 25.5 to 28.7 dB and the residual at ff_hot to 0.316 mV at 3σ.
