@@ -155,7 +155,7 @@ The record counts what the specification's estimate leaves out. The chain does n
 
 ## The limiting-amplifier version
 
-Both benches were run once at each corner with `signoff sim signoff/pyrtia.toml model --corner C -j 1` and `signoff sim signoff/pyrtia.toml model_records --corner C -j 1`, one run at a time, at commit 13b1e2b, with the four drawn blocks from their merged extractions and lim_bias, limiting_amp, bias, idac and comparator on their schematics. The linear version's figures of these runs equal those of the sign-off run of 772e6f6 in the README to its printed digits.
+Both benches were run once at each corner with `signoff sim signoff/pyrtia.toml model --corner C -j 1` and `signoff sim signoff/pyrtia.toml model_records --corner C -j 1`, one run at a time, at commit 13b1e2b, with the four drawn blocks from their merged extractions and lim_bias, limiting_amp, bias, idac and comparator on their schematics. The linear version's figures of these runs equal those of the sign-off run of 772e6f6 in the README to its printed digits. These runs came before the longer constant-gm reference of doc/notes/lim-gain-mismatch.md, so the limiting-amplifier figures here are those of the earlier amplifier; the datasheet gives them from the sign-off run.
 
 | parameter or figure | source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
