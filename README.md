@@ -86,7 +86,7 @@ spice/rx_lim.sp is the version that the specification announces, with a limiting
                               iref_lim ──► lim_bias ── vbg, vbo
 ```
 
-Every figure in the table comes from the sign-off run of b1fa846 above. rx_top's four drawn blocks are simulated from their merged extractions in every run of rx_lim, and lim_bias and limiting_amp from their schematics, since they are not drawn yet (signoff/pending, lim-layout). The rows are the project's own, at every corner unless the table says otherwise. lim_offset is the amplifier's output offset over its 10 MHz gain in the same sample, the 30 samples of the amplifier and lim_bias alone, driven through the buffer's 25 Ω a side. The stability rows break the amplifier's loop at its hold switches, and lim_stability_fast holds the start timer on. lim_eye, lim_small and lim_overload record the line over 127 bits of PRBS7 with the test clock running in receive mode, and lim_function counts the bit errors of the lim_eye record. The acquisition rows are the times for the line to settle within 20 mV of its final value with 100 and 20 µA on the inputs in the worse order. lim_tester_gain is read at tbp and tbn at forced codes 4 and 11, and model_lim_bw holds the model's bandwidth of the version to its transistors from the same command.
+Every figure in the table comes from the sign-off run of b1fa846 above. rx_top's four drawn blocks are simulated from their merged extractions in every run of rx_lim, lim_stab and lim_offset run the amplifier and lim_bias alone, and lim_bias and limiting_amp are simulated from their schematics everywhere, since they are not drawn yet (signoff/pending, lim-layout). The rows are the project's own, at every corner unless the table says otherwise. lim_offset is the amplifier's output offset over its 10 MHz gain in the same sample, the 30 samples of the amplifier and lim_bias alone, driven through the buffer's 25 Ω a side. The stability rows break the amplifier's loop at its hold switches, and lim_stability_fast holds the start timer on. lim_eye, lim_small and lim_overload record the line over 127 bits of PRBS7 with the test clock running in receive mode, and lim_function counts the bit errors of the lim_eye record. The acquisition rows are the times for the line to settle within 20 mV of its final value with 100 and 20 µA on the inputs in the worse order. lim_tester_gain is read at tbp and tbn at forced codes 4 and 11, and model_lim_bw holds the model's bandwidth of the version to its transistors from the same command.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
