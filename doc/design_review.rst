@@ -145,7 +145,7 @@ Review of the first circuit
      - The model's memoryless limiter keeps the zero crossings, so it cannot give an overload figure.
      - serious
      - Overload comes from a transistor amplitude sweep of the overload bench at ss_cold and ff_hot, and the model's limiter is checked against the 400 uA eye.
-     - ``make overload-sweep``, recorded in doc/overload.md: overload of 1400 uA (+5.8 dBm) at ss_cold and 1600 uA (+6.4 dBm) at ff_hot, with the eye closed at the next step. At 400 uA the model's limiter gives 91 and 189 mV at ss_cold and ff_hot against 93 and 192 mV of the transistor eye.
+     - ``make overload-sweep``, recorded in doc/overload.md: overload of at least 400 uA (+0.3 dBm), the amplitude of the horizontal_eye row, at ss_cold and ff_hot. The sweep's larger amplitudes drive the inputs above the supply, beyond the rating of the 1.8 V devices on them and the compliance of a photodiode biased from vdd, so they are simulation runs and not a rating. At 400 uA the model's limiter gives 91 and 189 mV at ss_cold and ff_hot against 93 and 192 mV of the transistor eye.
    * - T6
      - The core's configuration had no locked limits file.
      - serious
@@ -155,7 +155,7 @@ Review of the first circuit
      - Power-up acquisition is slew-limited and had no bench.
      - minor
      - benches/acquisition.sp with the rows acquisition_powerup (at most 50 us) and acquisition_test_exit (at most 20 us).
-     - acquisition bench at every corner: 21.0 to 42.5 us (ss_cold) from power-up and 4.0 to 5.8 us (ss_hot) after test mode.
+     - acquisition bench at every corner: 21.0 to 42.5 us (ss_cold) from power-up and 4.0 to 5.8 us (ss_hot) after 5 us of test mode.
    * - T8
      - No planned fault could move a model figure, because model_bw compares two figures from the same netlist.
      - minor
@@ -225,7 +225,7 @@ The sign-off run of f2849eb was repeated on a clean clone and its netlists, layo
      - The amplifier's own offset loop slews whenever its output limits: its own offset or a forced code wound into it pins the output, so its RC node moves at the open-loop rate, about 90 us from power-up and 140 us after code 11 with a 5 kHz corner.
      - serious
      - The loop is held in test mode (its input switches open and the injection is cut in the transconductor's tail), its corner lies within 10 to 100 kHz, and a start timer bypasses 26 of the 27 low-pass units for about 70 us after power-up and after test mode, so the loop follows the front loop while that one still holds bp and bn at a limit (doc/notes/lim-loop-windup.md). The two loops are in cascade. The gain-stage tails copy a long 1:16 constant-gm reference, so the corner holds its window over mismatch (doc/notes/lim-gain-mismatch.md).
-     - lim_acquisition bench in the sign-off run of b1fa846: the line within 20 mV of its final value 17.2 to 45.9 us (ss_cold) after power-up and 3.8 to 7.9 us (ss_hot) after test mode, with 100 and 20 uA on the inputs in the worse order. lim_stab bench: phase margin 91.1 degrees or more with the timer run out and 92.0 with it on, corner 32.1 to 58.1 kHz, and 22.0 to 66.7 kHz over 30 samples at ss_cold and ff_cold. lim_offset: 0.316 mV at 3 sigma at ff_hot. The planted fault lim_injection_sign (the injection's sign exchanged) is caught by lim_stability, whose margin comes out at -87.5 to -88.9 degrees at the five corners in that run.
+     - lim_acquisition bench in the sign-off run of b1fa846: the line within 20 mV of its final value 17.2 to 45.9 us (ss_cold) after power-up and 3.8 to 7.9 us (ss_hot) after 5 us of test mode, with 100 and 20 uA on the inputs in the worse order. lim_stab bench: phase margin 91.1 degrees or more with the timer run out and 92.0 with it on, corner 32.1 to 58.1 kHz, and 22.0 to 66.7 kHz over 30 samples at ss_cold and ff_cold. lim_offset: 0.316 mV at 3 sigma at ff_hot. The planted fault lim_injection_sign (the injection's sign exchanged) is caught by lim_stability, whose margin comes out at -87.5 to -88.9 degrees at the five corners in that run.
    * - V4
      - Straps of the constant-gm stages were planned for the typical tail, and would run 49 percent over the 1 mA/um rule with the ff_hot tail in one side.
      - serious

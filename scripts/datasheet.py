@@ -32,7 +32,12 @@ MODEL_FIGURES = {
 }
 LIMITED_PREFIXES = ("lim_", "model_lim_")
 LIMITED_PLOT = ("lim_eye.png", "Limiting-amplifier version, eye at the line at 20 and 3 µA")
+# amplitude of the horizontal_eye and lim_overload rows, the largest at which overload is rated
 OVERLOAD_UA = 400
+ABOVE_SUPPLY = ("drive the inputs above the supply, beyond the rating of the 1.8 V devices on them and the compliance "
+                "of a photodiode biased from vdd, so they are simulation runs and not a rating")
+# test mode of both acquisition benches, 80 to 85 us
+ACQUISITION_TEST_MODE_US = 5
 
 # a command bench gets the netlist too, so its source is told by its kind
 COMMAND_SOURCES = {"model": "model", "model_records": "model", "logic": "sequencer in Icarus, around the model",
@@ -72,14 +77,16 @@ def sort_yield(sigma_ua, window=None):
     return normal_cdf(high / sigma_ua) - normal_cdf(low / sigma_ua)
 
 
-def largest_passing(widths, minimum=HORIZONTAL_EYE_MIN_UI):
+def largest_passing(widths, minimum=HORIZONTAL_EYE_MIN_UI, ceiling=None):
     """Overload from a sweep: the largest amplitude that passes with every smaller one passing too.
 
-    widths maps amplitude to horizontal eye in UI, or None for a run that failed or was not run.
-    Returns (amplitude or None, every amplitude passed).
+    widths maps amplitude to horizontal eye in UI, or None for a run that failed or was not run. Amplitudes above
+    ceiling are not counted. Returns (amplitude or None, every counted amplitude passed).
     """
+    if ceiling is not None:
+        widths = {amplitude: width for amplitude, width in widths.items() if amplitude <= ceiling}
     if not widths:
-        raise MeasureError("the sweep holds no amplitude")
+        raise MeasureError("the sweep holds no amplitude" + ("" if ceiling is None else f" up to {ceiling} uA"))
     best = None
     for amplitude in sorted(widths):
         width = widths[amplitude]
@@ -439,7 +446,8 @@ def overload_record(sweep, corners, amplitudes, commit, date, drawn):
         f"from {'its extraction' if len(drawn) == 1 else 'their extractions'}. The sweep raises X at ss_cold and at "
         "ff_hot, one run at a time, and stops a corner after the first "
         f"amplitude whose horizontal eye is below {HORIZONTAL_EYE_MIN_UI} UI or whose run failed. The overload is the largest X "
-        "whose horizontal eye and every smaller amplitude's are at least 0.6 UI. Optical power is X / 0.37 A/W. "
+        f"up to {OVERLOAD_UA} uA whose horizontal eye and every smaller amplitude's are at least {HORIZONTAL_EYE_MIN_UI} UI. "
+        "Optical power is X / 0.37 A/W. "
         "The vertical eye is the best opening as a share of the ideal swing 2·X·|Z(10 MHz)| of the same run, so it falls "
         "as the chain limits.",
         "",
@@ -459,7 +467,7 @@ def overload_record(sweep, corners, amplitudes, commit, date, drawn):
     lines += ["", "## Overload", "", "| corner | overload (uA) | overload (dBm) |", "|---|---|---|"]
     for corner in corners:
         widths = {amplitude: runs[(corner, amplitude)].get("width_ui") for amplitude in amplitudes}
-        best, every = largest_passing(widths)
+        best, every = largest_passing(widths, ceiling=OVERLOAD_UA)
         if best is None:
             lines.append(f"| {corner} | below {min(amplitudes)} | below {optical_dbm(min(amplitudes)):+.1f} |")
         elif every:
@@ -468,8 +476,8 @@ def overload_record(sweep, corners, amplitudes, commit, date, drawn):
             lines.append(f"| {corner} | {best} | {optical_dbm(best):+.1f} |")
     lines += [
         "",
-        "The eye closes somewhere between the overload and the next amplitude of the sweep. A figure written with ≥ is "
-        "the largest amplitude run, where the eye was still open, so the overload lies above it.",
+        f"The amplitudes above {OVERLOAD_UA} uA {ABOVE_SUPPLY}. A figure written with ≥ means that the eye was "
+        "open at every amplitude up to it.",
         "",
         "## Output levels at the lowest amplitude",
         "",
@@ -516,6 +524,9 @@ def read_overload(path):
         if not match:
             raise MeasureError(f"{path}: overload {cells[1]!r} at {cells[0]} is not a figure")
         found[cells[0]] = (float(match.group(2)), (match.group(1) or "").strip())
+        if found[cells[0]][0] > OVERLOAD_UA:
+            raise MeasureError(f"{path}: overload {cells[1]} at {cells[0]} lies above {OVERLOAD_UA} uA, where the "
+                               "inputs stand above the supply")
     if not found:
         raise MeasureError(f"{path}: no overload table")
     run = re.search(r"on commit (\S+), run on (\S+)\.", path.read_text())
@@ -848,9 +859,11 @@ def datasheet(spec, config, pending_path, overload_path, plots, commit, date, ru
         "Optical power is X / 0.37 A/W for X µA peak-to-peak of photocurrent, since DPSK has a constant envelope. "
         "The sensitivity is the specification's estimate, X = Q·σ for Q = 6, with σ the transistor chain's output "
         "noise from .noise integrated from 1 kHz to 1 GHz over |Z(10 MHz)|. The model_records bench computes it at each "
-        "corner from its own .noise run. Overload is the largest X at which the horizontal eye of the transistor "
-        f"overload bench is still 0.6 UI, from the amplitude sweep of the overload record ({overload_run}, outside CI). "
-        "The dynamic range is the difference of the two in dB of optical power.",
+        f"corner from its own .noise run. Overload is the largest X up to {OVERLOAD_UA} µA, the amplitude of the "
+        f"horizontal_eye row, at which the horizontal eye of the transistor overload bench is still "
+        f"{HORIZONTAL_EYE_MIN_UI} UI, from the amplitude sweep of the overload record ({overload_run}, outside CI). "
+        f"The sweep's larger amplitudes {ABOVE_SUPPLY}. The dynamic range is the difference of the two in dB of "
+        "optical power.",
         "",
     ]
     body = []
@@ -918,11 +931,12 @@ def datasheet(spec, config, pending_path, overload_path, plots, commit, date, ru
     lines += ["", "## Power and acquisition", "",
               "Power is taken from a transient in receive mode after the operating point. The acquisition times are "
               "the times for the output to settle within 1 mV of its final value with 100 and 20 µA on the inputs, in "
-              "the worse order, from power-up with a discharged integrator and after test mode is left.", ""]
+              f"the worse order, from power-up with a discharged integrator and after {ACQUISITION_TEST_MODE_US} µs of test mode. "
+              "A shorter test mode, such as a self-test's, takes longer to leave.", ""]
     body = [[corner, fmt(corner_figure(values, "power_corners", corner)),
              fmt(corner_figure(values, "acquisition_powerup", corner)),
              fmt(corner_figure(values, "acquisition_test_exit", corner))] for corner in corners]
-    lines += table(["corner", "power (mW)", "acquisition from power-up (µs)", "acquisition after test mode (µs)"], body)
+    lines += table(["corner", "power (mW)", "acquisition from power-up (µs)", f"acquisition after {ACQUISITION_TEST_MODE_US} µs of test mode (µs)"], body)
 
     # wafer sort
     low, high = pass_window_ua()

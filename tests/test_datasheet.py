@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -86,6 +87,15 @@ def test_empty_sweep_fails():
         datasheet.largest_passing({})
 
 
+def test_largest_passing_counts_nothing_above_the_ceiling():
+    widths = {400: 0.99, 800: 0.9, 1600: 0.8}
+    assert datasheet.largest_passing(widths, ceiling=400) == (400, True)
+    assert datasheet.largest_passing(dict(reversed(list(widths.items()))), ceiling=400) == (400, True)
+    assert datasheet.largest_passing({200: 0.9, 400: 0.5, 800: 0.9}, ceiling=400) == (200, False)
+    with pytest.raises(MeasureError, match="up to 400 uA"):
+        datasheet.largest_passing({800: 0.9, 1200: 0.8}, ceiling=400)
+
+
 # datasheet from the test case
 
 def case_spec(tmp_path):
@@ -148,8 +158,17 @@ def test_sheet_rows_at_every_corner(tmp_path):
 def test_sheet_sensitivity_overload_and_range(tmp_path):
     text = sheet(tmp_path)
     assert table_row(text, "tt")[1:4] == ["0.300", "1.80", "-23.1"]
-    # 1200 uA is +5.11 dBm and 2.2 uA is -22.26 dBm
-    assert table_row(text, "ff_hot")[1:7] == ["0.367", "2.20", "-22.3", "1200", "+5.1", "27.4"]
+    # 200 uA is -2.67 dBm and 2.2 uA is -22.26 dBm; 400 uA is +0.34 dBm and 1.8 uA -23.14 dBm
+    assert table_row(text, "ff_hot")[1:7] == ["0.367", "2.20", "-22.3", "200", "-2.7", "19.6"]
+    assert table_row(text, "tt", "Sensitivity and overload")[4:7] == ["–", "–", "–"]
+    assert "The sweep's larger amplitudes drive the inputs above the supply" in text
+
+
+def test_overload_record_above_the_rated_amplitude_fails(tmp_path):
+    record = tmp_path / "overload.md"
+    record.write_text((CASE / "overload.md").read_text().replace("| ff_hot | 200 | -2.7 |", "| ff_hot | 1600 | +6.4 |"))
+    with pytest.raises(MeasureError, match="1600 at ff_hot lies above 400 uA"):
+        sheet(tmp_path, overload=record)
 
 
 def test_sheet_record_sensitivity_and_model(tmp_path):
@@ -238,7 +257,7 @@ def test_model_pending_is_printed_as_pending(tmp_path):
     pending.write_text("pyrtia:spec:model_bw    the model is not built\npyrtia:spec:model_lim_bw    the model is not built\n")
     text = sheet(tmp_path, spec=spec, pending=pending)
     assert table_row(text, "model_bw")[2:5] == ["pending", "pending", "not built"]
-    assert table_row(text, "ff_hot")[1:7] == ["pending"] * 3 + ["1200", "+5.1", "pending"]
+    assert table_row(text, "ff_hot")[1:7] == ["pending"] * 3 + ["200", "-2.7", "pending"]
     assert table_row(text, "model_lim_bw", "Limiting-amplifier version")[2:5] == ["pending", "pending", "not built"]
     assert table_row(text, "tt", "Limiting-amplifier version")[1:7] == ["pending"] * 3 + ["≥ 400", "≥ +0.3", "pending"]
 
@@ -294,8 +313,8 @@ def test_sheet_names_the_overload_run(tmp_path):
 
 def test_garbled_overload_record_fails(tmp_path):
     record = tmp_path / "overload.md"
-    record.write_text((CASE / "overload.md").read_text().replace("| 1200 |", "| 12OO |"))
-    with pytest.raises(MeasureError, match="12OO"):
+    record.write_text((CASE / "overload.md").read_text().replace("| 200 |", "| 2OO |"))
+    with pytest.raises(MeasureError, match="2OO"):
         sheet(tmp_path, overload=record)
 
 
@@ -500,17 +519,28 @@ def write_run(sweep, corner, amplitude, width=None, z_ohm=2760.0, level_mv=140.0
 
 def test_overload_record(tmp_path):
     sweep = tmp_path / "overload"
-    for corner, widths in (("ss_cold", [0.99, 0.7, 0.4]), ("ff_hot", [1.0, 0.9, 0.8])):
-        for amplitude, width in zip((400, 800, 1200), widths):
+    # ss_cold closes at 400 uA; ff_hot stays open to 800 uA, which is not rated
+    for corner, widths in (("ss_cold", [0.99, 0.55, 0.9]), ("ff_hot", [1.0, 0.9, 0.8])):
+        for amplitude, width in zip((200, 400, 800), widths):
             write_run(sweep, corner, amplitude, width)
-    text = datasheet.overload_record(sweep, ["ss_cold", "ff_hot"], [400, 800, 1200], "abc1234", "2026-12-21", DRAWN)
-    assert table_row(text, "ss_cold", "Overload")[1:3] == ["800", "+3.3"]
-    assert table_row(text, "ff_hot", "Overload")[1:3] == ["≥ 1200", "≥ +5.1"]
+    text = datasheet.overload_record(sweep, ["ss_cold", "ff_hot"], [200, 400, 800], "abc1234", "2026-12-21", DRAWN)
+    assert table_row(text, "ss_cold", "Overload")[1:3] == ["200", "-2.7"]
+    assert table_row(text, "ff_hot", "Overload")[1:3] == ["≥ 400", "≥ +0.3"]
+    assert table_row(text, "ff_hot", "Runs")[1:3] == ["200", "-2.7"]
+    assert "| ff_hot | 800 | +3.3 | 0.800 |" in text
+    assert "The amplitudes above 400 uA drive the inputs above the supply" in text
     levels = [line for line in text.splitlines() if line.startswith("| ss_cold | 140 |")]
-    assert levels == ["| ss_cold | 140 | -112 | 140 | -112 | 1104 |"]
+    assert levels == ["| ss_cold | 140 | -112 | 140 | -112 | 552 |"]
     record = tmp_path / "overload.md"
     record.write_text(text)
-    assert datasheet.read_overload(record) == ({"ss_cold": (800.0, ""), "ff_hot": (1200.0, "≥")}, "commit abc1234, run on 2026-12-21")
+    assert datasheet.read_overload(record) == ({"ss_cold": (200.0, ""), "ff_hot": (400.0, "≥")}, "commit abc1234, run on 2026-12-21")
+
+
+def test_overload_record_without_an_amplitude_up_to_the_rated_one_fails(tmp_path):
+    sweep = tmp_path / "overload"
+    write_run(sweep, "ss_cold", 800, 0.9)
+    with pytest.raises(MeasureError, match="up to 400 uA"):
+        datasheet.overload_record(sweep, ["ss_cold"], [800], "abc1234", "2026-12-21", DRAWN)
 
 
 def test_overload_record_keeps_failures(tmp_path):
@@ -521,7 +551,7 @@ def test_overload_record_keeps_failures(tmp_path):
     text = datasheet.overload_record(sweep, ["ss_cold"], [400, 800, 1200], "abc1234", "2026-12-21", DRAWN)
     assert "| ss_cold | 800 | +3.3 | | | | | failed: " in text
     assert "| ss_cold | 1200 | +5.1 | | | | | not run, the corner stopped at 800 uA |" in text
-    assert table_row(text, "ss_cold", "Overload")[1] == "400"
+    assert table_row(text, "ss_cold", "Overload")[1] == "≥ 400"
 
 
 def test_overload_run_missing_without_reason_fails(tmp_path):
@@ -569,3 +599,18 @@ def test_status_of_a_row_whose_words_hold_a_bar(tmp_path):
     assert datasheet.load_statuses(table, rows) == {"noise_row": "met", "gain_row": "missed"}
     with pytest.raises(MeasureError, match="no status"):
         datasheet.load_statuses(table, [{"name": "other", "about": "noise over Z"}])
+
+
+def test_acquisition_test_mode_is_the_benches_own():
+    for deck in ("acquisition.sp", "lim_acquisition.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        on = float(re.search(r'echo "test_on_us = ([\d.]+)"', text).group(1))
+        off = float(re.search(r'echo "test_off_us = ([\d.]+)"', text).group(1))
+        assert off - on == datasheet.ACQUISITION_TEST_MODE_US, deck
+        assert f" {on:g}u 0 {on:g}.001u {{vdd}} {off:g}u {{vdd}} {off:g}.001u 0)" in text, deck
+
+
+def test_sheet_names_the_test_mode_of_the_acquisition(tmp_path):
+    text = sheet(tmp_path).split("## Power and acquisition\n", 1)[1]
+    assert "after 5 µs of test mode. A shorter test mode, such as a self-test's, takes longer to leave." in text
+    assert "| acquisition after 5 µs of test mode (µs) |" in text

@@ -20,7 +20,7 @@ The two sink currents are formed from one control current and twice a reference 
 
 ## Results
 
-Every figure below comes from one sign-off run, `make test` by .ci/run in a clean clone of commit b1fa846 with an empty HOME and the system python first on the PATH, on 2026-12-21 (`signoff run` on every configuration in signoff/, five corners, 30 fixed-seed mismatch samples where a row asks for them). tia_input, tia_post, tia_buffer and offset_loop are simulated from their drawn layouts in every receiver run, extracted with capacitance only, with their parallel fingers merged and their dummies dropped (see Layout), and bias, idac and comparator are schematic netlists, with estimated wire loads between blocks. The column "same corner, schematic" gives the row at the worst corner of the drawn blocks with every block on its schematic, from `signoff sim signoff/pyrtia.toml BENCH --corner C --schematic` on commit 772e6f6, one bench at a time, whose rx_top is that of b1fa846. The run of b1fa846 gives every row of the receiver below to the digits of the run of 772e6f6, since the limiting-amplifier version adds blocks beside rx_top and changes none of its own. The comparator benches and the flow hold no drawn block, so their runs are the same netlist in both. Drawing the blocks costs 9% of the bandwidth at ss_hot (903 to 824 MHz) and doubles the time to leave test mode at ss_hot (5.8 to 11.2 µs, within its 20 µs). The extracted loop adds 0.67 pF to vdd on its integrator and about 70 fF on each sink gate, and the slower exit was not traced further. Rows from the model take its parameters from block simulations made by the same command at the same corner. doc/datasheet.md gives every row at every corner.
+Every figure below comes from one sign-off run, `make test` by .ci/run in a clean clone of commit b1fa846 with an empty HOME and the system python first on the PATH, on 2026-12-21 (`signoff run` on every configuration in signoff/, five corners, 30 fixed-seed mismatch samples where a row asks for them). tia_input, tia_post, tia_buffer and offset_loop are simulated from their drawn layouts in every receiver run, extracted with capacitance only, with their parallel fingers merged and their dummies dropped (see Layout), and bias, idac and comparator are schematic netlists, with estimated wire loads between blocks. The column "same corner, schematic" gives the row at the worst corner of the drawn blocks with every block on its schematic, from `signoff sim signoff/pyrtia.toml BENCH --corner C --schematic` on commit 772e6f6, one bench at a time, whose rx_top is that of b1fa846. The run of b1fa846 gives every row of the receiver below to the digits of the run of 772e6f6, since the limiting-amplifier version adds blocks beside rx_top and changes none of its own. The comparator benches and the flow hold no drawn block, so their runs are the same netlist in both. Drawing the blocks costs 9% of the bandwidth at ss_hot (903 to 824 MHz) and doubles the time to leave 5 µs of test mode at ss_hot (5.8 to 11.2 µs, within its 20 µs). The extracted loop adds 0.67 pF to vdd on its integrator and about 70 fF on each sink gate, and the slower exit was not traced further. Rows from the model take its parameters from block simulations made by the same command at the same corner. doc/datasheet.md gives every row at every corner.
 
 The four drawn blocks' configurations gave SIGNOFF PASS. signoff/pyrtia.toml gave SIGNOFF OPEN (54 of 55 spec items, 4 of 4 planted faults caught), since open_loop_offset misses its limit at ff_hot and stands in signoff/pending. The limiting-amplifier version's rows are in its own section below.
 
@@ -68,7 +68,7 @@ The four drawn blocks' configurations gave SIGNOFF PASS. signoff/pyrtia.toml gav
 | buffer_stage_bandwidth | ≥ 600 MHz | 124395 | 98287 (ff_cold) | signoff/tia_buffer.toml, extracted stage alone |
 | loop_phase_margin | ≥ 60 deg | 83.7 | 81.5 (ff_cold) | signoff/offset_loop.toml, extracted loop around the whole chain |
 
-The rows open_loop_offset, offset_loop_fu, loop_margin, comparator_offset, comparator_sample_margin, comparator_timing_measures, tester_gain, comparator_measures, acquisition_powerup, acquisition_test_exit, power_corners, model_bandwidth, model_noise and model_record_check are the project's own, and each drawn block's configuration holds one locked row on that block alone. Rows marked stretch gate nothing. The offset entries at tt are the two ends of the mean ± 3σ. open_loop_offset is the test-mode budget that keeps the self-test result inside its window, and loop_margin is the smallest drain-source voltage above saturation of the loop, DAC and core devices in the four dcshift cases, read through reference devices at the drawn blocks' labelled nets. comparator_offset is run at ff_hot alone, where the LSB is smallest. comparator_sample_margin is the time from the comparator's decision 10 µV above its threshold to the falling edge at which the sequencer takes q. The vertical eye is the smallest opening between ones and zeros at the best sampling phase, as a share of 2·X·|Z(10 MHz)| from the same bench. The horizontal eye is the widest range of phases at which every bit lies on its own side of zero. The acquisition rows are the times for the output to settle within 1 mV of its final value from power-up with a discharged integrator and after test mode is left, with 100 and 20 µA on the inputs in the worse order. model_bandwidth is the model's own bandwidth held to the specification's 600 MHz, so that a circuit slip that slows the chain fails a model row, since model_bw compares two figures of the same netlist. model_noise holds the noise of the model's record to the chain's .noise to 20 GHz, and model_record_check the Q of its second record, on which the record sensitivity rests. The stretch row selftest_accuracy_low runs outside CI (`make selftest-low`, recorded in doc/selftest-low.md).
+The rows open_loop_offset, offset_loop_fu, loop_margin, comparator_offset, comparator_sample_margin, comparator_timing_measures, tester_gain, comparator_measures, acquisition_powerup, acquisition_test_exit, power_corners, model_bandwidth, model_noise and model_record_check are the project's own, and each drawn block's configuration holds one locked row on that block alone. Rows marked stretch gate nothing. The offset entries at tt are the two ends of the mean ± 3σ. open_loop_offset is the test-mode budget that keeps the self-test result inside its window, and loop_margin is the smallest drain-source voltage above saturation of the loop, DAC and core devices in the four dcshift cases, read through reference devices at the drawn blocks' labelled nets. comparator_offset is run at ff_hot alone, where the LSB is smallest. comparator_sample_margin is the time from the comparator's decision 10 µV above its threshold to the falling edge at which the sequencer takes q. The vertical eye is the smallest opening between ones and zeros at the best sampling phase, as a share of 2·X·|Z(10 MHz)| from the same bench. The horizontal eye is the widest range of phases at which every bit lies on its own side of zero. The acquisition rows are the times for the output to settle within 1 mV of its final value from power-up with a discharged integrator and after 5 µs of test mode, with 100 and 20 µA on the inputs in the worse order. A shorter test mode, such as a self-test's, takes longer to leave. model_bandwidth is the model's own bandwidth held to the specification's 600 MHz, so that a circuit slip that slows the chain fails a model row, since model_bw compares two figures of the same netlist. model_noise holds the noise of the model's record to the chain's .noise to 20 GHz, and model_record_check the Q of its second record, on which the record sensitivity rests. The stretch row selftest_accuracy_low runs outside CI (`make selftest-low`, recorded in doc/selftest-low.md).
 
 open_loop_offset gives a sigma of 2.59 µA over signoff's 30 samples at ff_hot against 2.5 µA, and 2.02 to 2.29 µA at the other corners. With 150 samples at ff_hot the design gives 2.34 µA, and the three pairs of the signal path give 1.90 µA of it, bounded by the bandwidth and the drawn blocks' wiring budgets. Three recorded attempts are in doc/notes/open-loop-offset.md. The sink and loop noise budget of the architecture (3 pA/√Hz per input at 100 MHz) is met at every corner but ff_hot, where it is 3.22 pA/√Hz (doc/notes/sink-noise-budget.md). Both stand in signoff/pending with the other open items.
 
@@ -86,7 +86,7 @@ spice/rx_lim.sp is the version that the specification announces, with a limiting
                               iref_lim ──► lim_bias ── vbg, vbo
 ```
 
-Every figure in the table comes from the sign-off run of b1fa846 above. rx_top's four drawn blocks are simulated from their merged extractions in every run of rx_lim, lim_stab and lim_offset run the amplifier and lim_bias alone, and lim_bias and limiting_amp are simulated from their schematics everywhere, since they are not drawn yet (signoff/pending, lim-layout). The rows are the project's own, at every corner unless the table says otherwise. lim_offset is the amplifier's output offset over its 10 MHz gain in the same sample, the 30 samples of the amplifier and lim_bias alone, driven through the buffer's 25 Ω a side. The stability rows break the amplifier's loop at its hold switches, and lim_stability_fast holds the start timer on. lim_eye, lim_small and lim_overload record the line over 127 bits of PRBS7 with the test clock running in receive mode, and lim_function counts the bit errors of the lim_eye record. The acquisition rows are the times for the line to settle within 20 mV of its final value with 100 and 20 µA on the inputs in the worse order. lim_tester_gain is read at tbp and tbn at forced codes 4 and 11, and model_lim_bw holds the model's bandwidth of the version to its transistors from the same command.
+Every figure in the table comes from the sign-off run of b1fa846 above. rx_top's four drawn blocks are simulated from their merged extractions in every run of rx_lim, lim_stab and lim_offset run the amplifier and lim_bias alone, and lim_bias and limiting_amp are simulated from their schematics everywhere, since they are not drawn yet (signoff/pending, lim-layout). The rows are the project's own, at every corner unless the table says otherwise. lim_offset is the amplifier's output offset over its 10 MHz gain in the same sample, the 30 samples of the amplifier and lim_bias alone, driven through the buffer's 25 Ω a side. The stability rows break the amplifier's loop at its hold switches, and lim_stability_fast holds the start timer on. lim_eye, lim_small and lim_overload record the line over 127 bits of PRBS7 with the test clock running in receive mode, and lim_function counts the bit errors of the lim_eye record. The acquisition rows are the times for the line to settle within 20 mV of its final value from power-up and after 5 µs of test mode, with 100 and 20 µA on the inputs in the worse order. lim_tester_gain is read at tbp and tbn at forced codes 4 and 11, and model_lim_bw holds the model's bandwidth of the version to its transistors from the same command.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
@@ -221,7 +221,7 @@ On a rising start the sequencer raises test, waits for the sink gates to settle,
 
 model/rx_model.sv is a real-number SystemVerilog model of the receiver for records too long for transistors. The input current passes through the input-referred noise, the transimpedance, two real poles, a tanh limiter and the offset loop's integrator, which high-passes the chain in receive mode and is held at zero in test mode. The DAC adds its current per raised bit, and the comparator decides on the falling clock edge with its own offset and noise. The model reads its parameters from a file, which is made at each corner from block simulations on the same netlists as the other benches: the three signal-path blocks with their real neighbours for gain and poles, a loop-gain run for the high-pass corner, the DC transfer at ±400 µA for the limiter, .noise of the whole receiver to 20 GHz for the noise shape, and for test mode the DAC staircase and comparator decks of scripts/test_params.py. Two command benches of scripts/model_bench.py run the model in receive mode, each from its own parameter runs. The bench `model` runs the model's sine sweep without the noise shape against a transistor .ac of the whole chain made in the same command (rows model_bw and model_bandwidth). The bench `model_records` adds the noise deck and fit and runs two PRBS15 records of 32769 bits with seeded noise (rows model_noise and model_record_check). doc/notes/model-receiver.md gives the equations and the source of every parameter.
 
-The sensitivity is the specification's estimate, 6·σ with σ from .noise to 1 GHz. About half of the chain's output noise power lies above 1 GHz, so the model's record needs 1.3 to 1.6 dB more light for Q = 6. The datasheet states both. The model's memoryless limiter keeps the zero crossings, so overload comes from a transistor amplitude sweep of the overload bench (`make overload-sweep`, recorded in doc/overload.md).
+The sensitivity is the specification's estimate, 6·σ with σ from .noise to 1 GHz. About half of the chain's output noise power lies above 1 GHz, so the model's record needs 1.3 to 1.6 dB more light for Q = 6. The datasheet states both. The model's memoryless limiter keeps the zero crossings, so overload comes from a transistor amplitude sweep of the overload bench (`make overload-sweep`, recorded in doc/overload.md). It is given as at least 400 µA (+0.3 dBm), the amplitude of the horizontal_eye row, because the sweep's larger amplitudes drive the inputs above the supply, beyond the rating of the 1.8 V devices on them and the compliance of a photodiode biased from vdd.
 
 The model also holds the limiting amplifier of the limiting-amplifier version behind the buffer, with its gain, a pole pair, its limit, the high-pass and residual offset of its own loop, and its own input noise. Both command benches simulate its parameters from rx_lim at the same corner: the amplifier behind a copy of the buffer in the block deck, a DC deck of rx_lim in receive and test mode, and in model_records the .noise of rx_lim to 20 GHz. The bench `model` reads the same sine sweep at the amplifier's line and compares its bandwidth from the photodiodes to the line with a transistor .ac of rx_lim (row model_lim_bw). model_records reads its first PRBS15 record before the amplifier's limit as well, which gives the limiting-amplifier version's record sensitivity (lim_record_sensitivity_dbm) beside the linear version's. The amplifier band-limits the noise that the linear line carries to 20 GHz, so the limiting-amplifier version needs 0.38 to 0.42 dB less light than the linear version for Q = 6 (doc/notes/model-receiver.md gives both at every corner).
 

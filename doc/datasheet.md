@@ -74,15 +74,15 @@ The limiting-amplifier version's rows are given in its own section.
 
 ## Sensitivity and overload
 
-Optical power is X / 0.37 A/W for X µA peak-to-peak of photocurrent, since DPSK has a constant envelope. The sensitivity is the specification's estimate, X = Q·σ for Q = 6, with σ the transistor chain's output noise from .noise integrated from 1 kHz to 1 GHz over |Z(10 MHz)|. The model_records bench computes it at each corner from its own .noise run. Overload is the largest X at which the horizontal eye of the transistor overload bench is still 0.6 UI, from the amplitude sweep of the overload record (commit 25900c8, run on 2026-12-21, outside CI). The dynamic range is the difference of the two in dB of optical power.
+Optical power is X / 0.37 A/W for X µA peak-to-peak of photocurrent, since DPSK has a constant envelope. The sensitivity is the specification's estimate, X = Q·σ for Q = 6, with σ the transistor chain's output noise from .noise integrated from 1 kHz to 1 GHz over |Z(10 MHz)|. The model_records bench computes it at each corner from its own .noise run. Overload is the largest X up to 400 µA, the amplitude of the horizontal_eye row, at which the horizontal eye of the transistor overload bench is still 0.6 UI, from the amplitude sweep of the overload record (commit 25900c8, run on 2026-12-21, outside CI). The sweep's larger amplitudes drive the inputs above the supply, beyond the rating of the 1.8 V devices on them and the compliance of a photodiode biased from vdd, so they are simulation runs and not a rating. The dynamic range is the difference of the two in dB of optical power.
 
 | corner | σ to 1 GHz (µA) | sensitivity (µA) | sensitivity (dBm) | overload (µA) | overload (dBm) | dynamic range (dB) |
 |---|---|---|---|---|---|---|
 | tt | 0.250 | 1.50 | -23.9 | – | – | – |
-| ss_cold | 0.209 | 1.25 | -24.7 | 1400 | +5.8 | 30.5 |
+| ss_cold | 0.209 | 1.25 | -24.7 | ≥ 400 | ≥ +0.3 | ≥ 25.0 |
 | ss_hot | 0.253 | 1.52 | -23.9 | – | – | – |
 | ff_cold | 0.240 | 1.44 | -24.1 | – | – | – |
-| ff_hot | 0.296 | 1.78 | -23.2 | 1600 | +6.4 | 29.5 |
+| ff_hot | 0.296 | 1.78 | -23.2 | ≥ 400 | ≥ +0.3 | ≥ 23.5 |
 
 The chain's output noise does not stop at 1 GHz. Integrated to 20 GHz, σ is larger, and a long record of the model, whose noise follows the transistor output density to 20 GHz, needs more light for Q = 6. The model_records bench runs a PRBS15 record with seeded noise at the estimate above, reads Q from the levels and spread of the eye at its best sampling phase, and finds the amplitude for Q = 6, which a second record confirms. σ to 20 GHz comes from transistors, the record figures from the model.
 
@@ -108,9 +108,9 @@ The model's −3 dB bandwidth comes from its own sine sweep with parameters from
 
 ## Power and acquisition
 
-Power is taken from a transient in receive mode after the operating point. The acquisition times are the times for the output to settle within 1 mV of its final value with 100 and 20 µA on the inputs, in the worse order, from power-up with a discharged integrator and after test mode is left.
+Power is taken from a transient in receive mode after the operating point. The acquisition times are the times for the output to settle within 1 mV of its final value with 100 and 20 µA on the inputs, in the worse order, from power-up with a discharged integrator and after 5 µs of test mode. A shorter test mode, such as a self-test's, takes longer to leave.
 
-| corner | power (mW) | acquisition from power-up (µs) | acquisition after test mode (µs) |
+| corner | power (mW) | acquisition from power-up (µs) | acquisition after 5 µs of test mode (µs) |
 |---|---|---|---|
 | tt | 16.4 | 24.7 | 8.24 |
 | ss_cold | 10.2 | 44.3 | 8.48 |

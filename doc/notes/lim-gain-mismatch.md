@@ -43,6 +43,6 @@ Each figure comes from `signoff sim signoff/pyrtia.toml BENCH --corner C -j 2`, 
 | | ff_hot | 0.254 | 0.316 |
 | lim_power p_mw | tt | 49.06 | 48.56 |
 
-After the change, the phase margin stays between 90.7 and 93.1 degrees over the samples at every corner, lim_startup gives 100 % at every corner (90 % of the current 1.2 µs after the ramp starts at ss_cold, against 1.0 µs before), lim_acquisition gives 17.2 to 45.9 µs from power-up and 3.8 to 7.9 µs after test mode, within 0.2 µs of the figures before, and lim_noise gives 0.213 to 0.303 µA over the corners (0.255 µA at tt, 0.254 µA before).
+After the change, the phase margin stays between 90.7 and 93.1 degrees over the samples at every corner, lim_startup gives 100 % at every corner (90 % of the current 1.2 µs after the ramp starts at ss_cold, against 1.0 µs before), lim_acquisition gives 17.2 to 45.9 µs from power-up and 3.8 to 7.9 µs after 5 µs of test mode, within 0.2 µs of the figures before, and lim_noise gives 0.213 to 0.303 µA over the corners (0.255 µA at tt, 0.254 µA before).
 
 The rows lim_gain_mismatch (30 samples at ff_hot) and lim_highpass_mismatch (30 samples at ss_cold and ff_cold) hold every sample. On this machine the 30 samples of lim_ac at ff_hot took 73 to 86 CPU seconds in three runs (user and system time of the command, 42 to 49 s on two cores), and those of lim_stab 17 to 26 CPU seconds a corner (9 to 14 s), so the two rows add about 2 CPU minutes to a sign-off run.

@@ -10,4 +10,4 @@ At X µA peak-to-peak each photodiode carries X/2 on average, and all of it must
 
 ## Fix
 
-None, since this is the receiver's overload. The datasheet states it as the sweep finds it, 1400 µA (+5.8 dBm) at ss_cold and 1600 µA (+6.4 dBm) at ff_hot. A real photodiode could not raise its node above its own bias as the bench's current source does, so the figures beyond the edge describe the bench more than the part. The stretch row on the horizontal eye at 400 µA is met with margin at every corner.
+None in the circuit. The inputs stand above the supply well before the eye closes, beyond the rating of the 1.8 V devices on them and the compliance of a photodiode biased from vdd, so the sweep's edge describes the bench more than the part. The datasheet gives the overload as at least 400 µA (+0.3 dBm), the amplitude of the stretch row on the horizontal eye, which is met with margin at every corner.
