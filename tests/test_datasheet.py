@@ -158,10 +158,17 @@ def test_sheet_rows_at_every_corner(tmp_path):
 def test_sheet_sensitivity_overload_and_range(tmp_path):
     text = sheet(tmp_path)
     assert table_row(text, "tt")[1:4] == ["0.300", "1.80", "-23.1"]
-    # 200 uA is -2.67 dBm and 2.2 uA is -22.26 dBm; 400 uA is +0.34 dBm and 1.8 uA -23.14 dBm
+    # 200 uA is -2.67 dBm and 2.2 uA is -22.26 dBm
     assert table_row(text, "ff_hot")[1:7] == ["0.367", "2.20", "-22.3", "200", "-2.7", "19.6"]
     assert table_row(text, "tt", "Sensitivity and overload")[4:7] == ["–", "–", "–"]
     assert "The sweep's larger amplitudes drive the inputs above the supply" in text
+
+
+def test_sheet_overload_at_the_rated_amplitude_is_a_bound(tmp_path):
+    record = tmp_path / "overload.md"
+    record.write_text((CASE / "overload.md").read_text().replace("| ff_hot | 200 | -2.7 |", "| ff_hot | ≥ 400 | ≥ +0.3 |"))
+    # 400 uA is +0.34 dBm and 2.2 uA is -22.26 dBm
+    assert table_row(sheet(tmp_path, overload=record), "ff_hot")[4:7] == ["≥ 400", "≥ +0.3", "≥ 22.6"]
 
 
 def test_overload_record_above_the_rated_amplitude_fails(tmp_path):
